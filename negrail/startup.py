@@ -1,0 +1,79 @@
+# ----------------------------------------------------------------------
+# startup.py  settling time and well junction bias
+# ----------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+
+from negrail.rawfile import RawFileError, read_raw, signal
+from negrail.waveform import MeasurementError, crossings, settle_time
+
+SETPOINT = -1.20
+BAND = 0.05 * 1.20
+
+# Junctions as (anode, cathode); "0" is VSS, which also biases the deep n-well and the substrate
+JUNCTIONS = (
+    ("pwa", "fa"), ("pwa", "vout"), ("pwa", "0"),
+    ("pwb", "fb"), ("pwb", "vout"), ("pwb", "0"),
+    ("fa", "nwa"), ("0", "nwa"), ("nwa", "vdd"),
+    ("fb", "nwb"), ("0", "nwb"), ("nwb", "vdd"),
+    ("vout", "0"),
+)
+
+
+def junction_bias(record, junctions=JUNCTIONS):
+    """Largest forward bias over every junction and instant, and the junction that set it."""
+    worst, where = -np.inf, None
+    zero = np.zeros_like(signal(record, "time"))
+    for anode, cathode in junctions:
+        high = zero if anode == "0" else signal(record, anode)
+        low = zero if cathode == "0" else signal(record, cathode)
+        bias = np.max(high - low)
+        if bias > worst:
+            worst, where = bias, (anode, cathode)
+    return worst, where
+
+
+def enable_windows(time, enable, vdd):
+    """(rise, fall) of each enable pulse, the last one ending with the record."""
+    level = float(np.max(vdd)) / 2
+    rises = crossings(time, enable, level, "rise")
+    falls = crossings(time, enable, level, "fall")
+    if rises.size == 0:
+        raise MeasurementError("EN never rises")
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise]
+        windows.append((rise, later[0] if later.size else time[-1]))
+    return windows
+
+
+def measure(record):
+    time = signal(record, "time")
+    vout = signal(record, "vout")
+    settles = [settle_time(time, vout, SETPOINT - BAND, SETPOINT + BAND, rise, fall)
+               for rise, fall in enable_windows(time, signal(record, "en"), signal(record, "vdd"))]
+    bias, (anode, cathode) = junction_bias(record)
+    figures = {"t_settle_us": max(settles) * 1e6, "junction_fwd_v": bias}
+    for number, settle in enumerate(settles, start=1):
+        figures[f"t_settle_{number}_us"] = settle * 1e6
+    return figures, f"{anode} over {cathode}"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.raw")
+    try:
+        figures, junction = measure(read_raw(path))
+    except (RawFileError, MeasurementError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"worst junction: {junction}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

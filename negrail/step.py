@@ -1,0 +1,92 @@
+# ----------------------------------------------------------------------
+# step.py  row-gate step excursion and recovery
+# ----------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+
+from negrail.rawfile import RawFileError, read_raw, signal
+from negrail.rail import CLOCK_PERIOD, SETTLE
+from negrail.waveform import (MeasurementError, burst_starts, crossings, time_average,
+                              trailing_average, window)
+
+AVERAGE_SPAN = 0.5e-6
+RECOVERY_BAND = 20e-3
+
+
+def steps(time, row, vdd):
+    """(rise, fall) of each row-gate pulse. The fall, towards the rail, is the step."""
+    level = vdd / 2
+    rises = crossings(time, row, level, "rise")
+    falls = crossings(time, row, level, "fall")
+    pairs = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0:
+            raise MeasurementError(f"row gate rises at {rise * 1e6:.3f} us and never returns")
+        pairs.append((rise, later[0]))
+    if not pairs:
+        raise MeasurementError("the row gate never switches")
+    return pairs
+
+
+def measure(record):
+    time = signal(record, "time")
+    vout = signal(record, "vout")
+    vdd = float(np.median(signal(record, "vdd")))
+    bursts = burst_starts(time, signal(record, "gclk"), vdd / 2, 1.5 * CLOCK_PERIOD)
+    pulses = steps(time, signal(record, "row"), vdd)
+
+    first_rise = pulses[0][0]
+    prior = bursts[(bursts >= SETTLE) & (bursts < first_rise)]
+    if prior.size < 2:
+        raise MeasurementError(f"{prior.size} burst starts before the first step, two are needed")
+    prior_mean = time_average(time, vout, prior[0], prior[-1])
+    period = (prior[-1] - prior[0]) / (prior.size - 1)
+
+    average_time, average = trailing_average(time, vout, AVERAGE_SPAN)
+    excursions, recoveries, phases = [], [], []
+    for index, (rise, fall) in enumerate(pulses):
+        end = pulses[index + 1][0] if index + 1 < len(pulses) else time[-1]
+        _, samples = window(time, vout, rise, end)
+        excursions.append(np.max(np.abs(samples - prior_mean)))
+
+        inside = (average_time >= fall) & (average_time <= end)
+        away = np.abs(average[inside] - prior_mean) > RECOVERY_BAND
+        if away.size == 0:
+            raise MeasurementError(f"step {index + 1} has no averaged samples")
+        if away[-1]:
+            raise MeasurementError(
+                f"step {index + 1} at {fall * 1e6:.3f} us does not recover before {end * 1e6:.3f} us")
+        last_away = average_time[inside][np.nonzero(away)[0][-1]] if away.any() else fall
+        recoveries.append(last_away - fall)
+
+        before = bursts[bursts <= fall]
+        phases.append(((fall - before[-1]) / period) % 1 if before.size else np.nan)
+
+    return {
+        "prior_mean": prior_mean,
+        "excursion_mv": max(excursions) * 1e3,
+        "recovery_us": max(recoveries) * 1e6,
+        "steps": len(pulses),
+    }, phases
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "step.raw")
+    try:
+        figures, phases = measure(read_raw(path))
+    except (RawFileError, MeasurementError) as error:
+        print(f"step: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print("ripple phase of each step: " + " ".join(f"{phase:.2f}" for phase in phases),
+          file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------------
+# test_rail.py  rail figures of a known sawtooth
+# ----------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from negrail import rail
+from negrail.waveform import MeasurementError
+from waveforms import rail_record
+
+
+def test_sawtooth_figures():
+    figures = rail.measure(rail_record())
+    assert figures["vout_mean"] == pytest.approx(-1.200, abs=2e-4)
+    assert figures["ripple_mv"] == pytest.approx(20.0, abs=0.2)
+    assert figures["idd_ua"] == pytest.approx(25.0, rel=1e-3)
+    assert figures["efficiency_pct"] == pytest.approx(40.0, rel=1e-3)
+    assert figures["periods"] == 7
+
+
+def test_mean_keeps_its_sign():
+    record = rail_record()
+    record["vout"] = -record["vout"]
+    assert rail.measure(record)["vout_mean"] == pytest.approx(1.200, abs=2e-4)
+
+
+@pytest.mark.parametrize("pair, expected", [("fa_fb", 4.0), ("fa_vout", 3.0 + 1.21)])
+def test_gate_stress_takes_the_worst_pair(pair, expected):
+    assert rail.measure(rail_record(pair))["gate_stress_v"] == pytest.approx(expected, abs=0.01)
+
+
+def test_gate_stress_in_both_orders():
+    record = rail_record("fa_fb")
+    record["fa"], record["fb"] = 1.5 * record["fb"], record["fa"]
+    assert rail.measure(record)["gate_stress_v"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_rail_that_never_bursts_fails():
+    record = rail_record()
+    record["gclk"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasurementError):
+        rail.measure(record)
+
+
+def test_main_prints_figures(raw, capsys):
+    assert rail.main([str(raw(rail_record()))]) == 0
+    out = capsys.readouterr().out
+    assert "ripple_mv = 19.98" in out and "efficiency_pct = 40" in out
+
+
+def test_main_fails_on_missing_file(tmp_path):
+    assert rail.main([str(tmp_path / "rail.raw")]) == 1
+
+
+def test_main_fails_on_truncated_file(raw, capsys):
+    path = raw(rail_record())
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) // 2])
+    assert rail.main([str(path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_main_fails_on_missing_signal(raw):
+    record = rail_record()
+    del record["idd"]
+    assert rail.main([str(raw(record))]) == 1

@@ -1,0 +1,87 @@
+# ----------------------------------------------------------------------
+# waveforms.py  known rail, start-up and step records
+# ----------------------------------------------------------------------
+import numpy as np
+
+VDD = 3.3
+
+
+def clock_bursts(time, starts, width=50e-9, edge=2e-9):
+    """GCLK with one pulse at each start, edges of a given length."""
+    clock = np.zeros_like(time)
+    for start in starts:
+        rise = np.clip((time - start) / edge, 0, 1)
+        fall = np.clip((time - start - width) / edge, 0, 1)
+        clock += VDD * (rise - fall)
+    return clock
+
+
+def rail_record(stress_pair="fa_fb"):
+    time = np.arange(0, 10e-6, 1e-9)
+    starts = np.arange(0.05e-6, 10e-6, 1e-6)
+    phase = ((time - 0.05e-6) / 1e-6) % 1
+    vout = -1.21 + 0.02 * phase
+    swing = np.where((time // 100e-9) % 2 == 0, 1.0, -1.0)
+    if stress_pair == "fa_fb":
+        fa, fb = 2.0 * swing, -2.0 * swing
+    else:
+        fa, fb = np.full_like(time, 3.0), np.full_like(time, 2.5)
+    return {
+        "time": time,
+        "vout": vout,
+        "gclk": clock_bursts(time, starts),
+        "vdd": np.full_like(time, VDD),
+        "idd": np.full_like(time, 25e-6),
+        "iload": np.full_like(time, 10e-6),
+        "fa": fa,
+        "fb": fb,
+    }
+
+
+def startup_record(first_tau=1e-6, second_tau=0.5e-6):
+    time = np.arange(0, 30e-6, 5e-9)
+    vdd = VDD * np.clip(time / 2e-6, 0, 1)
+    enable = np.where(((time >= 3e-6) & (time < 15e-6)) | (time >= 17e-6), VDD, 0.0)
+    vout = np.zeros_like(time)
+    first = (time >= 3e-6) & (time < 15e-6)
+    vout[first] = -1.2 * (1 - np.exp(-(time[first] - 3e-6) / first_tau))
+    off = (time >= 15e-6) & (time < 17e-6)
+    vout[off] = -1.2 * np.exp(-(time[off] - 15e-6) / 0.2e-6)
+    second = time >= 17e-6
+    start = -1.2 * np.exp(-2e-6 / 0.2e-6)
+    vout[second] = -1.2 + (start + 1.2) * np.exp(-(time[second] - 17e-6) / second_tau)
+    return {
+        "time": time,
+        "vout": vout,
+        "en": enable,
+        "vdd": vdd,
+        "fa": vout.copy(),
+        "fb": vout.copy(),
+        "pwa": vout - 0.2,
+        "pwb": vout - 0.2,
+        "nwa": vdd.copy(),
+        "nwb": vdd.copy(),
+    }
+
+
+def blip(time, centre, height, width=20e-9):
+    return height * np.clip(1 - np.abs(time - centre) / width, 0, None)
+
+
+def step_record(pulses=((6.2e-6, 50e-3, 1.0e-6), (12.3e-6, 80e-3, 0.6e-6))):
+    """Flat rail with rectangular excursions after each row-gate fall."""
+    time = np.arange(0, 20e-6, 2e-9)
+    starts = np.arange(0.05e-6, 20e-6, 1e-6)
+    vout = np.full_like(time, -1.2)
+    row = np.full_like(time, -1.2)
+    for rise, height, length in pulses:
+        fall = rise + 0.3e-6
+        row[(time >= rise) & (time < fall)] = VDD
+        vout[(time >= fall) & (time < fall + length)] += height
+    return {
+        "time": time,
+        "vout": vout,
+        "gclk": clock_bursts(time, starts),
+        "vdd": np.full_like(time, VDD),
+        "row": row,
+    }
