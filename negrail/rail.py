@@ -25,13 +25,13 @@ def ripple_periods(time, gclk, vdd, settle=SETTLE):
 
 def measure(record):
     time = signal(record, "time")
-    vout = signal(record, "vout")
-    gclk = signal(record, "gclk")
-    vdd = signal(record, "vdd")
-    idd = signal(record, "idd")
-    iload = signal(record, "iload")
-    fa = signal(record, "fa")
-    fb = signal(record, "fb")
+    vout = signal(record, "v(vout)")
+    gclk = signal(record, "v(gclk)")
+    vdd = signal(record, "v(vdd)")
+    idd = signal(record, "i(idd)")
+    iload = signal(record, "i(iload)")
+    fa = signal(record, "v(fa)")
+    fb = signal(record, "v(fb)")
 
     start, stop, periods = ripple_periods(time, gclk, float(np.median(vdd)))
     _, samples = window(time, vout, start, stop)

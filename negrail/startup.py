@@ -27,8 +27,8 @@ def junction_bias(record, junctions=JUNCTIONS):
     worst, where = -np.inf, None
     zero = np.zeros_like(signal(record, "time"))
     for anode, cathode in junctions:
-        high = zero if anode == "0" else signal(record, anode)
-        low = zero if cathode == "0" else signal(record, cathode)
+        high = zero if anode == "0" else signal(record, f"v({anode})")
+        low = zero if cathode == "0" else signal(record, f"v({cathode})")
         bias = np.max(high - low)
         if bias > worst:
             worst, where = bias, (anode, cathode)
@@ -51,9 +51,9 @@ def enable_windows(time, enable, vdd):
 
 def measure(record):
     time = signal(record, "time")
-    vout = signal(record, "vout")
+    vout = signal(record, "v(vout)")
     settles = [settle_time(time, vout, SETPOINT - BAND, SETPOINT + BAND, rise, fall)
-               for rise, fall in enable_windows(time, signal(record, "en"), signal(record, "vdd"))]
+               for rise, fall in enable_windows(time, signal(record, "v(en)"), signal(record, "v(vdd)"))]
     bias, (anode, cathode) = junction_bias(record)
     figures = {"t_settle_us": max(settles) * 1e6, "junction_fwd_v": bias}
     for number, settle in enumerate(settles, start=1):

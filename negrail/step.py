@@ -33,10 +33,10 @@ def steps(time, row, vdd):
 
 def measure(record):
     time = signal(record, "time")
-    vout = signal(record, "vout")
-    vdd = float(np.median(signal(record, "vdd")))
-    bursts = burst_starts(time, signal(record, "gclk"), vdd / 2, 1.5 * CLOCK_PERIOD)
-    pulses = steps(time, signal(record, "row"), vdd)
+    vout = signal(record, "v(vout)")
+    vdd = float(np.median(signal(record, "v(vdd)")))
+    bursts = burst_starts(time, signal(record, "v(gclk)"), vdd / 2, 1.5 * CLOCK_PERIOD)
+    pulses = steps(time, signal(record, "v(row)"), vdd)
 
     first_rise = pulses[0][0]
     prior = bursts[(bursts >= SETTLE) & (bursts < first_rise)]

@@ -20,7 +20,7 @@ def test_sawtooth_figures():
 
 def test_mean_keeps_its_sign():
     record = rail_record()
-    record["vout"] = -record["vout"]
+    record["v(vout)"] = -record["v(vout)"]
     assert rail.measure(record)["vout_mean"] == pytest.approx(1.200, abs=2e-4)
 
 
@@ -31,13 +31,13 @@ def test_gate_stress_takes_the_worst_pair(pair, expected):
 
 def test_gate_stress_in_both_orders():
     record = rail_record("fa_fb")
-    record["fa"], record["fb"] = 1.5 * record["fb"], record["fa"]
+    record["v(fa)"], record["v(fb)"] = 1.5 * record["v(fb)"], record["v(fa)"]
     assert rail.measure(record)["gate_stress_v"] == pytest.approx(5.0, abs=0.01)
 
 
 def test_rail_that_never_bursts_fails():
     record = rail_record()
-    record["gclk"] = np.zeros_like(record["time"])
+    record["v(gclk)"] = np.zeros_like(record["time"])
     with pytest.raises(MeasurementError):
         rail.measure(record)
 
@@ -62,5 +62,5 @@ def test_main_fails_on_truncated_file(raw, capsys):
 
 def test_main_fails_on_missing_signal(raw):
     record = rail_record()
-    del record["idd"]
+    del record["i(idd)"]
     assert rail.main([str(raw(record))]) == 1

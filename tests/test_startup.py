@@ -22,8 +22,8 @@ def test_reverse_biased_wells_give_a_negative_figure():
 
 def test_reverse_bias_is_not_taken_as_forward():
     record = startup_record()
-    record["pwa"] = record["fa"] - 2.0
-    record["pwb"] = record["fb"] - 2.0
+    record["v(pwa)"] = record["v(fa)"] - 2.0
+    record["v(pwb)"] = record["v(fb)"] - 2.0
     figures, _ = startup.measure(record)
     assert figures["junction_fwd_v"] == pytest.approx(0.0, abs=1e-9)
 
@@ -32,8 +32,8 @@ def test_reverse_bias_is_not_taken_as_forward():
 def test_junction_takes_the_worst_in_both_orders(order):
     record = startup_record()
     heights = (0.4, 0.25) if order == 0 else (0.25, 0.4)
-    record["pwa"] = record["pwa"] + blip(record["time"], 4e-6, heights[0] + 0.2)
-    record["nwb"] = record["nwb"] - blip(record["time"], 2.5e-6, heights[1] + 3.3)
+    record["v(pwa)"] = record["v(pwa)"] + blip(record["time"], 4e-6, heights[0] + 0.2)
+    record["v(nwb)"] = record["v(nwb)"] - blip(record["time"], 2.5e-6, heights[1] + 3.3)
     figures, junction = startup.measure(record)
     assert figures["junction_fwd_v"] == pytest.approx(0.4, abs=0.01)
     assert junction == ("pwa over fa" if order == 0 else "fb over nwb")
@@ -41,9 +41,9 @@ def test_junction_takes_the_worst_in_both_orders(order):
 
 def test_output_above_ground_counts():
     record = startup_record()
-    record["vout"] = record["vout"] + blip(record["time"], 16.5e-6, 0.35, 100e-9)
-    record["pwa"] = record["vout"] - 1.0
-    record["pwb"] = record["vout"] - 1.0
+    record["v(vout)"] = record["v(vout)"] + blip(record["time"], 16.5e-6, 0.35, 100e-9)
+    record["v(pwa)"] = record["v(vout)"] - 1.0
+    record["v(pwb)"] = record["v(vout)"] - 1.0
     figures, junction = startup.measure(record)
     assert figures["junction_fwd_v"] == pytest.approx(0.35, abs=0.01)
     assert junction == "vout over 0"
@@ -51,11 +51,11 @@ def test_output_above_ground_counts():
 
 def test_never_settling_fails(raw):
     record = startup_record()
-    record["vout"] = np.zeros_like(record["time"])
+    record["v(vout)"] = np.zeros_like(record["time"])
     assert startup.main([str(raw(record))]) == 1
 
 
 def test_missing_well_fails(raw):
     record = startup_record()
-    del record["nwa"]
+    del record["v(nwa)"]
     assert startup.main([str(raw(record))]) == 1

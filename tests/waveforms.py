@@ -28,13 +28,13 @@ def rail_record(stress_pair="fa_fb"):
         fa, fb = np.full_like(time, 3.0), np.full_like(time, 2.5)
     return {
         "time": time,
-        "vout": vout,
-        "gclk": clock_bursts(time, starts),
-        "vdd": np.full_like(time, VDD),
-        "idd": np.full_like(time, 25e-6),
-        "iload": np.full_like(time, 10e-6),
-        "fa": fa,
-        "fb": fb,
+        "v(vout)": vout,
+        "v(gclk)": clock_bursts(time, starts),
+        "v(vdd)": np.full_like(time, VDD),
+        "i(idd)": np.full_like(time, 25e-6),
+        "i(iload)": np.full_like(time, 10e-6),
+        "v(fa)": fa,
+        "v(fb)": fb,
     }
 
 
@@ -52,15 +52,15 @@ def startup_record(first_tau=1e-6, second_tau=0.5e-6):
     vout[second] = -1.2 + (start + 1.2) * np.exp(-(time[second] - 17e-6) / second_tau)
     return {
         "time": time,
-        "vout": vout,
-        "en": enable,
-        "vdd": vdd,
-        "fa": vout.copy(),
-        "fb": vout.copy(),
-        "pwa": vout - 0.2,
-        "pwb": vout - 0.2,
-        "nwa": vdd.copy(),
-        "nwb": vdd.copy(),
+        "v(vout)": vout,
+        "v(en)": enable,
+        "v(vdd)": vdd,
+        "v(fa)": vout.copy(),
+        "v(fb)": vout.copy(),
+        "v(pwa)": vout - 0.2,
+        "v(pwb)": vout - 0.2,
+        "v(nwa)": vdd.copy(),
+        "v(nwb)": vdd.copy(),
     }
 
 
@@ -80,8 +80,8 @@ def step_record(pulses=((6.2e-6, 50e-3, 1.0e-6), (12.3e-6, 80e-3, 0.6e-6))):
         vout[(time >= fall) & (time < fall + length)] += height
     return {
         "time": time,
-        "vout": vout,
-        "gclk": clock_bursts(time, starts),
-        "vdd": np.full_like(time, VDD),
-        "row": row,
+        "v(vout)": vout,
+        "v(gclk)": clock_bursts(time, starts),
+        "v(vdd)": np.full_like(time, VDD),
+        "v(row)": row,
     }
