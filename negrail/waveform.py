@@ -2,6 +2,7 @@
 # waveform.py  time averages, crossings and windows
 # ----------------------------------------------------------------------
 import numpy as np
+from scipy.integrate import cumulative_trapezoid, trapezoid
 
 
 class MeasurementError(Exception):
@@ -24,7 +25,7 @@ def window(time, values, start, stop):
 
 def time_average(time, values, start, stop):
     times, samples = window(time, values, start, stop)
-    return np.trapezoid(samples, times) / (stop - start)
+    return trapezoid(samples, times) / (stop - start)
 
 
 def crossings(time, values, level, direction):
@@ -52,7 +53,7 @@ def first_crossing(time, values, level, direction, after=None, name="signal"):
 
 def trailing_average(time, values, span):
     """Average over [t - span, t] at every sample from time[0] + span on."""
-    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    area = cumulative_trapezoid(values, time, initial=0.0)
     valid = time >= time[0] + span
     ends = time[valid]
     starts = ends - span

@@ -1,0 +1,101 @@
+clkgate testbench: whole cycles and the alternate-cycle rule
+* ----------------------------------------------------------------------
+* clkgate.sp  whole-cycle gating and skip rule check
+* ----------------------------------------------------------------------
+
+* ---- supply and inputs ---------------------------------------------
+VDD   vdd 0 {vdd}
+VCLK  clk_src 0 PULSE(0 {vdd} 5n 2n 2n 48n 100n)
+RCLK  clk_src clk 500
+VEN   en_src 0 PWL(0 0 50n 0 52n {vdd} 2460n {vdd} 2462n 0 2540n 0 2542n {vdd})
+REN   en_src en 1k
+
+* CLK rises at 100k+6 ns and falls at 100k+56 ns (50 % points).
+* REQ falls mid-high in cycles 4 and 10, rises mid-high in cycle 12,
+* pulses inside a low phase (1460 ns), across a rising edge (1600 ns)
+* and inside a high phase (1820 ns). REQ is still low when EN rises
+* again at 2541 ns, and that low must not arm the skip rule.
+VREQ  req_src 0 PWL(0 {vdd} 430n {vdd} 432n 0 580n 0 582n {vdd}
++ 1030n {vdd} 1032n 0 1225n 0 1227n {vdd} 1330n {vdd} 1332n 0
++ 1460n 0 1462n {vdd} 1490n {vdd} 1492n 0
++ 1580n 0 1582n {vdd} 1620n {vdd} 1622n 0
++ 1820n 0 1822n {vdd} 1840n {vdd} 1842n 0
++ 1950n 0 1952n {vdd} 2380n {vdd} 2382n 0 2578n 0 2580n {vdd})
+RREQ  req_src req 1k
+
+* ---- device under test ---------------------------------------------
+XDUT  clk en req gclk vdd 0 clkgate
+
+* clkgen's GCLK input gates and route
+CGCLK gclk 0 15f
+
+.tran 0.05n 2900n
+
+.control
+set num_threads=1
+save v(vdd) v(clk) v(gclk) i(vdd)
+run
+let half = v(vdd)[0]/2
+
+* ---- passed cycles against the expected pattern ----------------------
+compose expect values 1 1 1 1 0 1 0 1 0 1 0 0 1 0 0 1 0 0 0 1 0 1 0 0 0 1 1 1
+let ncycle = length(expect)
+let errors = 0
+let passed = 0
+let k = 1
+while k le ncycle
+  let tmid = (k*100 + 30)*1e-9
+  meas tran gmid find v(gclk) at=$&tmid
+  let got = gmid gt half
+  let passed = passed + got
+  if got ne expect[k-1]
+    let errors = errors + 1
+    echo "mismatch in cycle $&k"
+  end
+  let k = k + 1
+end
+let nexpect = mean(expect)*ncycle
+
+* ---- pulse widths ----------------------------------------------------
+let above = v(gclk) gt half
+let n = length(above)
+let rises = above[1,n-1] - above[0,n-2]
+let npulse = mean(rises gt 0.5)*(n-1)
+let runts = 0
+let wmin = 1
+let k = 1
+while k le npulse
+  meas tran tr when v(gclk)=half rise=$&k
+  meas tran tf when v(gclk)=half fall=$&k
+  let width = (tf - tr)*1e9
+  if width lt 40
+    let runts = runts + 1
+  end
+  if width lt wmin*1e9
+    let wmin = width*1e-9
+  end
+  let k = k + 1
+end
+let errors = errors + abs(npulse - nexpect)
+let width_min_ns = wmin*1e9
+
+* ---- delay and current -----------------------------------------------
+meas tran tclk  when v(clk)=half rise=2
+meas tran tgclk when v(gclk)=half rise=1
+let clk_to_gclk_ns = (tgclk - tclk)*1e9
+meas tran iall avg i(vdd) from=106n to=2406n
+meas tran iblk avg i(vdd) from=1846n to=1946n
+let idd_ua = -iall*1e6
+let idd_blocked_ua = -iblk*1e6
+
+echo "runts = $&runts"
+echo "passed = $&passed"
+echo "expected = $&nexpect"
+echo "pulses = $&npulse"
+echo "errors = $&errors"
+echo "width_min_ns = $&width_min_ns"
+echo "clk_to_gclk_ns = $&clk_to_gclk_ns"
+echo "idd_ua = $&idd_ua"
+echo "idd_blocked_ua = $&idd_blocked_ua"
+.endc
+.end

@@ -1,0 +1,40 @@
+rail at a DC load, settled from the setpoint
+* ----------------------------------------------------------------------
+* rail.sp  mean output, ripple and supply current
+* ----------------------------------------------------------------------
+.include circuits/negrail.spice
+.include benches/rowgate.spice
+
+* Supplies and references
+VDD    vdd      0  {vdd}
+VROW   rowsup   0  {vdd}
+VCLK   clk_src  0  pulse(0 {vdd} 100n 2n 2n 48n 100n)
+RCLK   clk_src  clk 500
+VEN    en_src   0  pwl(0 0 20n 0 22n {vdd})
+REN    en_src   en 1k
+VREFS  ref_src  0  {vref}
+RREF   ref_src  vref 1k
+
+* Rail
+Xrail  clk en vref vout vdd 0 negrail
+
+* DC load and a row gate held at the rail
+ILOAD  0 load_in {iload}
+VLOAD  load_in vout 0
+Xrow   rowsup row vout rowsup 0 rowgate
+
+.ic v(vout)=-1.2
+
+.control
+set num_threads=1
+save v(vout) v(vdd) v(xrail.gclk) v(xrail.fa) v(xrail.fb) i(vdd) i(vload)
+tran 1n 18u
+
+let idd = -i(vdd)
+let iload = i(vload)
+let gclk = v(xrail.gclk)
+let fa = v(xrail.fa)
+let fb = v(xrail.fb)
+write rail.raw vout vdd gclk fa fb idd iload
+.endc
+.end

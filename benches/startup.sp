@@ -1,0 +1,39 @@
+rail start-up from a supply ramp, with a disable and a second enable
+* ----------------------------------------------------------------------
+* startup.sp  settling time and well junctions from power-up
+* ----------------------------------------------------------------------
+.include circuits/negrail.spice
+.include benches/rowgate.spice
+
+* Supply ramp, then EN at 3 us, low at 15 us, high again at 17 us
+VDD    vdd      0  pwl(0 0 2u {vdd})
+VROW   rowsup   0  pwl(0 0 2u {vdd})
+VCLK   clk_src  0  pulse(0 {vdd} 100n 2n 2n 48n 100n)
+RCLK   clk_src  clk 500
+VEN    en_src   0  pwl(0 0 3u 0 3.002u {vdd} 15u {vdd} 15.002u 0 17u 0 17.002u {vdd})
+REN    en_src   en 1k
+VREFS  ref_src  0  pwl(0 0 2u {vref})
+RREF   ref_src  vref 1k
+
+* Rail
+Xrail  clk en vref vout vdd 0 negrail
+
+* The load runs from 1 us, well before EN, so a disabled rail must hold VOUT at ground
+ILOAD  0 load_in pwl(0 0 1u 0 1.1u {iload})
+VLOAD  load_in vout 0
+Xrow   rowsup row vout rowsup 0 rowgate
+
+.control
+set num_threads=1
+save v(vout) v(vdd) v(en) v(xrail.fa) v(xrail.fb) v(xrail.pwa) v(xrail.pwb) v(xrail.nwa) v(xrail.nwb)
+tran 1n 29u
+
+let fa = v(xrail.fa)
+let fb = v(xrail.fb)
+let pwa = v(xrail.pwa)
+let pwb = v(xrail.pwb)
+let nwa = v(xrail.nwa)
+let nwb = v(xrail.nwb)
+write startup.raw vout vdd en fa fb pwa pwb nwa nwb
+.endc
+.end

@@ -1,0 +1,58 @@
+row-gate steps at four phases of the ripple
+* ----------------------------------------------------------------------
+* step.sp  excursion and recovery after row-gate steps
+* ----------------------------------------------------------------------
+.include circuits/negrail.spice
+.include benches/rowgate.spice
+
+* Step timing
+* The ripple period is estimated from the budgeted output step of 20 mV
+* on 300 pF, and the gaps between steps grow by a quarter of it, so that
+* the steps land at different phases. The phase that each step met is
+* printed by the measurement.
+.param period = {300p * 20m / (iload + 1u)}
+.param prior  = {max(4u, 2.2 * period)}
+.param t1     = {2u + prior}
+.param t2     = {t1 + 3u + 0.25 * period}
+.param t3     = {t2 + 3u + 0.50 * period}
+.param t4     = {t3 + 3u + 0.75 * period}
+.param tend   = {t4 + 3.3u}
+.csparam tend = {tend}
+
+* Supplies and references
+VDD    vdd      0  {vdd}
+VROW   rowsup   0  {vdd}
+VCLK   clk_src  0  pulse(0 {vdd} 100n 2n 2n 48n 100n)
+RCLK   clk_src  clk 500
+VEN    en_src   0  pwl(0 0 20n 0 22n {vdd})
+REN    en_src   en 1k
+VREFS  ref_src  0  {vref}
+RREF   ref_src  vref 1k
+
+* Rail
+Xrail  clk en vref vout vdd 0 negrail
+
+* DC load
+ILOAD  0 load_in {iload}
+VLOAD  load_in vout 0
+
+* Row gate pulses to the supply for 300 ns, the return to the rail is the step
+VCTL   ctl 0 pwl(0 {vdd}
++ {t1} {vdd} {t1+20n} 0 {t1+300n} 0 {t1+320n} {vdd}
++ {t2} {vdd} {t2+20n} 0 {t2+300n} 0 {t2+320n} {vdd}
++ {t3} {vdd} {t3+20n} 0 {t3+300n} 0 {t3+320n} {vdd}
++ {t4} {vdd} {t4+20n} 0 {t4+300n} 0 {t4+320n} {vdd})
+BROW   row_in 0 v = v(vout) + v(ctl) * (v(rowsup) - v(vout)) / v(rowsup)
+Xrow   row_in row vout rowsup 0 rowgate
+
+.ic v(vout)=-1.2
+
+.control
+set num_threads=1
+save v(vout) v(vdd) v(row) v(xrail.gclk)
+tran 1n $&tend
+
+let gclk = v(xrail.gclk)
+write step.raw vout vdd row gclk
+.endc
+.end
