@@ -17,8 +17,8 @@ def clock_bursts(time, starts, width=50e-9, edge=2e-9):
 
 
 def rail_record(stress_pair="fa_fb"):
-    time = np.arange(0, 10e-6, 1e-9)
-    starts = np.arange(0.05e-6, 10e-6, 1e-6)
+    time = np.arange(0, 13e-6, 1e-9)
+    starts = np.arange(0.05e-6, 13e-6, 1e-6)
     phase = ((time - 0.05e-6) / 1e-6) % 1
     vout = -1.21 + 0.02 * phase
     swing = np.where((time // 100e-9) % 2 == 0, 1.0, -1.0)
