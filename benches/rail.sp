@@ -28,7 +28,7 @@ Xrow   rowsup row vout rowsup 0 rowgate
 .control
 set num_threads=1
 save v(vout) v(vdd) v(xrail.gclk) v(xrail.fa) v(xrail.fb) i(vdd) i(vload)
-tran 1n 21u 0 10n
+tran 1n 18u 0 10n
 
 let idd = -i(vdd)
 let iload = i(vload)

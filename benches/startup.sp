@@ -26,7 +26,7 @@ Xrow   rowsup row vout rowsup 0 rowgate
 .control
 set num_threads=1
 save v(vout) v(vdd) v(en) v(xrail.fa) v(xrail.fb) v(xrail.pwa) v(xrail.pwb) v(xrail.nwa) v(xrail.nwb)
-tran 1n 29u
+tran 1n 29u 0 10n
 
 let fa = v(xrail.fa)
 let fb = v(xrail.fb)

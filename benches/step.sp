@@ -6,17 +6,17 @@ row-gate steps at four phases of the ripple
 .include benches/rowgate.spice
 
 * Step timing
-* The ripple period is estimated from the budgeted output step of 20 mV
-* on 300 pF, and the gaps between steps grow by a quarter of it, so that
-* the steps land at different phases. The phase that each step met is
-* printed by the measurement.
-.param period = {300p * 20m / (iload + 1u)}
-.param prior  = {max(4u, 2.2 * period)}
+* The ripple period is estimated from the budgeted output step of 25 mV
+* on 300 pF. Each step restarts the ripple with a burst, so the gaps after
+* the first step grow by a quarter period to land the steps at different
+* phases. The phase that each step met is printed by the measurement.
+.param period = {300p * 25m / (iload + 1u)}
+.param prior  = {max(3u, 1.6 * period)}
 .param t1     = {2u + prior}
-.param t2     = {t1 + 3u + 0.25 * period}
-.param t3     = {t2 + 3u + 0.50 * period}
-.param t4     = {t3 + 3u + 0.75 * period}
-.param tend   = {t4 + 3.3u}
+.param t2     = {t1 + 2.5u}
+.param t3     = {t2 + 2.5u + 0.25 * period}
+.param t4     = {t3 + 2.5u + 0.50 * period}
+.param tend   = {t4 + 2.8u}
 .csparam tend = {tend}
 
 * Supplies and references
@@ -38,10 +38,10 @@ VLOAD  load_in vout 0
 
 * Row gate pulses to the supply for 300 ns, the return to the rail is the step
 VCTL   ctl 0 pwl(0 {vdd}
-+ {t1} {vdd} {t1+20n} 0 {t1+300n} 0 {t1+320n} {vdd}
-+ {t2} {vdd} {t2+20n} 0 {t2+300n} 0 {t2+320n} {vdd}
-+ {t3} {vdd} {t3+20n} 0 {t3+300n} 0 {t3+320n} {vdd}
-+ {t4} {vdd} {t4+20n} 0 {t4+300n} 0 {t4+320n} {vdd})
++ {t1} {vdd} {t1+2n} 0 {t1+300n} 0 {t1+302n} {vdd}
++ {t2} {vdd} {t2+2n} 0 {t2+300n} 0 {t2+302n} {vdd}
++ {t3} {vdd} {t3+2n} 0 {t3+300n} 0 {t3+302n} {vdd}
++ {t4} {vdd} {t4+2n} 0 {t4+300n} 0 {t4+302n} {vdd})
 BROW   row_in 0 v = v(vout) + v(ctl) * (v(rowsup) - v(vout)) / v(rowsup)
 Xrow   row_in row vout rowsup 0 rowgate
 
@@ -50,7 +50,7 @@ Xrow   row_in row vout rowsup 0 rowgate
 .control
 set num_threads=1
 save v(vout) v(vdd) v(row) v(xrail.gclk)
-tran 1n $&tend
+tran 1n $&tend 0 10n
 
 let gclk = v(xrail.gclk)
 write step.raw vout vdd row gclk

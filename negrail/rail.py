@@ -9,7 +9,7 @@ import numpy as np
 from negrail.rawfile import RawFileError, read_raw, signal
 from negrail.waveform import MeasurementError, burst_starts, time_average, window
 
-SETTLE = 5e-6
+SETTLE = 2e-6
 CLOCK_PERIOD = 100e-9
 
 

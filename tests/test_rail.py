@@ -15,7 +15,7 @@ def test_sawtooth_figures():
     assert figures["ripple_mv"] == pytest.approx(20.0, abs=0.2)
     assert figures["idd_ua"] == pytest.approx(25.0, rel=1e-3)
     assert figures["efficiency_pct"] == pytest.approx(40.0, rel=1e-3)
-    assert figures["periods"] == 7
+    assert figures["periods"] == 10
 
 
 def test_mean_keeps_its_sign():
