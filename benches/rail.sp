@@ -25,10 +25,16 @@ Xrow   rowsup row vout rowsup 0 rowgate
 
 .ic v(vout)=-1.2
 
+* Record length
+* At no load the ripple period nears 10 us, so the record is longer to
+* hold at least two whole periods after the 2 us of settling.
+.param tstop = {iload < 1u ? 30u : 18u}
+.csparam tstop = {tstop}
+
 .control
 set num_threads=1
 save v(vout) v(vdd) v(xrail.gclk) v(xrail.fa) v(xrail.fb) i(vdd) i(vload)
-tran 1n 18u 0 10n
+tran 1n $&tstop 0 10n
 
 let idd = -i(vdd)
 let iload = i(vload)

@@ -11,7 +11,7 @@ row-gate steps at four phases of the ripple
 * the first step grow by a quarter period to land the steps at different
 * phases. The phase that each step met is printed by the measurement.
 .param period = {300p * 25m / (iload + 1u)}
-.param prior  = {max(3u, 1.6 * period)}
+.param prior  = {max(3u, 3 * period)}
 .param t1     = {2u + prior}
 .param t2     = {t1 + 2.5u}
 .param t3     = {t2 + 2.5u + 0.25 * period}

@@ -6,7 +6,7 @@ The clock path of the negative rail contains two cells. `clkgate` turns the free
 
 ### 1.1 clkgate
 
-REQ passes through a latch that is open while CLK is low, and GCLK is the latched request ANDed with the buffered clock. A REQ change during the high phase is held off until the next low phase, so GCLK carries only whole high phases. A second latch, open while CLK is high, records whether the current cycle passed. A flag is set the first time REQ is seen low with EN high. Once the flag is set, a cycle that passed blocks the next one, so bursts are at most every second cycle and the comparator sees each output step settle. Before the flag is set (start-up) every requested cycle passes. EN low forces GCLK low at once and clears both latches and the flag, so every state node has a defined value at the operating point.
+REQ passes through a latch that is open while CLK is low, and GCLK is the latched request ANDed with the buffered clock. A REQ change during the high phase is held off until the next low phase, so GCLK carries only whole high phases. A second latch, open while CLK is high, records whether the current cycle passed. A third latch records REQ high with EN high, and a flag is set the first time REQ is low after that, which is the first fall of REQ after enable. The comparator's low output while its bias wakes up therefore does not set the flag. Once the flag is set, a cycle that passed blocks the next one, so bursts are at most every second cycle and the comparator sees each output step settle. Before the flag is set (start-up) every requested cycle passes. EN low forces GCLK low at once and clears both latches and the flag, so every state node has a defined value at the operating point.
 
 ### 1.2 clkgen
 
@@ -60,7 +60,7 @@ The dead time of an edge is t50 of the rising plate minus t50 of the falling pla
 
 ## 4 Results
 
-All figures below are from the schematic with estimated wire loads. Every bench was run at tt, slow_cold and fast_hot. No mismatch sample and no extracted layout has been run.
+All figures below are from the schematic with estimated wire loads. Every bench was run at tt, slow_cold and fast_hot with `signoff sim`. The clkgate figures were taken before the third latch and the late REQ case were added. After that change the bench was run again at tt only, with 0 errors and 0 runts. No mismatch sample and no extracted layout has been run.
 
 The clkgate results are given in the table below.
 
@@ -100,5 +100,4 @@ The clkgen results are given in the table below.
 - The pump stand-in lets the flying node float, so each plate sees about 0.45 pF. In the pump, the clamp and transfer switches hold the flying node for part of each edge, and the plate load can approach 1.8 pF. The edges and the dead time must be checked again against the pump netlist, and the output stage may need to grow.
 - The GCLK to plate latency (the runt filter delay and the gates) delays each transfer after the CLK rise and so shortens the comparator's time to its deadline (Negative rail for row drivers: architecture, section 3).
 - The clock gate draws 0.72 µA at tt and 1.02 µA at fast_hot with every cycle blocked, against 0.6 to 0.7 µA in the budget of the same section.
-- The first-fall flag is set by REQ low at any time while EN is high, including REQ already low when EN rises.
 - A REQ edge within a few hundred picoseconds of a CLK rise was not simulated. The request latch may then resolve late and start GCLK late, but it is closed for the rest of the high phase.
