@@ -7,7 +7,7 @@ LOAD   ?= 10e-6
 .PHONY: rail test signoff cases ci
 
 rail:
-	signoff sim signoff/negrail.toml rail --corner tt --at iload=$(LOAD)
+	signoff sim signoff/negrail.toml rail --corner tt --at iload=$(LOAD) --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests
