@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------
 # rail.py  mean, ripple, supply current and stress of the rail
 # ----------------------------------------------------------------------
-import os
 import sys
 
 import numpy as np
 
-from negrail.rawfile import RawFileError, read_raw, signal
+from negrail.rawfile import signal
+from negrail.report import run
 from negrail.waveform import MeasurementError, burst_starts, time_average, window
 
 SETTLE = 2e-6
@@ -55,16 +55,7 @@ def measure(record):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "rail.raw")
-    try:
-        figures = measure(read_raw(path))
-    except (RawFileError, MeasurementError) as error:
-        print(f"rail: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run("rail", "rail.raw", lambda record: (measure(record), []), argv)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------
 # startup.py  settling time and well junction bias
 # ----------------------------------------------------------------------
-import os
 import sys
 
 import numpy as np
 
-from negrail.rawfile import RawFileError, read_raw, signal
+from negrail.rawfile import signal
+from negrail.report import run
 from negrail.waveform import MeasurementError, crossings, settle_time
 
 SETPOINT = -1.20
@@ -62,17 +62,10 @@ def measure(record):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.raw")
-    try:
-        figures, junction = measure(read_raw(path))
-    except (RawFileError, MeasurementError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"worst junction: {junction}", file=sys.stderr)
-    return 0
+    def with_notes(record):
+        figures, junction = measure(record)
+        return figures, [f"worst junction: {junction}"]
+    return run("startup", "startup.raw", with_notes, argv)
 
 
 if __name__ == "__main__":

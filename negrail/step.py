@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------
 # step.py  row-gate step excursion and recovery
 # ----------------------------------------------------------------------
-import os
 import sys
 
 import numpy as np
 
-from negrail.rawfile import RawFileError, read_raw, signal
+from negrail.rawfile import signal
+from negrail.report import run
 from negrail.rail import CLOCK_PERIOD, SETTLE
 from negrail.waveform import (MeasurementError, burst_starts, crossings, time_average,
                               trailing_average, window)
@@ -74,18 +74,10 @@ def measure(record):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "step.raw")
-    try:
-        figures, phases = measure(read_raw(path))
-    except (RawFileError, MeasurementError) as error:
-        print(f"step: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print("ripple phase of each step: " + " ".join(f"{phase:.2f}" for phase in phases),
-          file=sys.stderr)
-    return 0
+    def with_notes(record):
+        figures, phases = measure(record)
+        return figures, ["ripple phase of each step: " + " ".join(f"{phase:.2f}" for phase in phases)]
+    return run("step", "step.raw", with_notes, argv)
 
 
 if __name__ == "__main__":
