@@ -40,13 +40,13 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Blocks junction
      - Deep n-well at VSS. EN low holds both plates low.
      - startup bench, which starts with the ramp and EN low; junction row
-     - During the ramp the wells stay within 30 mV of ground at tt. The worst junction of the record falls elsewhere (see DR3).
+     - During the ramp every junction stays within 14 mV of zero bias at all three corners. The worst junction of the record falls elsewhere (see R4 and R5).
    * - DR5
      - At fast_hot the clock gate samples REQ up to 25 ns before the plan's deadline, so every burst runs two cycles. Ripple reaches about 55 mV and a step at 0 µA ends 34 mV low.
      - Blocks ripple and recovery
      - REQ falls at least 5 ns before the next CLK rise at an overdrive of S/4 − h, with h at most 1.5 mV. Steps at four phases. clkgen keeps its timing on a runt GCLK pulse.
      - comparator bench (rows comparator_delay, comparator_delay_low_supply, comparator_hysteresis); ripple, step_excursion and step_recovery rows at 0 and 20 µA
-     - Delay 99 to 150 ns, open. Hysteresis 0.59 to 0.98 mV, met. Ripple 34.7 to 49.9 mV, met. Step rows met at tt and fast_hot, open at slow_cold.
+     - Delay 99 to 150 ns, open. Hysteresis 0.59 to 0.98 mV, met. Ripple 34.7 to 49.9 mV, met. Step rows met except at slow_cold and 20 µA, where the output does not recover within the bench's window (open).
    * - DR6
      - With the enable switch at the VREF end and EN low, the top leg falls towards VOUT and forward-biases the switch's n+ by 0.57 V.
      - Substrate injection
@@ -64,7 +64,7 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Margin
      - Each long run below 2 minutes schematic and 3 minutes extracted.
      - CI wall time in the README
-     - Longest run 106 s (startup at slow_cold).
+     - Longest run 87 s (startup at fast_hot). Whole CI 305 s on 8 cores.
 
 2 Second review
 ===============
@@ -84,12 +84,12 @@ A second reading of the plan found three more cases. Each held for the plan and 
      - The first plate edge after enable raises PB alone while every node sits at 0 V. The clamp n-well of FB floats and follows by only k, so its junction is driven towards 0.9 V.
      - PMOS switches charge both clamp n-wells to VDD while PREB is low. clkgen pulls PREB low as EN rises, raises PB alone 10 to 15 ns later and releases PREB 10 to 20 ns after PB is high.
      - pump bench (row pump_enable_junction); clkgen bench (pb_lead_ns, preb_release_ns); startup junction row
-     - The n-wells stay reverse-biased on the first edge. The pump bench junction figure is 0.50 to 0.53 V, set by the disable edge (R4), so the row is open.
+     - In the startup run at tt the first lone PB edge leaves every junction within 0.08 V. The pump bench junction figure is 0.50 to 0.53 V, set by the disable edge (R4), so its row is open.
    * - R2
      - After a row-gate step at fast_hot and 0 µA, the second cycle of a burst leaves only 1.5 mV of overdrive, the burst runs a third cycle and the output returns only at the divider's 4.5 mV/µs.
      - Once REQ has first fallen after EN, the clock gate passes at most every second cycle, so REQ is taken on the whole output step. A third latch keeps the comparator's low output during its wake-up from setting that rule.
      - clkgate bench (clock_gate_pattern, with REQ still low at the second enable); step_recovery row
-     - Pattern errors 0. Recovery 0.37 µs at fast_hot and 0 µA.
+     - Pattern errors 0. Recovery 0 µs at fast_hot and 0 µA, where the output never left the 20 mV band.
    * - R3
      - With EN low, load current lifts VOUT above ground through the 2.4 MΩ divider, and the extra charge makes start-up at slow_cold 10.4 µs. The bench hid it by starting the load with EN.
      - A switch from VOUT to VSS, on while EN is low, in a p-well at VOUT with its gate level-shifted to VOUT when enabled. The startup bench starts its load 2 µs before EN.

@@ -29,15 +29,15 @@ The table below gives the typical-corner figure of every binding row and project
 
 | Row | Limit | tt | Bench and load | Status |
 |---|---|---|---|---|
-| Mean output | −1.24 to −1.16 V | −1.2063 / −1.1994 / −1.1975 V | rail, 0 / 10 / 20 µA | met at tt |
+| Mean output | −1.24 to −1.16 V | −1.2066 / −1.1994 / −1.1975 V | rail, 0 / 10 / 20 µA | met at every corner |
 | Mean output under mismatch | −1.24 to −1.16 V | −1.2412 to −1.1716 V | rail, 10 µA, 10 seeds | open |
 | Ripple | ≤ 50 mV | 38.8 mV | rail, 10 µA | met at every corner |
 | Start-up | ≤ 10 µs | 5.21 µs | startup, 10 µA | met at every corner |
-| Step excursion | ≤ 150 mV | 28.5 / 35.1 mV | step, 0 / 20 µA | open at slow_cold |
-| Step recovery | ≤ 2 µs | 0 / 0.54 µs | step, 0 / 20 µA | open at slow_cold |
+| Step excursion | ≤ 150 mV | 37.1 / 35.1 mV | step, 0 / 20 µA | open at slow_cold and 20 µA |
+| Step recovery | ≤ 2 µs | 0 / 0.54 µs | step, 0 / 20 µA | open at slow_cold and 20 µA |
 | Junction forward bias | ≤ 0.3 V | 0.357 V | startup, 10 µA | open |
 | Current efficiency | ≥ 60 % | 51.7 % | rail, 20 µA | open |
-| Idle supply current | ≤ 12 µA | 7.15 µA | rail, 0 µA | met |
+| Idle supply current | ≤ 12 µA | 7.07 µA | rail, 0 µA | met |
 | Gate stress | ≤ 5.5 V | 2.06 V | rail, 10 µA | met at every corner |
 | Plate dead time | 0 to 0.3 ns | 0.134 to 0.136 ns | clkgen | met at every corner |
 | Comparator delay, 3 mV overdrive | ≤ 65 ns | 121 ns | comparator | open |
@@ -64,7 +64,7 @@ The project needs these tools:
 
 ## 4 Continuous integration
 
-.ci/run installs make, patch and git from Debian's packages and the Python packages into build/venv, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. A whole CI run took WALLTIME on 8 cores. The longest bench run is the start-up bench at slow_cold, about 106 s on one thread.
+.ci/run installs make, patch and git from Debian's packages and the Python packages into build/venv, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. A whole CI run from a clean clone took 305 s on 8 cores, of which `signoff run` took 250 s for the rows and 36 s for the planted fault. The longest bench run is the start-up bench at fast_hot, 87 s on one thread. The figures in section 2 are from that run.
 
 ## 5 Documents
 
