@@ -15,9 +15,9 @@ test:
 signoff:
 	signoff run signoff/negrail.toml
 
-# Regenerates the raw file cases from tests/cases/rc.sp
+# Writes the raw file cases of the tests into build/cases for a look
 cases:
-	cd tests/cases && $(PYTHON) make_cases.py
+	$(PYTHON) tests/cases/make_cases.py build/cases
 
 ci:
 	.ci/run

@@ -34,4 +34,9 @@ def raw(tmp_path):
     return make
 
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
+@pytest.fixture(scope="session")
+def cases(tmp_path_factory):
+    """Folder with the RC raw files from ngspice and their damaged copies."""
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
+    import make_cases
+    return make_cases.make(tmp_path_factory.mktemp("cases"))

@@ -4,7 +4,6 @@
 import numpy as np
 import pytest
 
-from conftest import CASES
 from negrail.rawfile import RawFileError, read_raw, signal
 
 
@@ -16,24 +15,24 @@ def rc_check(record):
     assert np.interp(0.5e-6, time, record["i(v1)"]) == pytest.approx(-1e-3 * np.exp(-0.5), rel=0.01)
 
 
-def test_binary_rc_charge():
-    rc_check(read_raw(CASES / "rc.raw"))
+def test_binary_rc_charge(cases):
+    rc_check(read_raw(cases / "rc.raw"))
 
 
-def test_ascii_rc_charge():
-    rc_check(read_raw(CASES / "rc_ascii.raw"))
+def test_ascii_rc_charge(cases):
+    rc_check(read_raw(cases / "rc_ascii.raw"))
 
 
-def test_binary_and_ascii_agree():
-    binary, text = read_raw(CASES / "rc.raw"), read_raw(CASES / "rc_ascii.raw")
+def test_binary_and_ascii_agree(cases):
+    binary, text = read_raw(cases / "rc.raw"), read_raw(cases / "rc_ascii.raw")
     assert np.allclose(binary["v(out)"], text["v(out)"], atol=1e-12)
 
 
 @pytest.mark.parametrize("name", ["rc_truncated.raw", "rc_ascii_truncated.raw",
                                   "rc_garbled_header.raw", "rc_garbled_values.raw"])
-def test_damaged_file_fails(name):
+def test_damaged_file_fails(cases, name):
     with pytest.raises(RawFileError):
-        read_raw(CASES / name)
+        read_raw(cases / name)
 
 
 def test_missing_file_fails(tmp_path):
@@ -67,13 +66,13 @@ def test_backward_time_fails(raw):
         read_raw(path)
 
 
-def test_branch_current_is_named_as_current(tmp_path):
-    text = (CASES / "rc_ascii.raw").read_text().replace("i(v1)", "v1#branch")
+def test_branch_current_is_named_as_current(cases, tmp_path):
+    text = (cases / "rc_ascii.raw").read_text().replace("i(v1)", "v1#branch")
     path = tmp_path / "branch.raw"
     path.write_text(text)
     assert "i(v1)" in read_raw(path)
 
 
-def test_missing_signal_fails():
+def test_missing_signal_fails(cases):
     with pytest.raises(RawFileError):
-        signal(read_raw(CASES / "rc.raw"), "v(absent)")
+        signal(read_raw(cases / "rc.raw"), "v(absent)")

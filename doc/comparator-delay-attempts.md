@@ -44,3 +44,5 @@ The tail was cut to five units and the mirrors to 2.6 times, which brings fast_h
 ## 3 Open points
 
 The falling edge is now the worse one at every corner. A clamp that holds y a few hundred millivolts above VSS, below the first inverter's NMOS threshold at fast_hot, would keep the cascode out of triode and shorten that edge. It was not tried. The X nodes still need 30 to 50 ns to pass through balance, and a lower load capacitance there is the other remaining lever.
+
+Every figure in this note is from the schematic with estimated wire loads, from the bench runs that it names (`signoff sim` or plain ngspice on a copy of the bench deck where it says so).

@@ -17,3 +17,5 @@ The bias current is (VDD − Vsg)/R, and it changes by a factor of 2.9 between s
 
 The first cut has been replaced by a peaking-current bias and a cascoded second stage, recorded as attempt 3 in the comparator delay attempts. The comparator testbench gives 121 ns at tt, 150 ns at slow_cold, 99 ns at fast_hot and 111 ns at ff, 3.0 V, 85 °C, with 1.87 µA at fast_hot. The delay is still not met, and the falling edge is now the worse one.
 
+
+Every figure in this note is from the schematic with estimated wire loads, from the bench runs that it names (`signoff sim` or plain ngspice on a copy of the bench deck where it says so).

@@ -11,3 +11,5 @@ gmin, a smaller step limit and tighter vntol and abstol did not help.
 The bench therefore stops at 1.7015 µs, 1.5 ns into the disable edge. The
 largest p-well forward bias of the disable (0.58 V at 1.7014 µs) falls inside
 the run, but the rest of the disable edge is not covered.
+
+Every figure in this note is from the schematic with estimated wire loads, from the bench runs that it names (`signoff sim` or plain ngspice on a copy of the bench deck where it says so).

@@ -12,3 +12,5 @@ same tie conducts from the clamped node at 0 V into the p-well at VOUT. By hand 
 a tie wide enough to follow a 2 ns edge on the 150 fF p-well (about 300 µA)
 would leak about 100 µA in normal pumping. The fix needs a tie gate that sits near
 VOUT + Vtn (a replica bias) or a gate derived from PB. It is open.
+
+Every figure in this note is from the schematic with estimated wire loads, from the bench runs that it names (`signoff sim` or plain ngspice on a copy of the bench deck where it says so).

@@ -13,3 +13,5 @@ cell now has 6 µm and 24 µm. That gives 0.34 V at tt, 0.28 V at slow_cold and
 tt and fast_hot. A ratio alone cannot meet both cases, because the tie must
 follow a 2 ns edge on the n-well and must also lose to the VSS tie while its
 node sits at VOUT. It is open.
+
+Every figure in this note is from the schematic with estimated wire loads, from the bench runs that it names (`signoff sim` or plain ngspice on a copy of the bench deck where it says so).

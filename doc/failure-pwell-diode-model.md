@@ -7,3 +7,5 @@ A probe deck then fed each kit diode from -1.3 V through 100 kOhm with its catho
 Swapping in ps2dn only slowed the fall. A second probe fed each diode from -1.3 V through 1 MOhm and kicked it with a 10 MHz square wave through 100 fF. The node averaged -1.15 V with ps2dn and -10.2 V with pw2dn, against -1.30 V for a plain diode, so neither kit model conserves charge in the transient.
 
 The fix writes the kit's own junction parameters and corner variables for pw2dn and ps2dn into two cards of the standard ngspice diode inside `pumpwell`. The probe holds -1.30 V with them, and the p-well junction reads 141 fF at 0 V. The breakdown current is given a small value, since the kit's 1.06 mA has no area scaling in the standard model. The cards stand in for the kit diodes until the kit models are mended, and the open list keeps that item.
+
+Every figure in this note is from the schematic with estimated wire loads, from the bench runs that it names (`signoff sim` or plain ngspice on a copy of the bench deck where it says so).

@@ -1,3 +1,3 @@
 # Test cases
 
-The raw files here are generated: `python3 make_cases.py` runs rc.sp in ngspice and writes rc.raw and rc_ascii.raw, then the truncated and garbled copies from them. The other test waveforms are written by the tests themselves, from known formulas.
+rc.sp is a 1 us RC charge. The tests run `make_cases.py` once a session, which runs rc.sp in ngspice in a temporary folder and writes rc.raw and rc_ascii.raw there, then truncated and garbled copies of them. No raw file is committed. The other test waveforms are written by the tests themselves, from known formulas.
