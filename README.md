@@ -49,9 +49,11 @@ The table below gives the typical-corner figure of every binding row and project
 
 ## 3 Use
 
-The rail is run at tt with 10 µA of load, printing its figures, by
+The rail is run at tt with 10 µA of load, printing its figures and the rows that they meet or miss, by
 
     make rail
+
+Its exit status is non-zero while any of those rows is missed at that load. The efficiency row, which the specification binds at 20 µA, is one of them (`make rail LOAD=20e-6` runs the other load).
 
 The tests of the measurement scripts, which CI runs, are run by
 
