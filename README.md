@@ -47,6 +47,8 @@ The table below gives the typical-corner figure of every binding row and project
 | Clock gate runts and pattern errors | 0 | 0 and 0 | clkgate | met at every corner |
 | Output with EN low and 20 µA in | ≤ 50 mV | 10.7 mV | divider | met at every corner |
 
+The stretch rows are printed and gate nothing. Ripple at −40 °C (at most 20 mV) is 36.7 mV on the rail bench at 10 µA and tt process, and the mean output under mismatch within 20 mV spans −1.2412 to −1.1716 V over the 10 seeds. Both are missed on the schematic.
+
 ## 3 Use
 
 The rail is run at tt with 10 µA of load, printing its figures and the rows that they meet or miss, by
@@ -66,7 +68,7 @@ The project needs these tools:
 
 ## 4 Continuous integration
 
-.ci/run installs make, patch and git from Debian's packages and the Python packages into build/venv, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. A whole CI run from a clean clone took 305 s on 8 cores, of which `signoff run` took 250 s for the rows and 36 s for the planted fault. The longest bench run is the start-up bench at fast_hot, 87 s on one thread. The figures in section 2 are from that run.
+.ci/run installs make, patch and git from Debian's packages and the Python packages into build/venv, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. The last CI run from a clean clone took 311 s on 8 cores, of which `signoff run` took 244 s for the rows and 47 s for the planted fault. The longest bench run was the start-up bench at fast_hot, 79 s on one thread (87 s in the run before). The figures in section 2 are from these runs, which gave the same figures.
 
 ## 5 Documents
 
