@@ -13,9 +13,14 @@ SETTLE = 2e-6
 CLOCK_PERIOD = 100e-9
 
 
+def bursts(time, gclk, vdd):
+    """Start of every burst: a GCLK rise after more than one quiet clock period."""
+    return burst_starts(time, gclk, vdd / 2, 1.5 * CLOCK_PERIOD)
+
+
 def ripple_periods(time, gclk, vdd, settle=SETTLE):
     """Start and stop of the whole ripple periods after settle."""
-    starts = burst_starts(time, gclk, vdd / 2, 1.5 * CLOCK_PERIOD)
+    starts = bursts(time, gclk, vdd)
     starts = starts[starts >= settle]
     if starts.size < 2:
         raise MeasurementError(

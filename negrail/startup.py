@@ -7,7 +7,7 @@ import numpy as np
 
 from negrail.rawfile import signal
 from negrail.report import run
-from negrail.waveform import MeasurementError, crossings, settle_time
+from negrail.waveform import MeasurementError, pulses, settle_time
 
 SETPOINT = -1.20
 BAND = 0.05 * 1.20
@@ -37,16 +37,10 @@ def junction_bias(record, junctions=JUNCTIONS):
 
 def enable_windows(time, enable, vdd):
     """(rise, fall) of each enable pulse, the last one ending with the record."""
-    level = float(np.max(vdd)) / 2
-    rises = crossings(time, enable, level, "rise")
-    falls = crossings(time, enable, level, "fall")
-    if rises.size == 0:
+    found = pulses(time, enable, float(np.max(vdd)) / 2)
+    if not found:
         raise MeasurementError("EN never rises")
-    windows = []
-    for rise in rises:
-        later = falls[falls > rise]
-        windows.append((rise, later[0] if later.size else time[-1]))
-    return windows
+    return [(rise, time[-1] if fall is None else fall) for rise, fall in found]
 
 
 def measure(record):

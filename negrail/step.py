@@ -7,9 +7,8 @@ import numpy as np
 
 from negrail.rawfile import signal
 from negrail.report import run
-from negrail.rail import CLOCK_PERIOD, SETTLE
-from negrail.waveform import (MeasurementError, burst_starts, crossings, time_average,
-                              trailing_average, window)
+from negrail.rail import SETTLE, bursts
+from negrail.waveform import MeasurementError, pulses, time_average, trailing_average, window
 
 AVERAGE_SPAN = 0.5e-6
 RECOVERY_BAND = 20e-3
@@ -17,17 +16,12 @@ RECOVERY_BAND = 20e-3
 
 def steps(time, row, vdd):
     """(rise, fall) of each row-gate pulse. The fall, towards the rail, is the step."""
-    level = vdd / 2
-    rises = crossings(time, row, level, "rise")
-    falls = crossings(time, row, level, "fall")
-    pairs = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if later.size == 0:
-            raise MeasurementError(f"row gate rises at {rise * 1e6:.3f} us and never returns")
-        pairs.append((rise, later[0]))
+    pairs = pulses(time, row, vdd / 2)
     if not pairs:
         raise MeasurementError("the row gate never switches")
+    for rise, fall in pairs:
+        if fall is None:
+            raise MeasurementError(f"row gate rises at {rise * 1e6:.3f} us and never returns")
     return pairs
 
 
@@ -35,11 +29,11 @@ def measure(record):
     time = signal(record, "time")
     vout = signal(record, "v(vout)")
     vdd = float(np.median(signal(record, "v(vdd)")))
-    bursts = burst_starts(time, signal(record, "v(gclk)"), vdd / 2, 1.5 * CLOCK_PERIOD)
+    starts = bursts(time, signal(record, "v(gclk)"), vdd)
     pulses = steps(time, signal(record, "v(row)"), vdd)
 
     first_rise = pulses[0][0]
-    prior = bursts[(bursts >= SETTLE) & (bursts < first_rise)]
+    prior = starts[(starts >= SETTLE) & (starts < first_rise)]
     if prior.size < 2:
         raise MeasurementError(f"{prior.size} burst starts before the first step, two are needed")
     prior_mean = time_average(time, vout, prior[0], prior[-1])
@@ -62,7 +56,7 @@ def measure(record):
         last_away = average_time[inside][np.nonzero(away)[0][-1]] if away.any() else fall
         recoveries.append(last_away - fall)
 
-        before = bursts[bursts <= fall]
+        before = starts[starts <= fall]
         phases.append(((fall - before[-1]) / period) % 1 if before.size else np.nan)
 
     return {

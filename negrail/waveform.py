@@ -42,6 +42,16 @@ def crossings(time, values, level, direction):
     return time[edges] + fraction * (time[edges + 1] - time[edges])
 
 
+def pulses(time, values, level):
+    """(rise, fall) of each high pulse, with fall None where the record ends high."""
+    falls = crossings(time, values, level, "fall")
+    result = []
+    for rise in crossings(time, values, level, "rise"):
+        later = falls[falls > rise]
+        result.append((rise, later[0] if later.size else None))
+    return result
+
+
 def first_crossing(time, values, level, direction, after=None, name="signal"):
     found = crossings(time, values, level, direction)
     if after is not None:
