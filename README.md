@@ -68,7 +68,7 @@ The project needs these tools:
 
 ## 4 Continuous integration
 
-.ci/run installs make, patch and git from Debian's packages and the Python packages into build/venv, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. The last CI run from a clean clone took 311 s on 8 cores, of which `signoff run` took 244 s for the rows and 47 s for the planted fault. The longest bench run was the start-up bench at fast_hot, 79 s on one thread (87 s in the run before). The figures in section 2 are from these runs, which gave the same figures.
+.ci/run installs make, patch and git from Debian's packages and the Python packages into build/venv, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. The last CI run from a clean clone took 339 s on 8 cores, of which `signoff run` took 274 s for the rows and 48 s for the planted fault. The longest bench run is the start-up bench at fast_hot, 79 to 87 s on one thread over the last three runs. The figures in section 2 are from these runs, which gave the same figures.
 
 ## 5 Documents
 
