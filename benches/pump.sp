@@ -5,7 +5,9 @@ pump bench: charge per cycle, well junctions and gate stress
 * Plates come from 30 ohm sources, about the output impedance of the clock
 * generator's last stage. The falling plate leads the rising one by 0.3 ns,
 * the longest both-low time allowed. VOUT is held through 10 ohm at 0 V, then
-* ramped to -1.2 V at 0.9 us. The run ends with a disable, PB falling alone.
+* ramped to -1.2 V at 0.9 us. EN falls at 1.698 us with PB high, and VOUT is
+* lifted to ground over 0.5 us, as the divider's discharge switch does. PB
+* is held high for 1 us, then falls alone.
 
 * ----------------------------------------------------------------------
 * Supply
@@ -15,7 +17,9 @@ VDD     vdd   0     {vdd}
 * ----------------------------------------------------------------------
 * Enable sequence and plates
 * ----------------------------------------------------------------------
-* PREB low at EN (20 ns), PB up alone at 32 ns, PREB released at 49 ns
+* EN at 20 ns, PREB low at EN, PB up alone at 32 ns, PREB released at 49 ns
+VEN     en_s    0   PWL(0 0  19n 0  21n {vdd}  1697.5n {vdd}  1699.5n 0)
+REN     en_s    en  1k
 VPREB   preb_s  0   PWL(0 {vdd}  20n {vdd}  22n 0  49n 0  51n {vdd})
 RPREB   preb_s  preb  1k
 
@@ -45,29 +49,32 @@ VPB     pb_s  0     PWL(
 + 1250.3n 0  1252.3n {vdd}  1300n {vdd}  1302n 0  1350.3n 0  1352.3n {vdd}
 + 1400n {vdd}  1402n 0  1450.3n 0  1452.3n {vdd}  1500n {vdd}  1502n 0
 + 1550.3n 0  1552.3n {vdd}  1600n {vdd}  1602n 0  1650.3n 0  1652.3n {vdd}
-+ 1700n {vdd}  1702n 0 )
++ 2700n {vdd}  2702n 0 )
 RPB     pb_s  pb    30
 
 * ----------------------------------------------------------------------
 * Output hold
 * ----------------------------------------------------------------------
-VHOLD   hold  0     PWL(0 0  900n 0  1000n -1.2)
+VHOLD   hold  0     PWL(0 0  900n 0  1000n -1.2  1700n -1.2  2200n 0)
 RHOLD   hold  vout  10
 
 * ----------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------
-XPUMP   pa pb preb vout fa fb pwa pwb nwa nwb vdd 0  pump
-XWELL   pwa pwb nwa nwb 0  pumpwell
+XPUMP   pa pb preb en vout fa fb pwa pwb nwa nwb vdd 0  pump
+XWELL   pwa pwb nwa nwb vout 0  pumpwell
 XTANK   vout 0  tank
+
+* Gear integration, because with trapezoidal steps ngspice loses its time
+* step at a clamp n-well at fast_hot, at a place that moves with small
+* changes of the well areas.
+.option method=gear
 
 .control
 set num_threads=1
-save v(vdd) v(vout) v(fa) v(fb) v(pwa) v(pwb) v(nwa) v(nwb) i(vhold)
-* The run stops 1.5 ns into the disable edge. ngspice loses its step at node
-* nwa at 1.7017 us, once the n-well tie to FA has pulled NWA below ground, so
-* only the first part of the disable edge is covered.
-tran 0.05n 1701.5n 0 0.05n
+save v(vdd) v(vout) v(fa) v(fb) v(pwa) v(pwb) v(nwa) v(nwb) v(en) v(pa) v(pb) v(xpump.dis) i(vhold)
+tran 0.05n 3000n 0 0.05n
+write pump.raw v(vdd) v(vout) v(fa) v(fb) v(pwa) v(pwb) v(nwa) v(nwb) v(en) v(pa) v(pb) v(xpump.dis)
 
 * charge over six whole cycles at each output level
 meas tran q0 integ i(vhold) from=275n to=875n

@@ -10,7 +10,7 @@ VDD    vdd      0  {vdd}
 VROW   rowsup   0  {vdd}
 VCLK   clk_src  0  pulse(0 {vdd} 100n 2n 2n 48n 100n)
 RCLK   clk_src  clk 500
-VEN    en_src   0  pwl(0 0 20n 0 22n {vdd})
+VEN    en_src   0  pwl(0 0 2n {vdd})
 REN    en_src   en 1k
 VREFS  ref_src  0  {vref}
 RREF   ref_src  vref 1k
@@ -23,6 +23,9 @@ ILOAD  0 load_in {iload}
 VLOAD  load_in vout 0
 Xrow   rowsup row vout rowsup 0 rowgate
 
+* Settled start
+* The operating point holds VOUT at the setpoint with EN low, and EN rises
+* at once, so the divider's discharge switch acts only during the edge.
 .ic v(vout)=-1.2
 
 * Record length

@@ -59,9 +59,17 @@ XMLSNB shiftb shift  VOUT   VOUT sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4   ad=0.
 * EN high its gate sits at VOUT, so it is off with no negative gate drive.
 XMDIS  VSS    shift  VOUT   VOUT sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* The p-well to deep n-well junction (about 75 fF on VOUT) is left out.
-* The kit's pw2dn diode at area=192 leaks 11 uA at tt and 29 uA at
-* slow_cold under 1.2 V of reverse bias, which is a modelling artefact.
+* p-well to deep n-well junction
+* The p-well at VOUT holds the discharge switch and the level shifter's
+* NMOS, about 12 x 16 um. The kit's pw2dn diode leaks microamps under
+* reverse bias in ngspice, so the card is the pump's, with the kit's
+* junction parameters in the standard diode model.
+DPW     VOUT   VSS    pwell_dnwell  area=192  pj=56
+
+.model pwell_dnwell d level=1 fcs=0.9 is=1.4693e-17 jsw=7.41e-18 n=1.0791
++ cjo={sw_pw_dnw_cj*1e-12} m=0.33982 vj=0.58758
++ cjsw={3.743e-10*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 vjsw=0.5348
++ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=1e-9
 
 * wire loads
 * Estimated wire loads, 1 fF per segment link and a few fF on routed nets.

@@ -4,7 +4,7 @@
 * Diffusion rule for every MOS: ad = as = 0.29 * w um2 and
 * pd = ps = 2 * (w + 0.29) um, one unshared 0.29 um diffusion per side.
 
-.subckt pump PA PB PREB VOUT FA FB PWA PWB NWA NWB VDD VSS
+.subckt pump PA PB PREB EN VOUT FA FB PWA PWB NWA NWB VDD VSS
 
 * ----------------------------------------------------------------------
 * Flying capacitors
@@ -28,6 +28,27 @@ XMPA    FA    FB    VSS   NWA   sky130_fd_pr__pfet_g5v0d10v5  w=30  l=0.5  ad=8.
 XMPB    FB    FA    VSS   NWB   sky130_fd_pr__pfet_g5v0d10v5  w=30  l=0.5  ad=8.7   as=8.7   pd=60.58  ps=60.58
 
 * ----------------------------------------------------------------------
+* Disable level shifter
+* ----------------------------------------------------------------------
+* DIS sits at VOUT while EN is high. While EN is low it sits a diode drop
+* above VOUT, so a tie that it gates joins a p-well only to a flying node
+* below VOUT and never lifts the well above VOUT. The diode is fed from VDD,
+* because VOUT reaches ground while disabled. XCKICK lifts DIS within a
+* nanosecond of HIB rising. The NMOS sit in an isolated p-well at VOUT.
+XLEP    ENB   EN    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5  w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XLEN    ENB   EN    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5  w=0.5   l=0.5  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XLSPA   HIB   EN    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XLSPB   HI    ENB   VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5  w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* long, so that the PMOS win at 3.0 V
+XLSNA   HI    HIB   VOUT  VOUT  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4    ad=0.122  as=0.122  pd=1.42   ps=1.42
+XLSNB   HIB   HI    VOUT  VOUT  sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4    ad=0.122  as=0.122  pd=1.42   ps=1.42
+* about 2 uA into the diode, drawn only while disabled
+XDSU    DIS   HI    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=0.122  as=0.122  pd=1.42   ps=1.42
+XDSR    DIS   DIS   VOUT  VOUT  sky130_fd_pr__nfet_g5v0d10v5  w=4     l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XDSD    DIS   HI    VOUT  VOUT  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCKICK  DIS   HIB   sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+
+* ----------------------------------------------------------------------
 * P-well ties
 * ----------------------------------------------------------------------
 * to the flying node while it transfers
@@ -38,24 +59,33 @@ XTPB1   PWB   FA    FB    PWB   sky130_fd_pr__nfet_g5v0d10v5  w=4   l=0.5  ad=1.
 XTPA2   PWA   FA    VOUT  PWA   sky130_fd_pr__nfet_g5v0d10v5  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
 XTPB2   PWB   FB    VOUT  PWB   sky130_fd_pr__nfet_g5v0d10v5  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* disable tie
-* Gate on VSS, so it conducts once its node falls a threshold below ground.
-* It must stay narrow and long because with |VOUT| above Vtn it also leaks
-* from the clamped node into the p-well every cycle.
-XTPA3   PWA   VSS   FA    PWA   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4  ad=0.122  as=0.122  pd=1.42  ps=1.42
-XTPB3   PWB   VSS   FB    PWB   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=4  ad=0.122  as=0.122  pd=1.42  ps=1.42
+* to the flying node while disabled and below VOUT
+* Off while enabled, since its gate is at VOUT. After a disable the high
+* plate falls alone and takes its node below VOUT while the other node is
+* low, so this tie carries the well down with it.
+XTPA3   PWA   DIS   FA    PWA   sky130_fd_pr__nfet_g5v0d10v5  w=8   l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58
+XTPB3   PWB   DIS   FB    PWB   sky130_fd_pr__nfet_g5v0d10v5  w=8   l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* ----------------------------------------------------------------------
+* Flying node release
+* ----------------------------------------------------------------------
+* While disabled, each flying node is lifted with VOUT as the divider's
+* discharge switch takes VOUT to ground, because the transfer switch stops
+* a threshold below ground. A node left there would turn on the other
+* branch's n-well tie when the last plate falls. Narrow, since while
+* enabled it conducts from VSS for the few hundred picoseconds that a
+* falling node spends below VOUT.
+XRLA    VSS   DIS   FA    PWA   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XRLB    VSS   DIS   FB    PWB   sky130_fd_pr__nfet_g5v0d10v5  w=0.42  l=1  ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * ----------------------------------------------------------------------
 * N-well ties
 * ----------------------------------------------------------------------
 * to the flying node while it is clamped
-XTNA1   NWA   FB    FA    NWA   sky130_fd_pr__pfet_g5v0d10v5  w=6   l=0.5  ad=1.74  as=1.74  pd=12.58  ps=12.58
-XTNB1   NWB   FA    FB    NWB   sky130_fd_pr__pfet_g5v0d10v5  w=6   l=0.5  ad=1.74  as=1.74  pd=12.58  ps=12.58
+XTNA1   NWA   FB    FA    NWA   sky130_fd_pr__pfet_g5v0d10v5  w=12  l=0.5  ad=3.48  as=3.48  pd=24.58  ps=24.58
+XTNB1   NWB   FA    FB    NWB   sky130_fd_pr__pfet_g5v0d10v5  w=12  l=0.5  ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 * to VSS while the flying node is low
-* Four times the tie above. With the plates both low (disable, or the gap of
-* each edge) the tie above also conducts while its node is still at VOUT and
-* pulls the n-well below ground, so this tie must win.
 XTNA2   NWA   FA    VSS   NWA   sky130_fd_pr__pfet_g5v0d10v5  w=24  l=0.5  ad=6.96  as=6.96  pd=48.58  ps=48.58
 XTNB2   NWB   FB    VSS   NWB   sky130_fd_pr__pfet_g5v0d10v5  w=24  l=0.5  ad=6.96  as=6.96  pd=48.58  ps=48.58
 
@@ -67,20 +97,5 @@ XTNB2   NWB   FB    VSS   NWB   sky130_fd_pr__pfet_g5v0d10v5  w=24  l=0.5  ad=6.
 * n-well. These sit in a separate n-well on VDD.
 XPRA    NWA   PREB  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=0.5  ad=0.58  as=0.58  pd=4.58   ps=4.58
 XPRB    NWB   PREB  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=0.5  ad=0.58  as=0.58  pd=4.58   ps=4.58
-
-* ----------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------
-CWFA    FA    VSS   10f
-CWFB    FB    VSS   10f
-CWVO    VOUT  VSS   10f
-CWPWA   PWA   VSS   3f
-CWPWB   PWB   VSS   3f
-CWNWA   NWA   VSS   3f
-CWNWB   NWB   VSS   3f
-CWPRE   PREB  VSS   3f
-* bottom plate of each MIM to substrate plus its wire
-CWPA    PA    VSS   40f
-CWPB    PB    VSS   40f
 
 .ends pump

@@ -7,25 +7,37 @@ import numpy as np
 
 from negrail.rawfile import signal
 from negrail.report import run
-from negrail.waveform import MeasurementError, burst_starts, time_average, window
+from negrail.waveform import MeasurementError, burst_groups, half_drift, time_average, window
 
 SETTLE = 2e-6
 CLOCK_PERIOD = 100e-9
 
+# The clock gate passes at most every second cycle once armed, so pulses two
+# clock periods apart still belong to one burst.
+BURST_GAP = 2.5 * CLOCK_PERIOD
+
+# Largest change of the mean between the two halves of a window
+DRIFT_LIMIT = 5e-3
+
+
+def burst_list(time, gclk, vdd):
+    """(start, pumped cycles) of every burst of GCLK pulses."""
+    return burst_groups(time, gclk, vdd / 2, BURST_GAP)
+
 
 def bursts(time, gclk, vdd):
-    """Start of every burst: a GCLK rise after more than one quiet clock period."""
-    return burst_starts(time, gclk, vdd / 2, 1.5 * CLOCK_PERIOD)
+    """Start of every burst of GCLK pulses."""
+    return np.array([start for start, _ in burst_list(time, gclk, vdd)])
 
 
-def ripple_periods(time, gclk, vdd, settle=SETTLE):
-    """Start and stop of the whole ripple periods after settle."""
-    starts = bursts(time, gclk, vdd)
-    starts = starts[starts >= settle]
-    if starts.size < 2:
+def settled(time, vout, starts, name):
+    """Drift of the mean over whole ripple periods, which must stay within DRIFT_LIMIT."""
+    drift = half_drift(time, vout, starts)
+    if abs(drift) > DRIFT_LIMIT:
         raise MeasurementError(
-            f"{starts.size} burst starts after {settle * 1e6:g} us, two are needed for a whole period")
-    return starts[0], starts[-1], starts.size - 1
+            f"{name} still drifts: the mean moves {drift * 1e3:+.2f} mV between its halves "
+            f"({starts[0] * 1e6:.3f} to {starts[-1] * 1e6:.3f} us), more than {DRIFT_LIMIT * 1e3:g} mV")
+    return drift
 
 
 def measure(record):
@@ -38,7 +50,15 @@ def measure(record):
     fa = signal(record, "v(fa)")
     fb = signal(record, "v(fb)")
 
-    start, stop, periods = ripple_periods(time, gclk, float(np.median(vdd)))
+    found = [(start, cycles) for start, cycles in burst_list(time, gclk, float(np.median(vdd)))
+             if start >= SETTLE]
+    if len(found) < 3:
+        raise MeasurementError(
+            f"{len(found)} bursts after {SETTLE * 1e6:g} us, three are needed for two whole periods")
+    starts = np.array([start for start, _ in found])
+    start, stop = starts[0], starts[-1]
+    drift = settled(time, vout, starts, "the ripple window")
+
     _, samples = window(time, vout, start, stop)
     supply = time_average(time, idd, start, stop)
     load = time_average(time, iload, start, stop)
@@ -54,7 +74,9 @@ def measure(record):
         "idd_ua": supply * 1e6,
         "efficiency_pct": 100 * load / supply,
         "gate_stress_v": stress,
-        "periods": periods,
+        "long_bursts": sum(1 for _, cycles in found[:-1] if cycles > 1),
+        "drift_mv": drift * 1e3,
+        "periods": len(starts) - 1,
         "window_us": (stop - start) * 1e6,
     }
 

@@ -7,7 +7,7 @@ import numpy as np
 
 from negrail.rawfile import signal
 from negrail.report import run
-from negrail.rail import SETTLE, bursts
+from negrail.rail import SETTLE, bursts, settled
 from negrail.waveform import MeasurementError, pulses, time_average, trailing_average, window
 
 AVERAGE_SPAN = 0.5e-6
@@ -34,8 +34,9 @@ def measure(record):
 
     first_rise = pulses[0][0]
     prior = starts[(starts >= SETTLE) & (starts < first_rise)]
-    if prior.size < 2:
-        raise MeasurementError(f"{prior.size} burst starts before the first step, two are needed")
+    if prior.size < 3:
+        raise MeasurementError(f"{prior.size} burst starts before the first step, three are needed")
+    drift = settled(time, vout, prior, "the prior window")
     prior_mean = time_average(time, vout, prior[0], prior[-1])
     period = (prior[-1] - prior[0]) / (prior.size - 1)
 
@@ -61,6 +62,7 @@ def measure(record):
 
     return {
         "prior_mean": prior_mean,
+        "prior_drift_mv": drift * 1e3,
         "excursion_mv": max(excursions) * 1e3,
         "recovery_us": max(recoveries) * 1e6,
         "steps": len(pulses),

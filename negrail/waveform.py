@@ -88,10 +88,32 @@ def settle_time(time, values, low, high, start, stop):
     return entry - start
 
 
+def burst_groups(time, clock, threshold, gap):
+    """(start, pulse count) of each group of rising clock edges no more than gap apart."""
+    groups = []
+    last = None
+    for rise in crossings(time, clock, threshold, "rise"):
+        if last is not None and rise - last <= gap:
+            groups[-1][1] += 1
+        else:
+            groups.append([rise, 1])
+        last = rise
+    return [(start, count) for start, count in groups]
+
+
 def burst_starts(time, clock, threshold, gap):
-    """Rising clock edges that follow at least gap of quiet."""
-    rises = crossings(time, clock, threshold, "rise")
-    if rises.size == 0:
-        return rises
-    keep = np.concatenate(([True], np.diff(rises) > gap))
-    return rises[keep]
+    """Rising clock edges that follow more than gap of quiet."""
+    return np.array([start for start, _ in burst_groups(time, clock, threshold, gap)])
+
+
+def half_drift(time, values, starts):
+    """Mean over the later half of the periods between starts, less the mean over the earlier half.
+
+    With an odd number of periods the middle one belongs to neither half.
+    """
+    periods = len(starts) - 1
+    if periods < 2:
+        raise MeasurementError(f"{periods} whole periods, two are needed to judge drift")
+    earlier = time_average(time, values, starts[0], starts[periods // 2])
+    later = time_average(time, values, starts[(periods + 1) // 2], starts[-1])
+    return later - earlier

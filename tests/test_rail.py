@@ -64,3 +64,25 @@ def test_main_fails_on_missing_signal(raw):
     record = rail_record()
     del record["i(idd)"]
     assert rail.main([str(raw(record))]) == 1
+
+
+# The window runs from the burst at 2.05 us to the one at 12.05 us, ten
+# periods, so a drift of slope s moves the mean by s * 5 us between halves.
+@pytest.mark.parametrize("slope, expected_mv", [(0.6e3, 3.0), (-0.8e3, -4.0)])
+def test_small_drift_is_measured(slope, expected_mv):
+    figures = rail.measure(rail_record(slope=slope))
+    assert figures["drift_mv"] == pytest.approx(expected_mv, abs=0.05)
+
+
+@pytest.mark.parametrize("slope", [1.2e3, -1.2e3])
+def test_drifting_record_fails(raw, capsys, slope):
+    assert rail.main([str(raw(rail_record(slope=slope)))]) == 1
+    assert "still drifts" in capsys.readouterr().err
+
+
+def test_pass_skip_pass_bursts_are_counted():
+    # Second pulses two clock periods later extend a burst, three periods later they start one.
+    record = rail_record(seconds=((3, 200e-9), (5, 200e-9), (7, 300e-9), (1, 200e-9)))
+    figures = rail.measure(record)
+    assert figures["long_bursts"] == 2
+    assert figures["periods"] == 11

@@ -34,3 +34,15 @@ def test_no_recovery_before_the_next_step_fails(raw):
 def test_row_that_never_switches_fails(raw):
     record = step_record(())
     assert step.main([str(raw(record))]) == 1
+
+
+def test_drifting_prior_window_fails(raw, capsys):
+    # Four prior periods with halves 2 us apart: 6 mV of drift
+    assert step.main([str(raw(step_record(slope=3e3)))]) == 1
+    assert "prior window still drifts" in capsys.readouterr().err
+
+
+def test_settled_prior_window_reports_its_drift():
+    figures, _ = step.measure(step_record(slope=1e3))
+    # Prior bursts at 2.05 to 6.05 us: four periods, halves 2 us apart
+    assert figures["prior_drift_mv"] == pytest.approx(2.0, abs=0.02)

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from negrail.waveform import (MeasurementError, burst_starts, crossings, first_crossing,
+from negrail.waveform import (MeasurementError, burst_groups, burst_starts, crossings, first_crossing, half_drift,
                               settle_time, time_average, trailing_average)
 from waveforms import clock_bursts
 
@@ -74,3 +74,24 @@ def test_burst_starts_skip_cycles_inside_a_burst():
     time = np.arange(0, 3e-6, 1e-9)
     clock = clock_bursts(time, [0.1e-6, 0.2e-6, 1.1e-6, 2.3e-6])
     assert burst_starts(time, clock, 1.65, 150e-9) == pytest.approx([0.1e-6, 1.1e-6, 2.3e-6], abs=2e-9)
+
+
+def test_burst_groups_count_pulses_within_the_gap():
+    time = np.arange(0, 3e-6, 1e-9)
+    clock = clock_bursts(time, [0.1e-6, 0.3e-6, 0.5e-6, 1.1e-6, 1.4e-6, 2.3e-6])
+    groups = burst_groups(time, clock, 1.65, 250e-9)
+    assert [count for _, count in groups] == [3, 1, 1, 1]
+    assert [start for start, _ in groups] == pytest.approx([0.1e-6, 1.1e-6, 1.4e-6, 2.3e-6], abs=2e-9)
+
+
+@pytest.mark.parametrize("starts, expected", [([0, 1, 2], 1.0), ([0, 1, 2, 3], 2.0), ([0, 1, 2, 3, 4], 2.0)])
+def test_half_drift_of_a_ramp(starts, expected):
+    time = np.linspace(0, 4, 4001)
+    assert half_drift(time, time, np.array(starts, dtype=float)) == pytest.approx(expected, abs=1e-6)
+    assert half_drift(time, -time, np.array(starts, dtype=float)) == pytest.approx(-expected, abs=1e-6)
+
+
+def test_half_drift_needs_two_periods():
+    time = np.linspace(0, 4, 401)
+    with pytest.raises(MeasurementError):
+        half_drift(time, time, np.array([0.0, 1.0]))

@@ -16,11 +16,14 @@ def clock_bursts(time, starts, width=50e-9, edge=2e-9):
     return clock
 
 
-def rail_record(stress_pair="fa_fb"):
+def rail_record(stress_pair="fa_fb", slope=0.0, seconds=()):
+    """Sawtooth rail with a burst every 1 us; slope adds a drift in V/s, and
+    each burst start listed in seconds gets a second pulse a given time later."""
     time = np.arange(0, 13e-6, 1e-9)
     starts = np.arange(0.05e-6, 13e-6, 1e-6)
     phase = ((time - 0.05e-6) / 1e-6) % 1
-    vout = -1.21 + 0.02 * phase
+    vout = -1.21 + 0.02 * phase + slope * time
+    pulses = list(starts) + [starts[index] + later for index, later in seconds]
     swing = np.where((time // 100e-9) % 2 == 0, 1.0, -1.0)
     if stress_pair == "fa_fb":
         fa, fb = 2.0 * swing, -2.0 * swing
@@ -29,7 +32,7 @@ def rail_record(stress_pair="fa_fb"):
     return {
         "time": time,
         "v(vout)": vout,
-        "v(gclk)": clock_bursts(time, starts),
+        "v(gclk)": clock_bursts(time, pulses),
         "v(vdd)": np.full_like(time, VDD),
         "i(idd)": np.full_like(time, 25e-6),
         "i(iload)": np.full_like(time, 10e-6),
@@ -68,11 +71,11 @@ def blip(time, centre, height, width=20e-9):
     return height * np.clip(1 - np.abs(time - centre) / width, 0, None)
 
 
-def step_record(pulses=((6.2e-6, 50e-3, 1.0e-6), (12.3e-6, 80e-3, 0.6e-6))):
-    """Flat rail with rectangular excursions after each row-gate fall."""
+def step_record(pulses=((6.2e-6, 50e-3, 1.0e-6), (12.3e-6, 80e-3, 0.6e-6)), slope=0.0):
+    """Flat rail with rectangular excursions after each row-gate fall; slope adds a drift in V/s."""
     time = np.arange(0, 20e-6, 2e-9)
     starts = np.arange(0.05e-6, 20e-6, 1e-6)
-    vout = np.full_like(time, -1.2)
+    vout = -1.2 + slope * time
     row = np.full_like(time, -1.2)
     for rise, height, length in pulses:
         fall = rise + 0.3e-6
