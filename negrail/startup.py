@@ -44,21 +44,36 @@ def enable_windows(time, enable, vdd):
 
 
 def measure(record):
+    """Figures, the junction that set the worst bias, and a note for each enable that never settles.
+
+    An enable that never settles gives no settling figure, so its row goes
+    unmeasured and fails, while the junction figure is still reported.
+    """
     time = signal(record, "time")
     vout = signal(record, "v(vout)")
-    settles = [settle_time(time, vout, SETPOINT - BAND, SETPOINT + BAND, rise, fall)
-               for rise, fall in enable_windows(time, signal(record, "v(en)"), signal(record, "v(vdd)"))]
+    settles, unsettled = [], []
+    windows = enable_windows(time, signal(record, "v(en)"), signal(record, "v(vdd)"))
+    for number, (rise, fall) in enumerate(windows, start=1):
+        try:
+            settles.append(settle_time(time, vout, SETPOINT - BAND, SETPOINT + BAND, rise, fall))
+        except MeasurementError as error:
+            settles.append(None)
+            unsettled.append(f"enable {number} does not settle: {error}")
     bias, (anode, cathode) = junction_bias(record)
-    figures = {"t_settle_us": max(settles) * 1e6, "junction_fwd_v": bias}
+
+    figures = {"junction_fwd_v": bias}
+    if not unsettled:
+        figures["t_settle_us"] = max(settles) * 1e6
     for number, settle in enumerate(settles, start=1):
-        figures[f"t_settle_{number}_us"] = settle * 1e6
-    return figures, f"{anode} over {cathode}"
+        if settle is not None:
+            figures[f"t_settle_{number}_us"] = settle * 1e6
+    return figures, f"{anode} over {cathode}", unsettled
 
 
 def main(argv=None):
     def with_notes(record):
-        figures, junction = measure(record)
-        return figures, [f"worst junction: {junction}"]
+        figures, junction, unsettled = measure(record)
+        return figures, [f"worst junction: {junction}"] + unsettled
     return run("startup", "startup.raw", with_notes, argv)
 
 
