@@ -15,7 +15,6 @@ The bias current is (VDD − Vsg)/R, and it changes by a factor of 2.9 between s
 
 ## Present state
 
-The first cut has been replaced by a peaking-current bias and a cascoded second stage, recorded as attempt 3 in the comparator delay attempts. The comparator testbench gives 121 ns at tt, 150 ns at slow_cold, 99 ns at fast_hot and 111 ns at ff, 3.0 V, 85 °C, with 1.87 µA at fast_hot. The delay is still not met, and the falling edge is now the worse one.
-
+The design is now attempt 10 of the comparator delay attempts. Its split output stage with a floor on yl brings the falling edge to 88 ns at tt, 97 ns at slow_cold and 82 ns at fast_hot, inside the 138 ns that one-cycle bursts need with at least 41 ns left for layout. The rising edge is the worse one, 141 ns at tt, 191 ns at slow_cold and 114 ns at fast_hot (comparator testbench, signoff). The delay row is still not met.
 
 Every figure in this note is from the schematic with estimated wire loads, from the bench runs that it names (`signoff sim` or plain ngspice on a copy of the bench deck where it says so).
