@@ -14,31 +14,45 @@ REN   en_src en 1k
 * REQ falls mid-high in cycles 4 and 10, rises mid-high in cycle 12,
 * pulses inside a low phase (1460 ns), across a rising edge (1600 ns)
 * and inside a high phase (1820 ns). REQ is still low when EN rises
-* again at 2541 ns, and that low must not arm the skip rule.
+* again at 2541 ns, and that low must not arm the skip rule. From 2900 ns
+* REQ asks for one cycle in three, as the loop does at 20 uA, for the
+* supply current.
 VREQ  req_src 0 PWL(0 {vdd} 430n {vdd} 432n 0 580n 0 582n {vdd}
 + 1030n {vdd} 1032n 0 1225n 0 1227n {vdd} 1330n {vdd} 1332n 0
 + 1460n 0 1462n {vdd} 1490n {vdd} 1492n 0
 + 1580n 0 1582n {vdd} 1620n {vdd} 1622n 0
 + 1820n 0 1822n {vdd} 1840n {vdd} 1842n 0
-+ 1950n 0 1952n {vdd} 2380n {vdd} 2382n 0 2578n 0 2580n {vdd})
++ 1950n 0 1952n {vdd} 2380n {vdd} 2382n 0 2578n 0 2580n {vdd}
++ 2840n {vdd} 2842n 0
++ 2920n 0 2922n {vdd} 3040n {vdd} 3042n 0
++ 3220n 0 3222n {vdd} 3340n {vdd} 3342n 0
++ 3520n 0 3522n {vdd} 3640n {vdd} 3642n 0
++ 3820n 0 3822n {vdd} 3940n {vdd} 3942n 0
++ 4120n 0 4122n {vdd} 4240n {vdd} 4242n 0
++ 4420n 0 4422n {vdd} 4540n {vdd} 4542n 0
++ 4720n 0 4722n {vdd} 4840n {vdd} 4842n 0
++ 5020n 0 5022n {vdd} 5140n {vdd} 5142n 0
++ 5320n 0 5322n {vdd} 5440n {vdd} 5442n 0
++ 5620n 0 5622n {vdd} 5740n {vdd} 5742n 0)
 RREQ  req_src req 1k
 
 * ---- device under test ---------------------------------------------
 XDUT  clk en req gclk vdd 0 clkgate
 
-* clkgen's GCLK input gates and route
-CGCLK gclk 0 15f
+* clkgen's GCLK input, two 0.42 um gates (2 fF), and 6 fF of route
+CGCLK gclk 0 8f
 
-.tran 0.05n 2900n
+.tran 0.05n 5950n
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(gclk) i(vdd)
+save v(vdd) v(clk) v(gclk) v(req) i(vdd)
 run
+write g.raw v(clk) v(gclk) v(req) i(vdd)
 let half = v(vdd)[0]/2
 
 * ---- passed cycles against the expected pattern ----------------------
-compose expect values 1 1 1 1 0 1 0 1 0 1 0 0 1 0 0 1 0 0 0 1 0 1 0 0 0 1 1 1
+compose expect values 1 1 1 1 0 1 0 1 0 1 0 0 1 0 0 1 0 0 0 1 0 1 0 0 0 1 1 1 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0
 let ncycle = length(expect)
 let errors = 0
 let passed = 0
@@ -83,9 +97,9 @@ let width_min_ns = wmin*1e9
 meas tran tclk  when v(clk)=half rise=2
 meas tran tgclk when v(gclk)=half rise=1
 let clk_to_gclk_ns = (tgclk - tclk)*1e9
-meas tran iall avg i(vdd) from=106n to=2406n
-meas tran iblk avg i(vdd) from=1846n to=1946n
-let idd_ua = -iall*1e6
+meas tran iloop avg i(vdd) from=2900n to=5900n
+meas tran iblk  avg i(vdd) from=1846n to=1946n
+let idd_ua = -iloop*1e6
 let idd_blocked_ua = -iblk*1e6
 
 echo "runts = $&runts"

@@ -8,7 +8,8 @@ VDD   vdd 0 {vdd}
 VEN   en_src 0 PWL(0 0 100n 0 102n {vdd} 1480n {vdd} 1482n 0)
 REN   en_src en 1k
 
-* 10 MHz clock with a 3 ns runt at 1205 ns and a 12 ns pulse at 1305 ns
+* 10 MHz clock with a 3 ns runt at 1205 ns and a 12 ns pulse at 1305 ns.
+* GCLK stays low after EN falls, as the clock gate grounds it.
 VGCLK gclk_src 0 PWL(
 + 0n 0  5n 0  7n {vdd}  53n {vdd}  55n 0  105n 0
 + 107n {vdd}  153n {vdd}  155n 0  205n 0  207n {vdd}  253n {vdd}
@@ -20,11 +21,12 @@ VGCLK gclk_src 0 PWL(
 + 1007n {vdd}  1053n {vdd}  1055n 0  1105n 0  1107n {vdd}  1153n {vdd}
 + 1155n 0  1205n 0  1207n {vdd}  1208n {vdd}  1210n 0  1305n 0
 + 1307n {vdd}  1313n {vdd}  1315n 0  1405n 0  1407n {vdd}  1453n {vdd}
-+ 1455n 0  1505n 0  1507n {vdd}  1553n {vdd}  1555n 0 )
++ 1455n 0 )
 RGCLK gclk_src gclk 500
 
 * ---- device under test ---------------------------------------------
-XDUT  gclk en pa pb preb vdd 0 clkgen
+XDUT  gclk en pda pdb preb vdd 0 clkgen
+XDRV  pda pdb pa pb vdd 0 platedrv
 
 * ---- pump stand-in --------------------------------------------------
 * Each plate drives a 1.8 pF MIM whose top node sees 0.6 pF of switch
@@ -46,7 +48,7 @@ RFB   fb 0 100meg
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.run) v(xdut.filt) v(xdut.ckg) v(xdut.ckd) v(pa) v(pb) v(preb) v(en) v(gclk) i(vdd) i(vla) i(vlb)
+save v(vdd) v(pa) v(pb) v(preb) v(en) v(gclk) i(vdd) i(vla) i(vlb)
 run
 let half = v(vdd)[0]/2
 let top  = 0.9*v(vdd)[0]
@@ -68,85 +70,32 @@ echo "preb_release_ns = $&preb_release_ns"
 echo "preb_fall_ns = $&preb_fall_ns"
 echo "first_pa_after_preb_ns = $&first_pa_after_preb_ns"
 
-* ---- plate edges -----------------------------------------------------
-meas tran ta10 when v(pa)=low rise=3
-meas tran ta90 when v(pa)=top rise=3
-meas tran tf90 when v(pa)=top fall=3
-meas tran tf10 when v(pa)=low fall=3
-let pa_rise_ns = (ta90 - ta10)*1e9
-let pa_fall_ns = (tf10 - tf90)*1e9
+* ---- latency ------------------------------------------------------------
 meas tran tg2 when v(gclk)=half rise=3
 meas tran tpa2 when v(pa)=half rise=2
 let gclk_to_pa_ns = (tpa2 - tg2)*1e9
 echo "gclk_to_pa_ns = $&gclk_to_pa_ns"
-echo "pa_rise_ns = $&pa_rise_ns"
-echo "pa_fall_ns = $&pa_fall_ns"
 
-* ---- dead time over every edge ---------------------------------------
-* count PA rises from the sampled waveform, then time each pair of edges
+* ---- plate pulses ------------------------------------------------------
 let above = v(pa) gt half
 let n = length(above)
 let rises = above[1,n-1] - above[0,n-2]
 let nrise = mean(rises gt 0.5)*(n-1)
 echo "pa_pulses = $&nrise"
-let dmin = 1
-let dmax = -1
-let d1min = 1
-let d2min = 1
-let k = 1
-while k le nrise
-  meas tran tar when v(pa)=half rise=$&k
-  meas tran tbf when v(pb)=half fall=$&k
-  meas tran taf when v(pa)=half fall=$&k
-  let kb = k + 1
-  meas tran tbr when v(pb)=half rise=$&kb
-  let d1 = (tar - tbf)*1e9
-  let d2 = (tbr - taf)*1e9
-  if d1 lt d1min
-    let d1min = d1
-  end
-  if d2 lt d2min
-    let d2min = d2
-  end
-  if d1 lt dmin
-    let dmin = d1
-  end
-  if d2 lt dmin
-    let dmin = d2
-  end
-  if d1 gt dmax
-    let dmax = d1
-  end
-  if d2 gt dmax
-    let dmax = d2
-  end
-  let k = k + 1
-end
-echo "dead_min_ns = $&dmin"
-echo "dead_max_ns = $&dmax"
-echo "dead_rise_min_ns = $&d1min"
-echo "dead_fall_min_ns = $&d2min"
 
 * ---- disable with PB high ------------------------------------------
+* PB holds for about 1 us after EN falls, so it stays high to the end here.
+* The lone PB fall is measured by the clkgen_off bench.
 meas tran pa_off   max v(pa) from=1482n to=1560n
+meas tran pb_held  min v(pb) from=1482n to=1560n
 meas tran preb_off min v(preb) from=1482n to=1560n
-meas tran t_enoff  when v(en)=half fall=1
-meas tran t_pboff  when v(pb)=half fall=last
-let pb_off_ns = (t_pboff - t_enoff)*1e9
 echo "pa_max_off_v = $&pa_off"
+echo "pb_min_held_v = $&pb_held"
 echo "preb_min_off_v = $&preb_off"
-echo "pb_off_ns = $&pb_off_ns"
 
 * ---- supply current over eight whole cycles ---------------------------
 meas tran iavg avg i(vdd) from=400n to=1200n
-let ila = abs(i(vla))
-let ilb = abs(i(vlb))
-meas tran iloada avg ila from=400n to=1200n
-meas tran iloadb avg ilb from=400n to=1200n
 let idd_ua = -iavg*1e6
-let iplate_ua = (iloada + iloadb)/2*1e6
-let idd_path_ua = idd_ua - iplate_ua
 echo "idd_ua = $&idd_ua"
-echo "idd_path_ua = $&idd_path_ua"
 .endc
 .end

@@ -5,11 +5,12 @@
 
 * Loop control
 Xgate   CLK EN REQ GCLK VDD VSS                       clkgate
-Xclock  GCLK EN PA PB PREB VDD VSS                    clkgen
+Xclock  GCLK EN PDA PDB PREB VDD VSS                  clkgen
+Xplate  PDA PDB PA PB VDD VSS                         platedrv
 
 * Pump, wells and tank
-Xpump   PA PB PREB VOUT FA FB PWA PWB NWA NWB VDD VSS pump
-Xwells  PWA PWB NWA NWB VSS                           pumpwell
+Xpump   PA PB PREB EN VOUT FA FB PWA PWB NWA NWB VDD VSS pump
+Xwells  PWA PWB NWA NWB VOUT VSS                      pumpwell
 Xtank   VOUT VSS                                      tank
 
 * Sense
