@@ -5,11 +5,11 @@ PYTHON_SYSTEM ?= python3
 VENV          := build/venv
 PYTHON        := $(VENV)/bin/python
 LOAD          ?= 10e-6
-CELLS_DRAWN   := $(patsubst layout/%.py,%,$(filter-out layout/render.py,$(wildcard layout/*.py)))
+CELLS_DRAWN   := $(patsubst layout/%.py,%,$(filter-out layout/render.py layout/layers.py,$(wildcard layout/*.py)))
 RUN           := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
 CROSSING_CORNERS := slow_cold_high_supply,fast_hot_low_supply,slow_cold_low_rc,fast_hot_high_rc
-CROSSING_BENCHES ?= clkgate clkgen platedrv clockpump pump comparator comparator_loop divider
+CROSSING_BENCHES ?= clkgate clkgen clkgen_off platedrv clockpump pump comparator comparator_loop divider
 
 .PHONY: venv gds rail test signoff crossings cases ci
 

@@ -28,10 +28,14 @@ Xrow   rowsup row vout rowsup 0 rowgate
 * at once, so the divider's discharge switch acts only during the edge.
 .ic v(vout)=-1.2
 
+* Gear integration, because with trapezoidal steps the output at fast_hot
+* runs away below -5 V within a few microseconds, which no circuit here can do.
+.option method=gear
+
 * Record length
 * At no load the ripple period nears 10 us, so the record is longer to
-* hold at least two whole periods after the 2 us of settling.
-.param tstop = {iload < 1u ? 30u : 18u}
+* hold at least two whole periods after the 6 us of settling.
+.param tstop = {iload < 1u ? 34u : 22u}
 .csparam tstop = {tstop}
 
 .control

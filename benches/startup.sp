@@ -23,6 +23,10 @@ ILOAD  0 load_in pwl(0 0 1u 0 1.1u {iload})
 VLOAD  load_in vout 0
 Xrow   rowsup row vout rowsup 0 rowgate
 
+* Gear integration, because with trapezoidal steps the lone plate fall after
+* the disable hold drives VOUT to -18 V at fast_hot, which no circuit here can do.
+.option method=gear
+
 .control
 set num_threads=1
 save v(vout) v(vdd) v(en) v(xrail.fa) v(xrail.fb) v(xrail.pwa) v(xrail.pwb) v(xrail.nwa) v(xrail.nwb)

@@ -12,7 +12,7 @@ row-gate steps at four phases of the ripple
 * phases. The phase that each step met is printed by the measurement.
 .param period = {300p * 25m / (iload + 1u)}
 .param prior  = {max(3u, 3 * period)}
-.param t1     = {2u + prior}
+.param t1     = {6u + prior}
 .param t2     = {t1 + 2.5u}
 .param t3     = {t2 + 2.5u + 0.25 * period}
 .param t4     = {t3 + 2.5u + 0.50 * period}
@@ -44,6 +44,10 @@ VCTL   ctl 0 pwl(0 {vdd}
 + {t4} {vdd} {t4+2n} 0 {t4+300n} 0 {t4+302n} {vdd})
 BROW   row_in 0 v = v(vout) + v(ctl) * (v(rowsup) - v(vout)) / v(rowsup)
 Xrow   row_in row vout rowsup 0 rowgate
+
+* Gear integration, because with trapezoidal steps the output at fast_hot
+* runs away below -5 V within a few microseconds, which no circuit here can do.
+.option method=gear
 
 * Settled start
 * The operating point holds VOUT at the setpoint with EN low, and EN rises

@@ -5,7 +5,7 @@ Negative rail: design review record
 1 Findings
 ==========
 
-The plan was reviewed before design by reading alone, in passes that had no part in writing it. Each finding below names its failing case, its severity, the fix taken into the plan, and the bench or run that covers it, with its result in the last run of ``signoff run signoff/negrail.toml``. Every result is from the schematic with estimated wire loads, because nothing is drawn yet.
+The plan was reviewed before design by reading alone, in passes that had no part in writing it. Each finding below names its failing case, its severity, the fix taken into the plan, and the bench or run that covers it, with its result in the last run of ``signoff run signoff/negrail.toml``. The pump and the plate drivers are simulated from their extracted layouts (capacitance only), and the other blocks from their schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -22,19 +22,19 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Blocks efficiency
      - The plates switch together, never both high and both low for at most 0.3 ns at the 50 % points. A fast transfer switch bounds the gate stress instead.
      - clkgen bench (rows plate_dead_min, plate_dead_max); rail gate_stress row; efficiency row
-     - Dead time 0.08 to 0.19 ns, met. Gate stress 2.14 V at worst, met. Efficiency 40.8 to 61.2 %, open.
+     - Dead time 0.083 to 0.300 ns (platedrv bench), met. Gate stress 2.26 V at worst, met. Efficiency 69.7 to 78.6 %, met.
    * - DR2
      - Start-up at slow_cold and 10 µA takes 9.8 to 12.2 µs, because a transfer stops a threshold short while VOUT is near ground and a load running before EN starts VOUT above ground.
      - Blocks start-up
      - C_F 1.8 pF and 300 pF tank, wells tied to the transferring node, 0.25 µs to the first cycle.
      - startup row at every corner; pump bench charge per cycle (pump_charge row)
-     - Start-up 4.4 to 7.5 µs, met. Charge 6.65 to 6.82 pC at tt and slow_cold. The pump bench stops at fast_hot (open).
+     - Start-up 4.2 to 6.5 µs, met. Charge 6.79 to 7.02 pC at every corner, met.
    * - DR3
      - Well ties gated by the fixed terminal conduct only a threshold late, so the p-well reaches 0.55 to 0.8 V forward on every falling edge.
      - Blocks junction
      - Tie to the flying node gated by the other flying node, like the main switch, and k below 0.2.
      - junction row at every corner; fault with the wells tied to VSS
-     - Junction 0.36 to 0.45 V, open. The fault is not built, because the row does not pass yet.
+     - Junction 0.28 to 0.47 V, open, now set by the enables with VOUT near ground (see the junction attempts). The fault is written as a patch but not planted, because the row does not pass yet.
    * - DR4
      - A 2 µs supply ramp with EN low lifts a floating p-well through a deep n-well at VDD, 0.44 to 0.61 V forward.
      - Blocks junction
@@ -46,19 +46,19 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Blocks ripple and recovery
      - REQ falls at least 5 ns before the next CLK rise at an overdrive of S/4 − h, with h at most 1.5 mV. Steps at four phases. clkgen keeps its timing on a runt GCLK pulse.
      - comparator bench (rows comparator_delay, comparator_delay_low_supply, comparator_hysteresis); ripple, step_excursion and step_recovery rows at 0 and 20 µA
-     - Delay 99 to 150 ns, open. Hysteresis 0.59 to 0.98 mV, met. Ripple 34.7 to 49.9 mV, met. Step rows met except at slow_cold and 20 µA, where the output does not recover within the bench's window (open).
+     - Delay 114 to 191 ns, open. Hysteresis 0.62 to 0.95 mV, met. Ripple 22.1 to 28.0 mV, met. Excursion 35.6 to 46.3 mV and recovery 0 to 0.76 µs, met at every corner and load.
    * - DR6
      - With the enable switch at the VREF end and EN low, the top leg falls towards VOUT and forward-biases the switch's n+ by 0.57 V.
      - Substrate injection
      - EN low switches the reference end from VREF to VSS.
      - startup bench with its second enable after a disable; junction row; divider bench junction figure
-     - Divider well 0.011 to 0.014 V, met. Second enable settles in 5.2 µs at tt.
+     - Divider well 0.011 to 0.014 V, met. Second enable settles in 4.2 to 6.5 µs.
    * - DR7
      - At fast_hot the comparator draws about 3 µA and the budget leaves 60.2 % efficiency.
      - Margin
      - Comparator bias at most 2 µA at fast_hot. Clock path at most 0.11·C_F switched per phase.
      - efficiency row at every corner; comparator supply current
-     - Comparator 1.87 µA at fast_hot. Efficiency open (see DR1).
+     - Comparator 1.97 µA at fast_hot on its bench and 2.43 µA in the rail at 20 µA. Efficiency 69.7 % at fast_hot, met.
    * - DR8
      - About 61 long transients and 20 block benches take 17 minutes on 8 cores, 26 minutes extracted.
      - Margin
@@ -84,7 +84,7 @@ A second reading of the plan found three more cases. Each held for the plan and 
      - The first plate edge after enable raises PB alone while every node sits at 0 V. The clamp n-well of FB floats and follows by only k, so its junction is driven towards 0.9 V.
      - PMOS switches charge both clamp n-wells to VDD while PREB is low. clkgen pulls PREB low as EN rises, raises PB alone 10 to 15 ns later and releases PREB 10 to 20 ns after PB is high.
      - pump bench (row pump_enable_junction); clkgen bench (pb_lead_ns, preb_release_ns); startup junction row
-     - In the startup run at tt the first lone PB edge leaves every junction within 0.08 V. The pump bench junction figure is 0.50 to 0.53 V, set by the disable edge (R4), so its row is open.
+     - In the startup run at tt the first lone PB edge leaves every junction within 0.08 V. The pump bench junction figure is 0.29 to 0.42 V, now set by its start phase with VOUT held at 0 V, so its row is open (see the junction attempts).
    * - R2
      - After a row-gate step at fast_hot and 0 µA, the second cycle of a burst leaves only 1.5 mV of overdrive, the burst runs a third cycle and the output returns only at the divider's 4.5 mV/µs.
      - Once REQ has first fallen after EN, the clock gate passes at most every second cycle, so REQ is taken on the whole output step. A third latch keeps the comparator's low output during its wake-up from setting that rule.
@@ -97,11 +97,76 @@ A second reading of the plan found three more cases. Each held for the plan and 
      - VOUT rises 9.5 to 11.6 mV with 20 µA in, met.
    * - R4
      - At disable the high plate falls alone. Its flying node falls a threshold below VOUT before the tie gated by the other node conducts, so the p-well reaches 0.56 V forward. A tie gated by VSS conducts in every clamp phase once |VOUT| exceeds a threshold and cannot be made strong enough.
-     - None yet. A tie gate biased near VOUT plus a threshold, or one taken from the plate drive, is the next step.
-     - pump bench junction figure
-     - Open.
+     - A tie gated by DIS, which sits at VOUT while enabled and a diode drop above it while disabled, release switches that lift each flying node with VOUT, and a hold of the high plate in clkgen until VOUT has reached ground.
+     - pump bench junction figure; clkgen_off bench (plate_disable_hold, plate_disable_alone); startup junction row
+     - The disable window stays within 0.24 V on the pump bench and in the startup run at every corner. Hold 935 to 1398 ns, met.
    * - R5
      - While both plates are low during an edge, the n-well tie to the flying node also conducts and pulls the clamp n-well below ground, 0.28 to 0.39 V forward on normal edges.
-     - None yet. The tie sizes trade this case against R1.
+     - Ties of 12 µm to the flying node and 24 µm to VSS.
      - junction row; pump bench
-     - Open.
+     - Running edges at −1.2 V within 0.264 V on the pump bench, met there. The enables with VOUT near ground still reach 0.47 V (junction row open).
+
+3 Review of the first whole rail
+================================
+
+The first whole rail was reviewed from its waveforms, with each block on its own supply source, and from probe decks of the pump alone and of the clock path driving the real pump. Each finding below has the run that covers it and its result in the last run of ``signoff run signoff/negrail.toml``, with the pump and the plate drivers extracted, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 24 24 20
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - B1
+     - The comparator's output inverters conduct through while its second stage slews, so in the loop it drew 8.9 µA at tt and 17.7 µA at fast_hot at 20 µA.
+     - The output node is split into a pull-up and a pull-down node one diode apart, and so is the first inverter's output. The first inverter's PMOS is current-limited from the bias (comparator delay attempts 4, 8 and 10).
+     - comparator_loop bench (row comparator_loop_current); efficiency row
+     - 1.80 µA at tt and 1.15 µA at slow_cold, met. 3.01 µA at fast_hot, open, of which 1.97 µA is static bias. In the rail at fast_hot and 20 µA the comparator draws 2.43 µA (copy of the rail deck with each block on its own source). Efficiency met.
+   * - B2
+     - clkgen drew about 2 pC per cycle beyond the plate charge, so the clock path transferred about 78 % of its charge into VOUT.
+     - The plate drivers move into the drawn leaf platedrv, which shares charge between the plates at each edge. clkgen keeps only the logic, which draws 0.48 to 0.63 pC per cycle.
+     - clockpump bench (row plate_transfer)
+     - 84.3 % at tt, 85.1 % at slow_cold and 82.4 % at fast_hot, open, with the plate drivers drawing 7.44 to 7.92 pC per cycle. A complete share reached 88.6 % but broke the dead-time rows (note on the share and the dead time). In the rail at fast_hot and 20 µA the plate drivers draw 23.3 µA and clkgen 1.9 µA.
+   * - B3
+     - The clock gate drew 2.6 µA at fast_hot because every edge toggled its buffers and latches.
+     - Clock devices at the ground end of every stack, GCLK passed from CLK by a transmission gate, and one weak CLKB inverter as the only gate that switches on a blocked cycle.
+     - clkgate bench (row clock_gate_current)
+     - 0.96 µA at tt and 0.82 µA at slow_cold, met. 1.136 µA at fast_hot, open.
+   * - B4
+     - rail and step started unsettled, so the step rows at slow_cold and 20 µA failed falsely and the rail's figures held part of the settling.
+     - Both benches start enabled from VOUT at the setpoint, their windows open 6 µs after EN, and each measurement fails when its window still drifts by more than 5 mV between halves. Gear integration, because trapezoidal steps let the output run away below −5 V at fast_hot.
+     - rail and step benches; tests of the measurements with drifting records
+     - Every rail and step run is settled, with drifts of at most 2.8 mV. The step rows are met at every corner and load. The tests pass.
+   * - B5
+     - Pass-skip-pass bursts set the ripple near its limit.
+     - Count of bursts longer than one pumped cycle in the settled rail. The falling delay is now 82 to 97 ns.
+     - rail bench (row single_cycle_bursts)
+     - 0 at 0 and 10 µA at every corner, met. 15 to 21 at 20 µA, open, set by the rising delay (note on long bursts). Ripple at 10 µA 22.1 to 28.0 mV, met.
+   * - B6
+     - The mean output under mismatch spread with σ ≈ 23 mV at VOUT.
+     - None beyond the comparator of B1. A preamplifier that met 3 mV slowed the falling edge past 138 ns (attempts 5 and 9).
+     - vout_mean_mismatch row; comparator bench offset over the same 10 seeds (row comparator_offset)
+     - Mean output −1.2400 to −1.1647 V over the 10 seeds, met at the limit. Offset σ 6.18 mV at tt, open.
+   * - B7
+     - The clamp n-well dips on normal edges, and the p-well floats at disable when the high plate falls alone.
+     - A tie gated by DIS for the disable, release switches on the flying nodes, wider n-well ties, and a hold of the high plate in clkgen until VOUT has reached ground.
+     - junction row; pump bench (row pump_enable_junction); clkgen_off bench (rows plate_disable_hold and plate_disable_alone); fault with the wells tied to VSS
+     - Disable and running edges within 0.27 V. The junction row is open at 0.28 to 0.47 V, and the pump bench row at 0.29 to 0.42 V, both from enables with VOUT near ground (junction attempts). The fault gives 0.758 V at tt on a patched copy and waits for the row.
+   * - B8
+     - With CLK lost and EN high, VOUT rises through ground and forward-biases the p-wells at VOUT.
+     - A missing-clock detector in the clock gate, not built yet.
+     - bench with CLK stopped high and low, not built yet
+     - Open, in the open list as clock-loss.
+   * - B9
+     - The divider's discharge-switch p-well junction was left out.
+     - It is back in the divider's netlist with the same diode card as pumpwell.
+     - divider bench (row disabled_output)
+     - Output 9.5 to 11.6 mV with 20 µA in, divider well 0.011 to 0.014 V, met.
+   * - B10
+     - The reading pass put 17 µA of the loss in edge conduction inside the pump, which the probe decks did not confirm.
+     - None.
+     - clockpump bench
+     - The pump's own supply (level shifter and precharge) draws at most 0.04 fC per cycle on the clockpump bench, and the loss is in the plate drive (B2).

@@ -5,25 +5,8 @@ import sys
 
 import klayout.db as db
 
-# ----------------------------------------------------------------------
-# Layers (kit layer map)
-# ----------------------------------------------------------------------
-NWELL = (64, 20)
-DIFF  = (65, 20)
-TAP   = (65, 44)
-POLY  = (66, 20)
-LICON = (66, 44)
-LI    = (67, 20)
-MCON  = (67, 44)
-M1    = (68, 20)
-VIA1  = (68, 44)
-M2    = (69, 20)
-HVI   = (75, 20)
-HVNTM = (125, 20)
-NSDM  = (93, 44)
-PSDM  = (94, 20)
-NPC   = (95, 20)
-TEXT  = {M1: (68, 5), M2: (69, 5)}
+from layers import (NWELL, DIFF, TAP, POLY, LICON, LI, MCON, M1, VIA1, M2, HVI, HVNTM,
+                    NSDM, PSDM, NPC, TEXT)
 
 # ----------------------------------------------------------------------
 # Dimensions (um)

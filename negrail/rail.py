@@ -9,7 +9,10 @@ from negrail.rawfile import signal
 from negrail.report import run
 from negrail.waveform import MeasurementError, burst_groups, half_drift, time_average, window
 
-SETTLE = 2e-6
+# Windows open 6 us after EN rises, because the divider's midpoint settles
+# through its 1.2 Mohm legs, and at slow_cold and 20 uA the output takes
+# until about 5 us to return.
+SETTLE = 6e-6
 CLOCK_PERIOD = 100e-9
 
 # The clock gate passes at most every second cycle once armed, so pulses two

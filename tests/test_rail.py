@@ -66,7 +66,7 @@ def test_main_fails_on_missing_signal(raw):
     assert rail.main([str(raw(record))]) == 1
 
 
-# The window runs from the burst at 2.05 us to the one at 12.05 us, ten
+# The window runs from the burst at 6.05 us to the one at 16.05 us, ten
 # periods, so a drift of slope s moves the mean by s * 5 us between halves.
 @pytest.mark.parametrize("slope, expected_mv", [(0.6e3, 3.0), (-0.8e3, -4.0)])
 def test_small_drift_is_measured(slope, expected_mv):
@@ -82,7 +82,7 @@ def test_drifting_record_fails(raw, capsys, slope):
 
 def test_pass_skip_pass_bursts_are_counted():
     # Second pulses two clock periods later extend a burst, three periods later they start one.
-    record = rail_record(seconds=((3, 200e-9), (5, 200e-9), (7, 300e-9), (1, 200e-9)))
+    record = rail_record(seconds=((7, 200e-9), (9, 200e-9), (11, 300e-9), (5, 200e-9)))
     figures = rail.measure(record)
     assert figures["long_bursts"] == 2
     assert figures["periods"] == 11

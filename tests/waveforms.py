@@ -19,8 +19,8 @@ def clock_bursts(time, starts, width=50e-9, edge=2e-9):
 def rail_record(stress_pair="fa_fb", slope=0.0, seconds=()):
     """Sawtooth rail with a burst every 1 us; slope adds a drift in V/s, and
     each burst start listed in seconds gets a second pulse a given time later."""
-    time = np.arange(0, 13e-6, 1e-9)
-    starts = np.arange(0.05e-6, 13e-6, 1e-6)
+    time = np.arange(0, 17e-6, 1e-9)
+    starts = np.arange(0.05e-6, 17e-6, 1e-6)
     phase = ((time - 0.05e-6) / 1e-6) % 1
     vout = -1.21 + 0.02 * phase + slope * time
     pulses = list(starts) + [starts[index] + later for index, later in seconds]
@@ -71,10 +71,10 @@ def blip(time, centre, height, width=20e-9):
     return height * np.clip(1 - np.abs(time - centre) / width, 0, None)
 
 
-def step_record(pulses=((6.2e-6, 50e-3, 1.0e-6), (12.3e-6, 80e-3, 0.6e-6)), slope=0.0):
+def step_record(pulses=((10.2e-6, 50e-3, 1.0e-6), (16.3e-6, 80e-3, 0.6e-6)), slope=0.0):
     """Flat rail with rectangular excursions after each row-gate fall; slope adds a drift in V/s."""
-    time = np.arange(0, 20e-6, 2e-9)
-    starts = np.arange(0.05e-6, 20e-6, 1e-6)
+    time = np.arange(0, 24e-6, 2e-9)
+    starts = np.arange(0.05e-6, 24e-6, 1e-6)
     vout = -1.2 + slope * time
     row = np.full_like(time, -1.2)
     for rise, height, length in pulses:

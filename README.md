@@ -5,10 +5,10 @@ orrnegrail is the regulated −1.20 V rail for the transfer-gate low level of a 
 ## 1 Block diagram
 
 ```
- CLK ──► clkgate ──GCLK──► clkgen ──PA,PB,PREB──► pump ──VOUT──┬──► tank
- EN  ──►   ▲                 ▲ EN                  │ wells      ├──► divider ◄── VREF, EN
-           │                                    pumpwell        │      │ MID
-           └───────────────REQ──────────── comparator ◄─────────┘──────┘
+ CLK ──► clkgate ──GCLK──► clkgen ──PDA,PDB──► platedrv ──PA,PB──► pump ──VOUT──┬──► tank
+ EN  ──►   ▲                 │ PREB                                 ▲  │ wells   ├──► divider ◄── VREF, EN
+           │                 └──────────────────────────────────────┘ pumpwell  │      │ MID
+           └──────────────────────────REQ─────────────── comparator ◄───────────┘──────┘
 ```
 
 The top level `negrail` (CLK EN VREF VOUT VDD VSS) is in circuits/negrail.spice and is included by the benches. The leaf cells are listed below.
@@ -16,38 +16,58 @@ The top level `negrail` (CLK EN VREF VOUT VDD VSS) is in circuits/negrail.spice 
 | Cell | Ports | Content |
 |---|---|---|
 | `clkgate` | CLK EN REQ GCLK VDD VSS | request latch open while CLK is low, AND with CLK; after the first fall of REQ, at most every second cycle passes |
-| `clkgen` | GCLK EN PA PB PREB VDD VSS | runt filter, non-overlap pair and tapered plate drivers; enable sequence with the n-well precharge pulse PREB |
-| `pump` | PA PB PREB VOUT FA FB PWA PWB NWA NWB VDD VSS | two 1.8 pF flying capacitors, PMOS clamps and NMOS transfer switches in isolated wells, well ties, n-well precharge |
-| `pumpwell` | PWA PWB NWA NWB VSS | well junction diodes that layout extraction does not give |
+| `clkgen` | GCLK EN PDA PDB PREB VDD VSS | runt filter, plate phases with a share state at each edge, enable sequence with the n-well precharge pulse PREB, and a hold of the plates after EN falls |
+| `platedrv` | PDA PDB PA PB VDD VSS | plate drivers that share charge between the plates on each edge (drawn) |
+| `pump` | PA PB PREB EN VOUT FA FB PWA PWB NWA NWB VDD VSS | two 1.8 pF flying capacitors, PMOS clamps and NMOS transfer switches in isolated wells, well ties, a disable tie level shifted to VOUT, node release switches, n-well precharge (drawn) |
+| `pumpwell` | PWA PWB NWA NWB VOUT VSS | well junction diodes that layout extraction does not give, with areas and perimeters of the drawn wells |
 | `tank` | VOUT VSS | 300 pF, m3 and m4 MIM in parallel |
 | `divider` | VOUT VREF EN MID VDD VSS | two legs of eight res_xhigh_po units, speed-up capacitors, reference end to VSS and VOUT to VSS while disabled |
 | `comparator` | INP INN EN OUT VDD VSS | PMOS-input two-stage comparator with hysteresis, peaking current bias from res_xhigh_po |
 
 ## 2 Results
 
-The table below gives the typical-corner figure of every binding row and project row. Every figure comes from the schematic with estimated wire loads (no layout is drawn yet), from `signoff run signoff/negrail.toml` with the bench and load named. Figures at the other corners are in build/signoff/negrail/spec/table.md after a run. Rows marked open are in signoff/pending with their worst figure.
+The table below gives every binding row and project row of signoff/negrail.toml with its worst figure over the three sign-off corners (tt, slow_cold, fast_hot) and the loads that the row names. Every figure is from one run of `signoff run signoff/negrail.toml -j 8` on this tree, with the pump and the plate drivers simulated from their extracted layouts (capacitance only) and every other block from its schematic with estimated wire loads. Rows marked open are in signoff/pending with their reasons.
 
-| Row | Limit | tt | Bench and load | Status |
-|---|---|---|---|---|
-| Mean output | −1.24 to −1.16 V | −1.2066 / −1.1994 / −1.1975 V | rail, 0 / 10 / 20 µA | met at every corner |
-| Mean output under mismatch | −1.24 to −1.16 V | −1.2412 to −1.1716 V | rail, 10 µA, 10 seeds | open |
-| Ripple | ≤ 50 mV | 38.8 mV | rail, 10 µA | met at every corner |
-| Start-up | ≤ 10 µs | 5.21 µs | startup, 10 µA | met at every corner |
-| Step excursion | ≤ 150 mV | 37.1 / 35.1 mV | step, 0 / 20 µA | open at slow_cold and 20 µA |
-| Step recovery | ≤ 2 µs | 0 / 0.54 µs | step, 0 / 20 µA | open at slow_cold and 20 µA |
-| Junction forward bias | ≤ 0.3 V | 0.357 V | startup, 10 µA | open |
-| Current efficiency | ≥ 60 % | 51.7 % | rail, 20 µA | open |
-| Idle supply current | ≤ 12 µA | 7.07 µA | rail, 0 µA | met |
-| Gate stress | ≤ 5.5 V | 2.06 V | rail, 10 µA | met at every corner |
-| Plate dead time | 0 to 0.3 ns | 0.134 to 0.136 ns | clkgen | met at every corner |
-| Comparator delay, 3 mV overdrive | ≤ 65 ns | 121 ns | comparator | open |
-| Comparator hysteresis | ≤ 1.5 mV | 0.74 mV | comparator | met at every corner |
-| Pump charge per cycle at −1.2 V | ≥ 4.3 pC | 6.82 pC | pump | open at fast_hot |
-| Pump well bias through enable and disable | ≤ 0.3 V | 0.50 V | pump | open |
-| Clock gate runts and pattern errors | 0 | 0 and 0 | clkgate | met at every corner |
-| Output with EN low and 20 µA in | ≤ 50 mV | 10.7 mV | divider | met at every corner |
+| Row | Limit | Worst | At | Bench | Status |
+|---|---|---|---|---|---|
+| Mean output at 10 µA, tt | −1.24 to −1.16 V | −1.2000 V | tt | rail | met |
+| Mean output at 10 µA, every corner | −1.24 to −1.16 V | −1.1989 V | slow_cold | rail | met |
+| Mean output, 0 to 20 µA | −1.24 to −1.16 V | −1.2086 V (−1.1972 V at the other end) | fast_hot, 0 µA | rail | met |
+| Mean output under mismatch, 10 seeds | −1.24 to −1.16 V | −1.2400 V (to −1.1647 V) | tt, 10 µA, seed 4 | rail | met, at the limit |
+| Ripple at 10 µA | ≤ 50 mV | 28.0 mV | fast_hot | rail | met |
+| Start-up from enable | ≤ 10 µs | 6.46 µs | slow_cold | startup | met |
+| Step excursion | ≤ 150 mV | 46.3 mV | tt, 20 µA | step | met |
+| Step recovery | ≤ 2 µs | 0.76 µs | slow_cold, 20 µA | step | met |
+| Junction forward bias | ≤ 0.3 V | 0.468 V | fast_hot | startup | open |
+| Current efficiency at 20 µA | ≥ 60 % | 69.7 % | fast_hot | rail | met |
+| Idle supply current | ≤ 12 µA | 2.74 µA | tt, 0 µA | rail | met |
+| Gate stress | ≤ 5.5 V | 2.26 V | fast_hot | rail | met |
+| Bursts longer than one pumped cycle | 0 | 21 (0 at 0 and 10 µA) | tt, 20 µA | rail | open |
+| Plate dead time | 0 to 0.3 ns | 0.083 to 0.300 ns | fast_hot, slow_cold | platedrv | met |
+| Plate charge transfer | ≥ 90 % | 82.4 % | fast_hot | clockpump | open |
+| Comparator delay, 3 mV overdrive | ≤ 65 ns | 191 ns | slow_cold | comparator | open |
+| Comparator delay at 3.0 V | ≤ 65 ns | 119 ns | fast_hot, 3.0 V | comparator | open |
+| Comparator hysteresis | ≤ 1.5 mV | 0.95 mV | slow_cold | comparator | met |
+| Comparator offset, σ over 10 seeds | ≤ 3 mV | 6.18 mV | tt | comparator | open |
+| Comparator supply in the loop | ≤ 2 µA | 3.01 µA | fast_hot | comparator_loop | open |
+| Pump charge per cycle at −1.2 V | ≥ 4.3 pC | 6.79 pC | slow_cold | pump | met |
+| Pump well bias through enable and disable | ≤ 0.3 V | 0.423 V | fast_hot | pump | open |
+| Low plate at the lone disable fall | ≤ 100 mV | 3.6 mV | fast_hot | clkgen_off | met |
+| Hold of the high plate after EN falls | 700 to 1500 ns | 935 to 1398 ns | fast_hot, slow_cold | clkgen_off | met |
+| Clock gate runts and pattern errors | 0 | 0 and 0 | every corner | clkgate | met |
+| Clock gate supply current | ≤ 1 µA | 1.136 µA | fast_hot | clkgate | open |
+| Output with EN low and 20 µA in | ≤ 50 mV | 11.6 mV | fast_hot | divider | met |
 
-The stretch rows are printed and gate nothing. Ripple at −40 °C (at most 20 mV) is 36.7 mV on the rail bench at 10 µA and tt process, and the mean output under mismatch within 20 mV spans −1.2412 to −1.1716 V over the 10 seeds. Both are missed on the schematic.
+The model, logic and flow rows are not built yet and are open. The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 22.1 to 28.3 mV, and the mean output under mismatch within 20 mV spans −1.2400 to −1.1647 V. Both are missed.
+
+The supply current splits by block as given in the table below. It comes from copies of the rail deck in which each block has its own 0 V source, with the same netlists as the run above, averaged from 6 µs to the end of the record (18 µs at 20 µA, 30 µs at 0 µA).
+
+| Case | Comparator | Clock gate | clkgen | Plate drivers | Pump, divider | Total | Efficiency |
+|---|---|---|---|---|---|---|---|
+| fast_hot, 20 µA | 2.43 µA | 1.05 µA | 1.90 µA | 23.25 µA | under 0.1 µA | 28.62 µA | 69.9 % |
+| tt, 0 µA | 1.37 µA | 0.21 µA | 0.09 µA | 1.27 µA | under 0.1 µA | 2.93 µA | |
+
+The drawn cells pass DRC (KLayout and Magic) and LVS in their own configurations: the pump (4062 µm²) in signoff/pump.toml, which signs off with its charge row and its ring-gap fault, and the plate drivers (824 µm²) in signoff/platedrv.toml, whose dead-time row is open at slow_cold because its bench drives the pump's schematic. doc/pump.png and doc/platedrv.png show the cells, made by layout/render.py from the GDS.
 
 ## 3 Use
 
@@ -55,16 +75,19 @@ The rail is run at tt with 10 µA of load, printing its figures and the rows tha
 
     make rail
 
-Its exit status is non-zero while any of those rows is missed at that load. The efficiency row, which the specification binds at 20 µA, is one of them (`make rail LOAD=20e-6` runs the other load).
+The load given by LOAD (`make rail LOAD=20e-6`) replaces the load of every row that the rail bench feeds, so each row is judged at that load, and the exit status is non-zero while any of them is missed. At 10 µA that includes idle_current, which the specification binds at 0 µA (14.8 µA at 10 µA against 12 µA), so `make rail` exits with status 2 at its default load.
 
-The tests of the measurement scripts, which CI runs, are run by
+The tests of the measurement scripts and of the layout's well areas, which CI runs, are run by
 
     make test
+
+Both commands first create build/venv from requirements.txt when it is missing, and `make rail` builds the GDS of the drawn cells from their scripts, because the rail simulates them extracted.
 
 The project needs these tools:
 - `signoff`, the project's sign-off. It judges every row of signoff/negrail.toml at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 - ngspice 45 and the SKY130 PDK under $PDK_ROOT.
-- Python 3.11 with numpy, scipy and pytest (requirements.txt), for the measurements in negrail/ and their tests.
+- Magic, Netgen and KLayout, which `signoff` uses for extraction, DRC and LVS of the drawn cells.
+- Python 3.11 with numpy, scipy, pytest and klayout (requirements.txt), for the measurements in negrail/, the layout scripts in layout/ and their tests.
 
 ## 4 Continuous integration
 
@@ -72,4 +95,4 @@ The project needs these tools:
 
 ## 5 Documents
 
-doc/design_review.rst holds the review table with the run that covers each finding. doc/clock.md describes the clock path. The doc/failure-*.md notes record each design failure met while building, with its cause and fix, and doc/comparator-delay-attempts.md the attempts on the comparator delay.
+doc/design_review.rst holds the review tables with the run that covers each finding. doc/clock.md describes the clock path, and doc/crossings.md gives the block figures at the crossings of the operating ranges (`make crossings`, outside CI). The doc/failure-*.md notes record each design failure met while building, with its cause and fix. doc/comparator-delay-attempts.md and doc/junction-attempts.md record the attempts on the comparator and on the junction row.

@@ -12,4 +12,8 @@ The bench therefore stops at 1.7015 µs, 1.5 ns into the disable edge. The
 largest p-well forward bias of the disable (0.58 V at 1.7014 µs) falls inside
 the run, but the rest of the disable edge is not covered.
 
+## Present state
+
+Fixed. The stall came from the forward-bias depletion formula of the diode cards near the knee, and the cards now set fcs = 0.9 (see the note on the well diode knee). With Gear integration the pump bench runs through the whole disable to 3 µs at every corner, and the bench no longer stops early.
+
 Every figure in this note is from the schematic with estimated wire loads, from the bench runs that it names (`signoff sim` or plain ngspice on a copy of the bench deck where it says so).
