@@ -64,7 +64,7 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Margin
      - Each long run below 2 minutes schematic and 3 minutes extracted.
      - CI wall time in the README
-     - Longest run 79 to 87 s (startup at fast_hot). Whole CI 305 to 339 s on 8 cores.
+     - Longest run 175 s (startup at slow_cold, pump and plate drivers extracted, Gear integration), within 3 minutes. Whole CI 730 s on 8 cores, from a clean clone.
 
 2 Second review
 ===============

@@ -91,7 +91,7 @@ The project needs these tools:
 
 ## 4 Continuous integration
 
-.ci/run installs make, patch and git from Debian's packages and the Python packages into build/venv, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. The last CI run from a clean clone took 339 s on 8 cores, of which `signoff run` took 274 s for the rows and 48 s for the planted fault. The longest bench run is the start-up bench at fast_hot, 79 to 87 s on one thread over the last three runs. The figures in section 2 are from these runs, which gave the same figures.
+.ci/run installs make, patch, git and python3-venv from Debian's packages and the Python packages into build/venv, builds the GDS of the drawn cells from layout/, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. The last CI run, from a clean clone with an empty HOME on 8 cores, took 730 s. Of that, the rail's configuration took 527 s for its rows and 91 s for its planted fault, and the plate drivers' configuration 67 s for its row. The longest bench run is the startup bench at slow_cold, 175 s on one thread. It gave the same figures as the run in section 2, and its verdicts were SIGNOFF OPEN for the rail and the plate drivers, with every failed item on the open list, and SIGNOFF PASS for the pump.
 
 ## 5 Documents
 
