@@ -7,7 +7,7 @@ import numpy as np
 
 from negrail.rawfile import signal
 from negrail.report import run
-from negrail.waveform import MeasurementError, burst_groups, half_drift, time_average, window
+from negrail.waveform import MeasurementError, burst_groups, burst_starts, half_drift, time_average, window
 
 # Windows open 6 us after EN rises, because the divider's midpoint settles
 # through its 1.2 Mohm legs, and at slow_cold and 20 uA the output takes
@@ -30,7 +30,7 @@ def burst_list(time, gclk, vdd):
 
 def bursts(time, gclk, vdd):
     """Start of every burst of GCLK pulses."""
-    return np.array([start for start, _ in burst_list(time, gclk, vdd)])
+    return burst_starts(time, gclk, vdd / 2, BURST_GAP)
 
 
 def settled(time, vout, starts, name):
