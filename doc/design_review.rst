@@ -64,7 +64,7 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Margin
      - Each long run below 2 minutes schematic and 3 minutes extracted.
      - CI wall time in the README
-     - Longest run 175 s (startup at slow_cold, pump and plate drivers extracted, Gear integration), within 3 minutes. Whole CI 730 s on 8 cores, from a clean clone.
+     - Longest run 168 s (startup at slow_cold, pump and plate drivers extracted, Gear integration), within 3 minutes. Whole CI 697 s on 8 cores, from a clean clone.
 
 2 Second review
 ===============
