@@ -11,7 +11,7 @@ RUN           := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CROSSING_CORNERS := slow_cold_high_supply,fast_hot_low_supply,slow_cold_low_rc,fast_hot_high_rc
 CROSSING_BENCHES ?= clkgate clkgen clkgen_off platedrv clockpump pump comparator comparator_loop divider
 
-.PHONY: venv gds rail test signoff crossings cases ci
+.PHONY: venv gds rail test signoff crossings cases datasheet model-sweeps supply-split ci
 
 # ----------------------------------------------------------------------
 # Python environment
@@ -53,6 +53,37 @@ crossings: venv gds
 	@for bench in $(CROSSING_BENCHES); do \
 	    $(RUN) signoff sim crossings/crossings.toml $$bench --corner $(CROSSING_CORNERS) \
 	        --samples 0 --out build/crossings/$$bench -j 4 | tee build/crossings/$$bench.log || exit 1; \
+	done
+
+# Model sweeps of load, temperature and mismatch, outside CI. The mismatch
+# spread needs a sampled row on the model's figure, so a small configuration
+# with that row is written into build/model.
+MODEL_RUNS := build/model
+
+model-sweeps: venv gds
+	@mkdir -p $(MODEL_RUNS)
+	@printf '%s\n' 'include = "signoff/negrail.toml"' '[[spec]]' 'name = "model_mismatch"' \
+	    'about = "Python model against transistors at 10 uA under fixed-seed mismatch"' \
+	    'figure = "model.error_mv"' 'max = 15' 'unit = "mV"' 'at = {iload = 10e-6}' \
+	    'samples = 10' 'stretch = true' > $(MODEL_RUNS)/mismatch.toml
+	$(RUN) signoff sim signoff/negrail.toml model --corner tt,slow_cold,fast_hot --at iload=10e-6 \
+	    --samples 0 --out $(MODEL_RUNS)/corners -j 3
+	$(RUN) signoff sim $(MODEL_RUNS)/mismatch.toml model --corner tt --at iload=10e-6 --samples 10 \
+	    --out $(MODEL_RUNS)/mismatch -j 4
+	$(RUN) $(PYTHON) -m negrail.sweeps $(MODEL_RUNS)/corners $(MODEL_RUNS)/mismatch --out $(MODEL_RUNS)/sweeps.md
+
+# Supply current of each block in the settled rail, outside CI
+supply-split: venv gds
+	$(RUN) signoff sim signoff/negrail.toml supply --corner tt,slow_cold,fast_hot --at iload=0,20e-6 \
+	    --samples 0 --out build/supply -j 6
+
+# Curves and layout views of the datasheet, from the runs that the last
+# signoff run left in build/signoff/negrail
+datasheet: venv gds
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements-datasheet.txt
+	$(RUN) $(PYTHON) -m negrail.datasheet --runs build/signoff/negrail/spec --out doc
+	@for cell in $(CELLS_DRAWN); do \
+	    $(PYTHON) layout/render.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
 	done
 
 # Writes the raw file cases of the tests into build/cases for a look

@@ -37,16 +37,20 @@ VREQ  req_src 0 PWL(0 {vdd} 430n {vdd} 432n 0 580n 0 582n {vdd}
 RREQ  req_src req 1k
 
 * ---- device under test ---------------------------------------------
-XDUT  clk en req gclk vdd 0 clkgate
+XDUT  clk en req gclk enr vdd 0 clkgate
 
 * clkgen's GCLK input, two 0.42 um gates (2 fF), and 6 fF of route
 CGCLK gclk 0 8f
+
+* EN inputs of clkgen, pump, divider and comparator, 15.7 um2 of gate
+* (about 60 fF with overlaps), and 20 fF of route
+CENR  enr 0 80f
 
 .tran 0.05n 5950n
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(gclk) v(req) i(vdd)
+save v(vdd) v(clk) v(en) v(gclk) v(req) v(enr) v(xdut.timeh) v(xdut.timel) i(vdd)
 run
 write g.raw v(clk) v(gclk) v(req) i(vdd)
 let half = v(vdd)[0]/2
@@ -97,10 +101,24 @@ let width_min_ns = wmin*1e9
 meas tran tclk  when v(clk)=half rise=2
 meas tran tgclk when v(gclk)=half rise=1
 let clk_to_gclk_ns = (tgclk - tclk)*1e9
+meas tran tenf  when v(en)=half fall=1
+meas tran tenrf when v(enr)=half fall=1
+meas tran tenr  when v(en)=half rise=2
+meas tran tenrr when v(enr)=half rise=2
+let en_to_enr_fall_ns = (tenrf - tenf)*1e9
+let en_to_enr_rise_ns = (tenrr - tenr)*1e9
 meas tran iloop avg i(vdd) from=2900n to=5900n
 meas tran iblk  avg i(vdd) from=1846n to=1946n
 let idd_ua = -iloop*1e6
 let idd_blocked_ua = -iblk*1e6
+
+* ---- missing-clock timers, highest while the clock runs -------------
+meas tran thigh max v(xdut.timeh) from=2900n to=5900n
+meas tran tlow  max v(xdut.timel) from=2900n to=5900n
+let timer_max_v = thigh
+if tlow gt thigh
+  let timer_max_v = tlow
+end
 
 echo "runts = $&runts"
 echo "passed = $&passed"
@@ -111,5 +129,8 @@ echo "width_min_ns = $&width_min_ns"
 echo "clk_to_gclk_ns = $&clk_to_gclk_ns"
 echo "idd_ua = $&idd_ua"
 echo "idd_blocked_ua = $&idd_blocked_ua"
+echo "en_to_enr_fall_ns = $&en_to_enr_fall_ns"
+echo "en_to_enr_rise_ns = $&en_to_enr_rise_ns"
+echo "timer_max_v = $&timer_max_v"
 .endc
 .end

@@ -3,13 +3,21 @@
 * ----------------------------------------------------------------------
 * Junction rule: ad = as = 0.29*w um^2, pd = ps = 2*(w + 0.29) um.
 
-.subckt clkgate CLK EN REQ GCLK VDD VSS
+.subckt clkgate CLK EN REQ GCLK ENR VDD VSS
 
 * ---- enable and request inputs -----------------------------------------
-XE1P   ENB    EN     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XE1N   ENB    EN     VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ENB = not (EN and OKH and OKL), so a lost clock takes the EN-low state
+* exactly as EN low does. ENX follows EN alone and clears the detector.
+XE1PA  ENB    EN     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ EN low still acts through one PMOS
+XE1PB  ENB    OKH    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XE1PC  ENB    OKL    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XE1NA  ENB    EN     e1a    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26             $ stack of three, widened for the enable edge
+XE1NB  e1a    OKH    e1b    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XE1NC  e1b    OKL    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XE2P   ENI    ENB    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XE2N   ENI    ENB    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEXP   ENX    EN     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEXN   ENX    EN     VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XR1P   REQB   REQ    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ long, to cut the crowbar of each REQ edge
 XR1N   REQB   REQ    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -19,6 +27,91 @@ XR1N   REQB   REQ    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12
 * latch only after CLK has closed the cycle latch.
 XCKP   CLKB   CLK    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ weak pull-up, low trip point
 XCKN   CLKB   CLK    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---- missing-clock detector -------------------------------------------
+* TIMEH is charged while CLK is high and grounded while it is low, TIMEL
+* the other way round, so in a running clock neither passes 0.35 V. A clock
+* stopped at either level lets one of them reach its Schmitt trigger after
+* about 300 ns. The charging current comes from a mirror, because a
+* resistor fed straight into a timing node would add its own 20 fF and
+* draw several times the current for the same delay.
+XRB1   PB     rb1    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=500                                                  $ ten units, about 37 Mohm
+XRB2   rb1    rb2    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=500
+XRB3   rb2    rb3    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=500
+XRB4   rb3    rb4    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=500
+XRB5   rb4    rb5    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=500
+XRB6   rb5    rb6    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=500
+XRB7   rb6    rb7    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=500
+XRB8   rb7    rb8    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=500
+XRB9   rb8    rb9    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=500
+XRB10  rb9    VSS    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=500
+XMB1   PB     PB     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ three units to one, about 62 nA in
+XMB2   PB     PB     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB3   PB     PB     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSH   TIMEH  PB     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ about 21 nA into 5 fF of gates and junctions
+XMSL   TIMEL  PB     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* timer clears, by clock level while OKR is high, and by EN low
+XTHC   TIMEH  CLKB   thc    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTHR   thc    OKR    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTHE   TIMEH  ENX    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTLC   TIMEL  CLK    tlc    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTLR   tlc    OKR    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTLE   TIMEL  ENX    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Schmitt triggers, OKH and OKL low once a timer trips
+* The long feedback NMOS puts the upper trip point near 1 V, well above a
+* timer's 0.35 V in a running clock, and limits the current while a timer
+* ramps through it.
+XHP1   hp     TIMEH  VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHP2   OKH    TIMEH  hp     VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHN2   OKH    TIMEH  hn     VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHN1   hn     TIMEH  VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHFN   hn     OKH    VDD    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ weak, lowers the trip point
+XHFP   hp     OKH    VSS    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLP1   lp     TIMEL  VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLP2   OKL    TIMEL  lp     VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLN2   OKL    TIMEL  ln     VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLN1   ln     TIMEL  VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLFN   ln     OKL    VDD    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ weak, lowers the trip point
+XLFP   lp     OKL    VSS    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---- minimum off time --------------------------------------------------
+* LOST empties the hold node H once, until the slow inverter brings LOSTBD
+* low, and H then charges from a third mirror output. OKR stays low until H
+* passes its Schmitt trigger, and while OKR is low no clock level can clear
+* a timer. ENR therefore stays low for at least the 2 us minimum EN-low
+* time of clkgen, and the restart comes on a clock edge, where ngspice
+* takes short steps. EN low sets H to VDD, where the mirror PMOS carries
+* no current.
+XSLP1  LOST   OKH    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSLP2  LOST   OKL    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSLN1  LOST   OKH    sln    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSLN2  sln    OKL    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSOP   LOSTBD LOST   VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSON   LOSTBD LOST   VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42              $ slow fall, 7 to 8 ns pulse on H
+XCOS   VSS    LOSTBD sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                                                 $ about 8 fF
+XMSR   H      PB     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ same 21 nA as the timers
+XSHL   H      LOST   shl    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSHN   shl    LOSTBD VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSHE   H      EN     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42             $ fills H within 80 ns of EN low
+XCH    VSS    H      sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                                 $ about 50 fF, 2.5 us at fast_hot
+
+* Schmitt trigger, HELD high until H passes about 1.4 V
+XRP1   rp     H      VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRP2   HELD   H      rp     VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRN2   HELD   H      rn     VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRN1   rn     H      VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRFN   rn     HELD   VDD    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ weak, lowers the trip point
+XRFP   rp     HELD   VSS    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XROP   OKR    HELD   VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRON   OKR    HELD   VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---- rail enable -------------------------------------------------------
+* ENR drives the EN inputs of clkgen, pump, divider and comparator, about
+* 60 fF of gates and 20 fF of route.
+XORP   ENR    ENB    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94             $ about 1 ns into 80 fF
+XORN   ENR    ENB    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ---- request seen high ---------------------------------------------
 * The comparator holds REQ low for a while after EN, until its bias is up.
@@ -110,6 +203,17 @@ XOLN   GCLK   PASSB  VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.
 CWCLKB   CLKB   VSS    2f
 CWENB    ENB    VSS    2f
 CWENI    ENI    VSS    2f
+CWENX    ENX    VSS    2f
+CWPB     PB     VSS    1f
+CWTIMEH  TIMEH  VSS    1f
+CWTIMEL  TIMEL  VSS    1f
+CWOKH    OKH    VSS    1f
+CWOKL    OKL    VSS    1f
+CWLOST   LOST   VSS    1f
+CWLOSTBD LOSTBD VSS    1f
+CWH      H      VSS    1f
+CWHELD   HELD   VSS    1f
+CWOKR    OKR    VSS    1f
 CWREQB   REQB   VSS    1f
 CWSETB   SETB   VSS    1f
 CWSEEN   SEEN   VSS    1f

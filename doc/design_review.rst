@@ -64,7 +64,7 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Margin
      - Each long run below 2 minutes schematic and 3 minutes extracted.
      - CI wall time in the README
-     - Longest run 168 s (startup at slow_cold, pump and plate drivers extracted, Gear integration), within 3 minutes. Whole CI 697 s on 8 cores, from a clean clone.
+     - Longest run 253 s (clockloss at slow_cold, a 58 µs record at a 2 ns step limit), beyond the 3 minutes of the plan. The model command takes up to 216 s. Whole CI CITIME s on 8 cores, from a clean clone.
 
 2 Second review
 ===============
@@ -157,9 +157,9 @@ The first whole rail was reviewed from its waveforms, with each block on its own
      - Disable and running edges within 0.27 V. The junction row is open at 0.28 to 0.47 V, and the pump bench row at 0.29 to 0.42 V, both from enables with VOUT near ground (junction attempts). The fault gives 0.758 V at tt on a patched copy and waits for the row.
    * - B8
      - With CLK lost and EN high, VOUT rises through ground and forward-biases the p-wells at VOUT.
-     - A missing-clock detector in the clock gate, not built yet.
-     - bench with CLK stopped high and low, not built yet
-     - Open, in the open list as clock-loss.
+     - A missing-clock detector in the clock gate. Two timing nodes, each cleared by one clock level and charged by about 21 nA from a res_xhigh_po mirror, trip Schmitt triggers after about 300 ns, and the clock gate's EN-low state then drives the rail enable ENR that the other blocks take in place of EN (see section 4).
+     - clockloss bench with CLK stopped high and low for 30 µs at 20 µA (rows clock_loss_junction and clock_loss_detect)
+     - Well bias 0.193 to 0.247 V while the clock is lost, met. Detection 269 to 466 ns, met. Without the detector VOUT reaches +0.61 V and the bias 0.608 V (tt, copy of the deck). The restart is an enable, whose own junction figure (0.23 to 0.42 V) belongs to the open junction row.
    * - B9
      - The divider's discharge-switch p-well junction was left out.
      - It is back in the divider's netlist with the same diode card as pumpwell.
@@ -170,3 +170,48 @@ The first whole rail was reviewed from its waveforms, with each block on its own
      - None.
      - clockpump bench
      - The pump's own supply (level shifter and precharge) draws at most 0.04 fC per cycle on the clockpump bench, and the loss is in the plate drive (B2).
+
+4 Review of the clock-loss protection
+=====================================
+
+The missing-clock detector changes the architecture, because the clock gate gains the output ENR and every block but the clock gate is enabled by it. It was reviewed from the waveforms of the clockloss bench, with the clock stopped at each level and for short pauses. Each finding below has the run that covers it and its result in the last run of ``signoff run signoff/negrail.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 24 24 20
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - C1
+     - At the end of the disable hold, ENI in clkgen falls over about 20 ns while RUNB rises, so PREB pulses low for about 3 ns and the n-well precharge lifts FA. With CLK stopped low at tt the bias reached 0.282 V.
+     - The PREB stack is gated by EN instead of ENI (note on the precharge pulse at the end of the disable hold).
+     - clockloss bench (row clock_loss_junction); clkgen_off bench
+     - 0.234 V at tt with CLK stopped low, met. PREB stays at or above 3.29 V after EN falls on the clkgen_off bench at tt.
+   * - C2
+     - A clock pause just longer than the detection time and shorter than 2 µs gives an ENR pulse shorter than the disable hold. The divider and the pump disable while clkgen does not, so the restart runs without the n-well precharge, and FB over NWB reached 0.609 V at tt for a 1.2 µs pause.
+     - A minimum off time. The first loss edge empties a 50 fF hold node, whose Schmitt trigger keeps the timers tripped until the mirror has charged it, so ENR stays low for 2.5 to 6.2 µs (note on the short clock pause).
+     - clockloss bench with a 1.2 µs pause (row clock_loss_off_time)
+     - ENR low for 2.53 to 6.19 µs, met. The restart after that pause is an enable, 0.23 to 0.42 V, within the open junction row's own figures.
+   * - C3
+     - The detector's bias and timers add to the clock gate's supply current.
+     - None beyond the mirror. Fifteen resistor units with a mirror of two to one would save about 20 nA at tt for 2500 µm more res_xhigh_po.
+     - clkgate bench (row clock_gate_current); supply bench
+     - 1.093 µA at tt and 1.315 µA at fast_hot, open, from 0.961 and 1.136 µA. Idle current 2.86 µA, met.
+   * - C4
+     - With the rail bench's 10 ns step limit, one 1.3 ns step at slow_cold, 26 ns after a restart, set both skip latches of the clock gate with no input moving, so the restart ran at one cycle in two and did not settle within the record.
+     - The clockloss bench limits the step to 2 ns. A 2 ns limit, or reltol=1e-4, on a copy of that run folder kept the latches clear.
+     - clockloss bench at slow_cold
+     - Every clockloss run settles after the restart, in 4.8 to 13.2 µs.
+   * - C5
+     - A clock phase longer than about 270 ns at fast_hot is taken as a lost clock.
+     - None. The clock is 10 MHz with 50 ns phases, as the datasheet's operating conditions give.
+     - clkgate bench (timer_max_v, the highest timer level with the clock running)
+     - Timers reach 0.16 to 0.33 V in a running clock, against a trip point near 1 V.
+   * - C6
+     - The clock gate's logic view runs through the stock flow on sky130hd cells at 1.6 and 1.95 V, not on the 5 V transistors of the cell, so its slacks judge the RTL and its constraints only.
+     - None. The cell's own timing is judged at transistor level by the clkgate bench at every corner.
+     - logic and flow benches; clkgate bench
+     - Logic bench 0 failures and 0 unknowns after reset. Flow 0 violations, slack 48.3 ns setup and 0.127 ns hold at worst. clkgate runts and pattern errors 0 at every corner.

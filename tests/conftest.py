@@ -27,6 +27,10 @@ def write_raw(path, signals):
     return path
 
 
+def pytest_configure(config):
+    config.addinivalue_line("markers", "ngspice: runs ngspice through signoff on a copy of the project")
+
+
 @pytest.fixture
 def raw(tmp_path):
     def make(signals, name="case.raw"):

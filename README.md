@@ -1,21 +1,22 @@
 # orrnegrail
 
-orrnegrail is the regulated −1.20 V rail for the transfer-gate low level of a CMOS image sensor's row drivers. It runs from one 3.0 to 3.6 V supply over −40 to 85 °C on SKY130 5 V devices (g5v0d10v5), kit MIM capacitors and res_xhigh_po resistors. A cross-coupled negative charge pump, with its transfer switches in isolated p-wells over deep n-well and each well tied to whichever of its terminals is more negative, charges a 300 pF MIM tank. The loop regulates by pulse skipping: a divider between the output and the 1.2 V reference puts its midpoint at 0 V at the setpoint, a comparator with hysteresis senses it, and a clock gate passes whole clock cycles to the pump only while the output sits above the setpoint.
+orrnegrail is the regulated −1.20 V rail for the transfer-gate low level of a CMOS image sensor's row drivers. It runs from one 3.0 to 3.6 V supply over −40 to 85 °C on SKY130 5 V devices (g5v0d10v5), kit MIM capacitors and res_xhigh_po resistors. A cross-coupled negative charge pump, with its transfer switches in isolated p-wells over deep n-well and each well tied to whichever of its terminals is more negative, charges a 300 pF MIM tank. The loop regulates by pulse skipping: a divider between the output and the 1.2 V reference puts its midpoint at 0 V at the setpoint, a comparator with hysteresis senses it, and a clock gate passes whole clock cycles to the pump only while the output sits above the setpoint. A missing-clock detector in the clock gate disables the rail while CLK is stopped, so the output is held at ground instead of rising through it.
 
 ## 1 Block diagram
 
 ```
  CLK ──► clkgate ──GCLK──► clkgen ──PDA,PDB──► platedrv ──PA,PB──► pump ──VOUT──┬──► tank
- EN  ──►   ▲                 │ PREB                                 ▲  │ wells   ├──► divider ◄── VREF, EN
-           │                 └──────────────────────────────────────┘ pumpwell  │      │ MID
-           └──────────────────────────REQ─────────────── comparator ◄───────────┘──────┘
+ EN  ──►   │ ▲               │ PREB                                 ▲  │ wells   ├──► divider ◄── VREF
+           │ │               └──────────────────────────────────────┘ pumpwell  │      │ MID
+           │ └────────────────────────REQ─────────────── comparator ◄───────────┘──────┘
+           └──ENR──► clkgen, pump, divider, comparator
 ```
 
-The top level `negrail` (CLK EN VREF VOUT VDD VSS) is in circuits/negrail.spice and is included by the benches. The leaf cells are listed below.
+The top level `negrail` (CLK EN VREF VOUT VDD VSS) is in circuits/negrail.spice and is included by the benches. EN reaches only the clock gate, and every other block is enabled by ENR. The leaf cells are listed below.
 
 | Cell | Ports | Content |
 |---|---|---|
-| `clkgate` | CLK EN REQ GCLK VDD VSS | request latch open while CLK is low, AND with CLK; after the first fall of REQ, at most every second cycle passes |
+| `clkgate` | CLK EN REQ GCLK ENR VDD VSS | request latch open while CLK is low, AND with CLK; after the first fall of REQ, at most every second cycle passes; missing-clock detector, whose output with EN gives the rail enable ENR, held low for at least 2.5 µs after a loss |
 | `clkgen` | GCLK EN PDA PDB PREB VDD VSS | runt filter, plate phases with a share state at each edge, enable sequence with the n-well precharge pulse PREB, and a hold of the plates after EN falls |
 | `platedrv` | PDA PDB PA PB VDD VSS | plate drivers that share charge between the plates on each edge (drawn) |
 | `pump` | PA PB PREB EN VOUT FA FB PWA PWB NWA NWB VDD VSS | two 1.8 pF flying capacitors, PMOS clamps and NMOS transfer switches in isolated wells, well ties, a disable tie level shifted to VOUT, node release switches, n-well precharge (drawn) |
@@ -26,23 +27,28 @@ The top level `negrail` (CLK EN VREF VOUT VDD VSS) is in circuits/negrail.spice 
 
 ## 2 Results
 
-The table below gives every binding row and project row of signoff/negrail.toml with its worst figure over the three sign-off corners (tt, slow_cold, fast_hot) and the loads that the row names. Every figure is from one run of `signoff run signoff/negrail.toml -j 8` on this tree, with the pump and the plate drivers simulated from their extracted layouts (capacitance only) and every other block from its schematic with estimated wire loads. Rows marked open are in signoff/pending with their reasons.
+The table below gives every binding row and project row of signoff/negrail.toml with its worst figure over the three sign-off corners (tt, slow_cold, fast_hot) and the loads that the row names. Every figure is from one run of `signoff run signoff/negrail.toml -j 8` on this tree, with the pump and the plate drivers simulated from their extracted layouts (capacitance only) and every other block from its schematic with estimated wire loads. The model row compares the Python model with that rail, and the logic and flow rows come from the RTL in Icarus and the stock OpenROAD flow. Rows marked open are in signoff/pending with their reasons. doc/datasheet.md gives the least, typical and greatest figure of every row.
 
 | Row | Limit | Worst | At | Bench | Status |
 |---|---|---|---|---|---|
 | Mean output at 10 µA, tt | −1.24 to −1.16 V | −1.2000 V | tt | rail | met |
-| Mean output at 10 µA, every corner | −1.24 to −1.16 V | −1.1989 V | slow_cold | rail | met |
-| Mean output, 0 to 20 µA | −1.24 to −1.16 V | −1.2086 V (−1.1972 V at the other end) | fast_hot, 0 µA | rail | met |
-| Mean output under mismatch, 10 seeds | −1.24 to −1.16 V | −1.2400 V (to −1.1647 V) | tt, 10 µA, seed 4 | rail | met, at the limit |
-| Ripple at 10 µA | ≤ 50 mV | 28.0 mV | fast_hot | rail | met |
+| Mean output at 10 µA, every corner | −1.24 to −1.16 V | −1.1990 V | slow_cold | rail | met |
+| Mean output, 0 to 20 µA | −1.24 to −1.16 V | −1.2086 V (−1.1965 V at the other end) | fast_hot, 0 µA | rail | met |
+| Mean output under mismatch, 10 seeds | −1.24 to −1.16 V | −1.1571 V (to −1.2390 V) | tt, 10 µA, seed 8 | rail | open |
+| Ripple at 10 µA | ≤ 50 mV | 28.2 mV | fast_hot | rail | met |
 | Start-up from enable | ≤ 10 µs | 6.46 µs | slow_cold | startup | met |
-| Step excursion | ≤ 150 mV | 46.3 mV | tt, 20 µA | step | met |
-| Step recovery | ≤ 2 µs | 0.76 µs | slow_cold, 20 µA | step | met |
-| Junction forward bias | ≤ 0.3 V | 0.468 V | fast_hot | startup | open |
-| Current efficiency at 20 µA | ≥ 60 % | 69.7 % | fast_hot | rail | met |
-| Idle supply current | ≤ 12 µA | 2.74 µA | tt, 0 µA | rail | met |
+| Step excursion | ≤ 150 mV | 44.6 mV | fast_hot, 20 µA | step | met |
+| Step recovery | ≤ 2 µs | 0.68 µs | slow_cold, 20 µA | step | met |
+| Junction forward bias | ≤ 0.3 V | 0.462 V | fast_hot | startup | open |
+| Current efficiency at 20 µA | ≥ 60 % | 69.6 % | fast_hot | rail | met |
+| Idle supply current | ≤ 12 µA | 2.86 µA | tt, 0 µA | rail | met |
+| Model against transistors, mean output | ≤ 15 mV | 3.10 mV | slow_cold, 20 µA | model | met |
+| Logic bench failures, reset unknowns | 0 | 0 and 0 | RTL | logic | met |
+| Flow routing violations | 0 | 0 | sky130hd | flow | met |
+| Setup slack, slow and fast, 5 % derate | ≥ 0 ns | 48.32 and 49.41 ns | sky130hd | flow | met |
+| Hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.546 and 0.127 ns | sky130hd | flow | met |
 | Gate stress | ≤ 5.5 V | 2.26 V | fast_hot | rail | met |
-| Bursts longer than one pumped cycle | 0 | 21 (0 at 0 and 10 µA) | tt, 20 µA | rail | open |
+| Bursts longer than one pumped cycle | 0 | 23 (0 at 0 and 10 µA) | slow_cold, 20 µA | rail | open |
 | Plate dead time | 0 to 0.3 ns | 0.083 to 0.300 ns | fast_hot, slow_cold | platedrv | met |
 | Plate charge transfer | ≥ 90 % | 82.4 % | fast_hot | clockpump | open |
 | Comparator delay, 3 mV overdrive | ≤ 65 ns | 191 ns | slow_cold | comparator | open |
@@ -55,17 +61,20 @@ The table below gives every binding row and project row of signoff/negrail.toml 
 | Low plate at the lone disable fall | ≤ 100 mV | 3.6 mV | fast_hot | clkgen_off | met |
 | Hold of the high plate after EN falls | 700 to 1500 ns | 935 to 1398 ns | fast_hot, slow_cold | clkgen_off | met |
 | Clock gate runts and pattern errors | 0 | 0 and 0 | every corner | clkgate | met |
-| Clock gate supply current | ≤ 1 µA | 1.136 µA | fast_hot | clkgate | open |
+| Clock gate supply current | ≤ 1 µA | 1.315 µA | fast_hot | clkgate | open |
 | Output with EN low and 20 µA in | ≤ 50 mV | 11.6 mV | fast_hot | divider | met |
+| Well bias with CLK lost, stopped high and low | ≤ 0.3 V | 0.247 V | fast_hot, CLK high | clockloss | met |
+| Rail enable low after a 1.2 µs clock pause | ≥ 2 µs | 2.53 µs | fast_hot | clockloss | met |
+| Clock loss detection | 150 to 600 ns | 269 to 466 ns | fast_hot, slow_cold | clockloss | met |
 
-The model, logic and flow rows are not built yet and are open. The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 22.1 to 28.3 mV, and the mean output under mismatch within 20 mV spans −1.2400 to −1.1647 V. Both are missed.
+The mean output under mismatch was met at −1.1647 V before the missing-clock detector was added. With the detector's devices in the clock gate every seed gave a new figure, and seed 8 now lies 2.9 mV outside the limit. The spread is set by the comparator's offset, whose own row is open. The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.3 to 28.4 mV, and the mean output under mismatch within 20 mV spans −1.2390 to −1.1571 V. Both are missed. The planted faults are caught: the divider with one segment too many fails function_tt and moves the model's mean output by −149.5 mV (test of the model), and the clock gate's request latch open on the wrong phase gives 5 failures on the logic bench.
 
-The supply current splits by block as given in the table below. It comes from copies of the rail deck in which each block has its own 0 V source, with the same netlists as the run above, averaged from 6 µs to the end of the record (18 µs at 20 µA, 30 µs at 0 µA).
+The supply current splits by block as given in the table below, from the supply bench (`make supply-split`), which wires the blocks as the top level does with each block on its own 0 V source, averaged from 6 µs to the end of the record.
 
-| Case | Comparator | Clock gate | clkgen | Plate drivers | Pump, divider | Total | Efficiency |
-|---|---|---|---|---|---|---|---|
-| fast_hot, 20 µA | 2.43 µA | 1.05 µA | 1.90 µA | 23.25 µA | under 0.1 µA | 28.62 µA | 69.9 % |
-| tt, 0 µA | 1.37 µA | 0.21 µA | 0.09 µA | 1.27 µA | under 0.1 µA | 2.93 µA | |
+| Case | Comparator | Clock gate | clkgen | Plate drivers | Pump, divider | Total |
+|---|---|---|---|---|---|---|
+| fast_hot, 20 µA | 2.45 µA | 1.21 µA | 1.90 µA | 23.26 µA | under 0.001 µA | 28.83 µA |
+| tt, 0 µA | 1.36 µA | 0.33 µA | 0.08 µA | 1.09 µA | under 0.001 µA | 2.86 µA |
 
 The drawn cells pass DRC (KLayout and Magic) and LVS in their own configurations: the pump (4062 µm²) in signoff/pump.toml, which signs off with its charge row and its ring-gap fault, and the plate drivers (824 µm²) in signoff/platedrv.toml, whose dead-time row is open at slow_cold because its bench drives the pump's schematic. doc/pump.png and doc/platedrv.png show the cells, made by layout/render.py from the GDS.
 
@@ -75,7 +84,7 @@ The rail is run at tt with 10 µA of load, printing its figures and the rows tha
 
     make rail
 
-The load given by LOAD (`make rail LOAD=20e-6`) replaces the load of every row that the rail bench feeds, so each row is judged at that load, and the exit status is non-zero while any of them is missed. At 10 µA that includes idle_current, which the specification binds at 0 µA (14.8 µA at 10 µA against 12 µA), so `make rail` exits with status 2 at its default load.
+The load given by LOAD (`make rail LOAD=20e-6`) replaces the load of every row that the rail bench feeds, so each row is judged at that load, and the exit status is non-zero while any of them is missed. At 10 µA that includes idle_current, which the specification binds at 0 µA (14.9 µA at 10 µA against 12 µA), so `make rail` exits with status 2 at its default load.
 
 The tests of the measurement scripts and of the layout's well areas, which CI runs, are run by
 
@@ -83,16 +92,20 @@ The tests of the measurement scripts and of the layout's well areas, which CI ru
 
 Both commands first create build/venv from requirements.txt when it is missing, and `make rail` builds the GDS of the drawn cells from their scripts, because the rail simulates them extracted.
 
+Three more targets run outside CI. `make supply-split` runs the supply bench at every corner at 0 and 20 µA. `make model-sweeps` runs the model bench at the three corners and at 10 mismatch seeds and writes the model's sweeps of load, temperature and mismatch into build/model/sweeps.md. `make datasheet` draws the curves of doc/datasheet.md and writes its tables of characteristics and open rows, from the runs that the last `signoff run signoff/negrail.toml` left in build/signoff/negrail. It installs matplotlib from requirements-datasheet.txt, which nothing else needs.
+
 The project needs these tools:
 - `signoff`, the project's sign-off. It judges every row of signoff/negrail.toml at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 - ngspice 45 and the SKY130 PDK under $PDK_ROOT.
 - Magic, Netgen and KLayout, which `signoff` uses for extraction, DRC and LVS of the drawn cells.
-- Python 3.11 with numpy, scipy, pytest and klayout (requirements.txt), for the measurements in negrail/, the layout scripts in layout/ and their tests.
+- Python 3.11 with numpy, scipy, pytest and klayout (requirements.txt), for the measurements and the model in negrail/, the layout scripts in layout/ and their tests.
+- Icarus Verilog (iverilog and vvp), for the clock gate's logic bench in rtl/.
+- Yosys, OpenROAD and the stock OpenROAD flow scripts in $FLOW_HOME (/opt/orfs/flow when unset in CI), for the clock gate's run through the flow in flow/.
 
 ## 4 Continuous integration
 
-.ci/run installs make, patch, git and python3-venv from Debian's packages and the Python packages into build/venv, builds the GDS of the drawn cells from layout/, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. The last CI run, from a clean clone with an empty HOME on 8 cores, took 697 s. Of that, the rail's configuration took 510 s for its rows and 83 s for its planted fault, and the plate drivers' configuration 58 s for its row. The longest bench run is the startup bench at slow_cold, 168 s on one thread. It gave the same figures as the run in section 2, and its verdicts were SIGNOFF OPEN for the rail and the plate drivers, with every failed item on the open list, and SIGNOFF PASS for the pump.
+.ci/run installs make, patch, git, python3-venv and iverilog from Debian's packages and the Python packages into build/venv, builds the GDS of the drawn cells from layout/, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. The last CI run, from a clean clone with an empty HOME on 8 cores, took 697 s. Of that, the rail's configuration took 510 s for its rows and 83 s for its planted fault, and the plate drivers' configuration 58 s for its row. The longest bench run is the startup bench at slow_cold, 168 s on one thread. It gave the same figures as the run in section 2, and its verdicts were SIGNOFF OPEN for the rail and the plate drivers, with every failed item on the open list, and SIGNOFF PASS for the pump.
 
 ## 5 Documents
 
-doc/design_review.rst holds the review tables with the run that covers each finding. doc/clock.md describes the clock path, and doc/crossings.md gives the block figures at the crossings of the operating ranges (`make crossings`, outside CI). The doc/failure-*.md notes record each design failure met while building, with its cause and fix. doc/comparator-delay-attempts.md and doc/junction-attempts.md record the attempts on the comparator and on the junction row.
+doc/datasheet.md is the product datasheet. doc/design_review.rst holds the review tables with the run that covers each finding. doc/clock.md describes the clock path, doc/clock-loss.md the missing-clock detector, doc/model.md the loop model with its sweeps, and doc/logic.md the clock gate's RTL, its benches and its run through the stock flow, and doc/crossings.md gives the block figures at the crossings of the operating ranges (`make crossings`, outside CI). The doc/failure-*.md notes record each design failure met while building, with its cause and fix. doc/comparator-delay-attempts.md and doc/junction-attempts.md record the attempts on the comparator and on the junction row.

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The clock path of the negative rail contains three cells. `clkgate` turns the free-running 10 MHz CLK into GCLK, passing whole clock cycles while the comparator asserts REQ. `clkgen` filters GCLK, times the two plate phases PDA and PDB, sequences the pump's precharge switches (PREB) at enable and holds the plates at disable. `platedrv` drives the bottom plates PA and PB of the pump's flying capacitors from PDA and PDB and shares charge between the plates on every edge. All three are static CMOS in 5 V devices (nfet/pfet_g5v0d10v5), with junction areas on every device (ad = as = 0.29·w µm², pd = ps = 2·(w + 0.29) µm). `clkgate` and `clkgen` carry an estimated wire load on every internal net. `platedrv` is drawn, and its schematic carries no wire load.
+The clock path of the negative rail contains three cells. `clkgate` turns the free-running 10 MHz CLK into GCLK, passing whole clock cycles while the comparator asserts REQ, and gives the rest of the rail its enable ENR, which is EN while CLK runs and low once CLK has stopped. `clkgen` filters GCLK, times the two plate phases PDA and PDB, sequences the pump's precharge switches (PREB) at enable and holds the plates at disable. `platedrv` drives the bottom plates PA and PB of the pump's flying capacitors from PDA and PDB and shares charge between the plates on every edge. All three are static CMOS in 5 V devices (nfet/pfet_g5v0d10v5), with junction areas on every device (ad = as = 0.29·w µm², pd = ps = 2·(w + 0.29) µm). `clkgate` and `clkgen` carry an estimated wire load on every internal net. `platedrv` is drawn, and its schematic carries no wire load.
 
 ### 1.1 clkgate
 
@@ -11,6 +11,8 @@ The request latch and the cycle latch are cross-coupled pairs with weak keepers,
 GCLK is CLK itself, passed by a transmission gate while the latched request PASS is high and grounded by an NMOS while it is low. PASS changes only while CLK is low, so GCLK carries only whole high phases, and the charge of GCLK comes from the clock input rather than from VDD.
 
 The request reaching the latch is REQ and EN, blocked once the skip rule is armed if the previous cycle passed. A latch records REQ high with EN high, and a flag is set the first time REQ is low after that, which is the first fall of REQ after enable. The comparator's low output while its bias wakes up therefore does not set the flag. Once the flag is set, a cycle that passed blocks the next one, so bursts are at most every second cycle. Before the flag is set every requested cycle passes. Each set gate is closed by its own latch once it has fired, so later REQ edges do not move it. EN low clears both latches and both flags and grounds GCLK at once, so every state node has a defined value at the operating point.
+
+A missing-clock detector takes the same EN-low state when CLK has had no edge for about 300 ns. Two timing nodes are charged by about 21 nA each from a resistor-biased mirror, TIMEH while CLK is high and TIMEL while it is low, and each is grounded by the other clock level. In a running clock neither passes about 0.35 V. When CLK stops at either level, one of them reaches the upper trip point of its Schmitt trigger (about 1 V). The first input gate is a NAND of EN and both trigger outputs, so EN low still acts through a single PMOS, and the cell's ENR output drives the EN inputs of `clkgen`, the pump, the divider and the comparator. The rail therefore goes through its normal disable when the clock is lost and through a normal enable when it returns. Once a loss has been detected, the timers are held tripped for a minimum off time of 2.5 to 6.2 µs over the corners, timed by a third mirror output into a 50 fF MIM, so a short clock pause still gives ENR the 2 µs minimum EN-low time and `clkgen` a full disable. EN low also grounds both timing nodes and ends the off time, so the detector starts each enable with a clean state. The design, its sizes and its figures are given in the description of the missing-clock detector.
 
 ### 1.2 clkgen
 
@@ -56,9 +58,10 @@ The ports of each cell are listed below in netlist order.
 | Cell | Pin | Direction | Function |
 |---|---|---|---|
 | `clkgate` | CLK | in | free-running clock, 10 MHz, also charges GCLK while a cycle passes |
-| | EN | in | enable, low clears all state and grounds GCLK |
+| | EN | in | enable, low clears all state, grounds GCLK and pulls ENR low |
 | | REQ | in | comparator output, high asks for pumping, asynchronous |
 | | GCLK | out | gated clock, whole cycles only |
+| | ENR | out | rail enable, EN with CLK present, low for at least the minimum off time after a lost clock, to the EN inputs of `clkgen`, pump, divider and comparator (about 80 fF) |
 | | VDD, VSS | supply | 3.0 to 3.6 V |
 | `clkgen` | GCLK | in | gated clock, high gives PA high and PB low |
 | | EN | in | enable, low holds the GCLK-low state for the disable hold, then both plates low, PREB high |
@@ -75,7 +78,7 @@ Every bench feeds its inputs with 2 ns edges through a source resistance (CLK an
 
 | Bench | Stimulus and load | Figures |
 |---|---|---|
-| `clkgate` | 28 cycles with REQ falling and rising mid-high, REQ pulses inside a low phase, across a rising edge and inside a high phase, EN low and high again, then 30 cycles with REQ asking for one cycle in three as the loop does at 20 µA. GCLK loaded by 8 fF (clkgen's input gates and route) | runts (pulses under 40 ns), errors (cycles that differ from the expected pattern, plus any pulse count difference), width_min_ns, clk_to_gclk_ns, idd_ua (last 30 cycles), idd_blocked_ua |
+| `clkgate` | 28 cycles with REQ falling and rising mid-high, REQ pulses inside a low phase, across a rising edge and inside a high phase, EN low and high again, then 30 cycles with REQ asking for one cycle in three as the loop does at 20 µA. GCLK loaded by 8 fF (clkgen's input gates and route), ENR by 80 fF (the EN gates of four blocks and route) | runts (pulses under 40 ns), errors (cycles that differ from the expected pattern, plus any pulse count difference), width_min_ns, clk_to_gclk_ns, idd_ua (last 30 cycles), idd_blocked_ua, en_to_enr_fall_ns and en_to_enr_rise_ns (EN to ENR at half the supply), timer_max_v (highest timing node over the last 30 cycles) |
 | `clkgen` | EN at 100 ns, GCLK at 10 MHz with a 3 ns runt and a 12 ns pulse, EN low at 1480 ns with PB high. `platedrv` into the pump stand-in (1.8 pF MIM to 0.6 pF, 40 fF of plate load), PREB into 50 fF | pb_lead_ns, preb_release_ns, preb_fall_ns, gclk_to_pa_ns, pa_pulses, idd_ua, and after EN low pa_max_off_v, pb_min_held_v, preb_min_off_v |
 | `clkgen_off` | EN low at 431 ns, inside a GCLK high phase, same load, 2.4 µs | pa_off_ns, pb_on_ns, pb_hold_ns (EN fall to the lone PB fall), pb_min_hold_v, pa_max_off_v (PA while PB falls alone), pb_max_end_v, preb_min_off_v |
 | `platedrv` | `clkgen` and `platedrv` into the pump, EN at 50 ns, GCLK at 10 MHz | dead_ns on each of 28 edges, dead_min_ns, dead_max_ns, pa_rise_ns, pa_fall_ns |
@@ -87,7 +90,7 @@ The dead time of an edge is the time with both plates below 50 % of VDD. Time wi
 
 Every figure below is from `signoff sim signoff/negrail.toml BENCH --corner CORNER` at the corner named, unless the text says otherwise. `clkgate` and `clkgen` are simulated from their schematics with estimated wire loads. `platedrv` and the pump are simulated from their extracted layouts. No mismatch sample has been run.
 
-The clkgate results (clkgate bench, schematic) are given in the table below. The cell is unchanged since these runs.
+The clkgate results (clkgate bench, schematic, missing-clock detector included) are given in the table below. The supply currents of the cell before the detector are given in brackets, from the same bench. The tt and fast_hot columns were rerun with the minimum off time and gave the same figures to the digits shown, except timer_max_v. The slow_cold column is from the cell before the minimum off time.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
@@ -95,9 +98,12 @@ The clkgate results (clkgate bench, schematic) are given in the table below. The
 | errors | 0 | 0 | 0 | 0 |
 | passed / expected cycles | 24 / 24 | 24 / 24 | 24 / 24 | |
 | shortest GCLK pulse (ns) | 50.06 | 50.11 | 50.03 | ≥ 40 |
-| clk_to_gclk_ns | 0.094 | 0.129 | 0.080 | |
-| idd_ua, one cycle in three | 0.961 | 0.817 | 1.136 | ≤ 1 |
-| idd_blocked_ua | 0.179 | 0.151 | 0.216 | |
+| clk_to_gclk_ns | 0.094 | 0.128 | 0.080 | |
+| idd_ua, one cycle in three | 1.093 (0.961) | 0.914 (0.817) | 1.315 (1.136) | ≤ 1 |
+| idd_blocked_ua | 0.310 (0.179) | 0.247 (0.151) | 0.392 (0.216) | |
+| en_to_enr_fall_ns | 1.40 | 1.54 | 1.31 | |
+| en_to_enr_rise_ns | 0.96 | 1.10 | 0.86 | |
+| timer_max_v | 0.230 | 0.160 | 0.326 | |
 
 The clkgen results (clkgen and clkgen_off benches, clkgen schematic, platedrv extracted) are given in the table below.
 
@@ -141,9 +147,8 @@ On its own configuration, with the pump, clkgen, well diodes and tank as schemat
 
 - transfer_pct misses its 90 % at every corner (84.3 % at tt, 85.1 % at slow_cold, 82.4 % at fast_hot). A complete share reached 88.6 % at tt on the extracted cell but puts both plates above 50 % for about 1.8 ns of every edge. Within the dead-time window the rising plate must stop 0.1 to 0.2 V short of the midpoint, and that charge, the gate charge of the drivers and clkgen's own 0.48 to 0.63 pC per cycle keep the ratio near 85 %. Meeting both rows needs plates that meet at VDD/2, which is set by the pump's clamp, or a share that ends on the rising plate's own level.
 - The dead time is met with little margin at slow_cold (0.30 ns on the PB-rising edge against 0.3 ns), and the same edge turns negative when the share is lengthened slightly or when the pump is simulated as a schematic.
-- The clock gate draws 1.136 µA at fast_hot against 1 µA. A longer REQ input inverter (0.42/2 µm) gave 1.121 µA at fast_hot and was not kept. A request latch clocked only while its input differs from its state would remove the CLKB current of blocked cycles. A first version of it, with CLKB gated by a comparison of the request and the latch, oscillated because the comparison changed before the latch had regenerated.
+- The clock gate draws 1.315 µA at fast_hot and 1.093 µA at tt against 1 µA, of which the missing-clock detector takes 0.179 and 0.132 µA. Before the detector it drew 1.136 µA at fast_hot. A longer REQ input inverter (0.42/2 µm) gave 1.121 µA at fast_hot and was not kept. A request latch clocked only while its input differs from its state would remove the CLKB current of blocked cycles. A first version of it, with CLKB gated by a comparison of the request and the latch, oscillated because the comparison changed before the latch had regenerated.
 - The disable hold is timed by a res_xhigh_po resistor, whose temperature coefficient is lost in ngspice. The hold lies 0.94 to 1.40 µs over the corners in simulation, and its spread at temperature extremes is not verified.
 - GCLK is charged from the clock input, which sees about 10 fF more while a cycle passes.
 - A REQ edge within a few hundred picoseconds of a CLK rise was not simulated. The request latch may then resolve late and start GCLK late, and the runt filter removes a short pulse.
 - The GCLK to plate latency (7.85 to 11.75 ns) delays each transfer after the CLK rise and so shortens the comparator's time to its deadline.
-- The clock gate has no missing-clock detector.
