@@ -64,7 +64,7 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Margin
      - Each long run below 2 minutes schematic and 3 minutes extracted.
      - CI wall time in the README
-     - Longest run 253 s (clockloss at slow_cold, a 58 µs record at a 2 ns step limit), beyond the 3 minutes of the plan. The model command takes up to 216 s. Whole CI CITIME s on 8 cores, from a clean clone.
+     - Longest run 253 s (clockloss at slow_cold, a 58 µs record at a 2 ns step limit), beyond the 3 minutes of the plan. The model command takes up to 216 s. Whole CI 1277 s on 8 cores, from a clean clone.
 
 2 Second review
 ===============

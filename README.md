@@ -104,7 +104,7 @@ The project needs these tools:
 
 ## 4 Continuous integration
 
-.ci/run installs make, patch, git, python3-venv and iverilog from Debian's packages and the Python packages into build/venv, builds the GDS of the drawn cells from layout/, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. The last CI run, from a clean clone with an empty HOME on 8 cores, took 697 s. Of that, the rail's configuration took 510 s for its rows and 83 s for its planted fault, and the plate drivers' configuration 58 s for its row. The longest bench run is the startup bench at slow_cold, 168 s on one thread. It gave the same figures as the run in section 2, and its verdicts were SIGNOFF OPEN for the rail and the plate drivers, with every failed item on the open list, and SIGNOFF PASS for the pump.
+.ci/run installs make, patch, git, python3-venv and iverilog from Debian's packages and the Python packages into build/venv, builds the GDS of the drawn cells from layout/, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. The last CI run, from a clean clone with an empty HOME on 8 cores, took 1277 s. Of that, the rail's configuration took 1089 s for its rows and 92 s for its two planted faults, and the plate drivers' configuration about 56 s. The longest bench run is the clockloss bench at slow_cold, 253 s on one thread (the model command takes up to 216 s). It gave the same figures as the run in section 2, and its verdicts were SIGNOFF OPEN for the rail and the plate drivers, with every failed item on the open list, and SIGNOFF PASS for the pump.
 
 ## 5 Documents
 
