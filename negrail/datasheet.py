@@ -20,10 +20,15 @@ SIZE = (5.0, 3.0)
 DPI = 100
 
 
-def load_record(path):
+def existing(path):
+    """The path of a file that the last sign-off run left, which must be there."""
     if not path.is_file():
         raise MeasurementError(f"{path} is missing: run 'signoff run signoff/negrail.toml' first")
-    return read_raw(path)
+    return path
+
+
+def load_record(path):
+    return read_raw(existing(path))
 
 
 # ----------------------------------------------------------------------
@@ -106,9 +111,7 @@ def spec_rows(config):
 
 def run_values(runs):
     """Figures of values.csv by row, each as (where, value)."""
-    path = runs / "values.csv"
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing: run 'signoff run signoff/negrail.toml' first")
+    path = existing(runs / "values.csv")
     values = {}
     with path.open() as stream:
         for line in csv.DictReader(stream):
@@ -120,9 +123,7 @@ def run_values(runs):
 
 def run_status(runs):
     """Status column of the run's table.md by the row's description."""
-    path = runs / "table.md"
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing: run 'signoff run signoff/negrail.toml' first")
+    path = existing(runs / "table.md")
     status = {}
     for line in path.read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
