@@ -22,7 +22,7 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Blocks efficiency
      - The plates switch together, never both high and both low for at most 0.3 ns at the 50 % points. A fast transfer switch bounds the gate stress instead.
      - clkgen bench (rows plate_dead_min, plate_dead_max); rail gate_stress row; efficiency row
-     - Dead time 0.083 to 0.300 ns (platedrv bench), met. Gate stress 2.26 V at worst, met. Efficiency 69.7 to 78.6 %, met.
+     - Dead time 0.083 to 0.300 ns (platedrv bench), met. Gate stress 2.26 V at worst, met. Efficiency 69.6 to 77.4 %, met.
    * - DR2
      - Start-up at slow_cold and 10 µA takes 9.8 to 12.2 µs, because a transfer stops a threshold short while VOUT is near ground and a load running before EN starts VOUT above ground.
      - Blocks start-up
@@ -34,7 +34,7 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Blocks junction
      - Tie to the flying node gated by the other flying node, like the main switch, and k below 0.2.
      - junction row at every corner; fault with the wells tied to VSS
-     - Junction 0.28 to 0.47 V, open, now set by the enables with VOUT near ground (see the junction attempts). The fault is written as a patch but not planted, because the row does not pass yet.
+     - Junction 0.28 to 0.46 V, open, now set by the enables with VOUT near ground (see the junction attempts). The fault is written as a patch but not planted, because the row does not pass yet.
    * - DR4
      - A 2 µs supply ramp with EN low lifts a floating p-well through a deep n-well at VDD, 0.44 to 0.61 V forward.
      - Blocks junction
@@ -46,7 +46,7 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Blocks ripple and recovery
      - REQ falls at least 5 ns before the next CLK rise at an overdrive of S/4 − h, with h at most 1.5 mV. Steps at four phases. clkgen keeps its timing on a runt GCLK pulse.
      - comparator bench (rows comparator_delay, comparator_delay_low_supply, comparator_hysteresis); ripple, step_excursion and step_recovery rows at 0 and 20 µA
-     - Delay 114 to 191 ns, open. Hysteresis 0.62 to 0.95 mV, met. Ripple 22.1 to 28.0 mV, met. Excursion 35.6 to 46.3 mV and recovery 0 to 0.76 µs, met at every corner and load.
+     - Delay 114 to 191 ns, open. Hysteresis 0.62 to 0.95 mV, met. Ripple 21.3 to 28.2 mV, met. Excursion 33.2 to 44.6 mV and recovery 0 to 0.68 µs, met at every corner and load.
    * - DR6
      - With the enable switch at the VREF end and EN low, the top leg falls towards VOUT and forward-biases the switch's n+ by 0.57 V.
      - Substrate injection
@@ -58,7 +58,7 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Margin
      - Comparator bias at most 2 µA at fast_hot. Clock path at most 0.11·C_F switched per phase.
      - efficiency row at every corner; comparator supply current
-     - Comparator 1.97 µA at fast_hot on its bench and 2.43 µA in the rail at 20 µA. Efficiency 69.7 % at fast_hot, met.
+     - Comparator 1.97 µA at fast_hot on its bench and 2.45 µA in the rail at 20 µA (supply bench). Efficiency 69.6 % at fast_hot, met.
    * - DR8
      - About 61 long transients and 20 block benches take 17 minutes on 8 cores, 26 minutes extracted.
      - Margin
@@ -104,7 +104,7 @@ A second reading of the plan found three more cases. Each held for the plan and 
      - While both plates are low during an edge, the n-well tie to the flying node also conducts and pulls the clamp n-well below ground, 0.28 to 0.39 V forward on normal edges.
      - Ties of 12 µm to the flying node and 24 µm to VSS.
      - junction row; pump bench
-     - Running edges at −1.2 V within 0.264 V on the pump bench, met there. The enables with VOUT near ground still reach 0.47 V (junction row open).
+     - Running edges at −1.2 V within 0.264 V on the pump bench, met there. The enables with VOUT near ground still reach 0.46 V (junction row open).
 
 3 Review of the first whole rail
 ================================
@@ -124,7 +124,7 @@ The first whole rail was reviewed from its waveforms, with each block on its own
      - The comparator's output inverters conduct through while its second stage slews, so in the loop it drew 8.9 µA at tt and 17.7 µA at fast_hot at 20 µA.
      - The output node is split into a pull-up and a pull-down node one diode apart, and so is the first inverter's output. The first inverter's PMOS is current-limited from the bias (comparator delay attempts 4, 8 and 10).
      - comparator_loop bench (row comparator_loop_current); efficiency row
-     - 1.80 µA at tt and 1.15 µA at slow_cold, met. 3.01 µA at fast_hot, open, of which 1.97 µA is static bias. In the rail at fast_hot and 20 µA the comparator draws 2.43 µA (copy of the rail deck with each block on its own source). Efficiency met.
+     - 1.80 µA at tt and 1.15 µA at slow_cold, met. 3.01 µA at fast_hot, open, of which 1.97 µA is static bias. In the rail at fast_hot and 20 µA the comparator draws 2.45 µA (supply bench, each block on its own source). Efficiency met.
    * - B2
      - clkgen drew about 2 pC per cycle beyond the plate charge, so the clock path transferred about 78 % of its charge into VOUT.
      - The plate drivers move into the drawn leaf platedrv, which shares charge between the plates at each edge. clkgen keeps only the logic, which draws 0.48 to 0.63 pC per cycle.
@@ -134,27 +134,27 @@ The first whole rail was reviewed from its waveforms, with each block on its own
      - The clock gate drew 2.6 µA at fast_hot because every edge toggled its buffers and latches.
      - Clock devices at the ground end of every stack, GCLK passed from CLK by a transmission gate, and one weak CLKB inverter as the only gate that switches on a blocked cycle.
      - clkgate bench (row clock_gate_current)
-     - 0.96 µA at tt and 0.82 µA at slow_cold, met. 1.136 µA at fast_hot, open.
+     - 0.914 µA at slow_cold, met. 1.093 µA at tt and 1.315 µA at fast_hot, open, with the missing-clock detector's 0.10 to 0.18 µA in them (C3). Before the detector they were 0.96, 0.82 and 1.136 µA.
    * - B4
      - rail and step started unsettled, so the step rows at slow_cold and 20 µA failed falsely and the rail's figures held part of the settling.
      - Both benches start enabled from VOUT at the setpoint, their windows open 6 µs after EN, and each measurement fails when its window still drifts by more than 5 mV between halves. Gear integration, because trapezoidal steps let the output run away below −5 V at fast_hot.
      - rail and step benches; tests of the measurements with drifting records
-     - Every rail and step run is settled, with drifts of at most 2.8 mV. The step rows are met at every corner and load. The tests pass.
+     - Every rail and step run is settled, because a drifting window voids its figures. The step rows are met at every corner and load. The tests pass.
    * - B5
      - Pass-skip-pass bursts set the ripple near its limit.
      - Count of bursts longer than one pumped cycle in the settled rail. The falling delay is now 82 to 97 ns.
      - rail bench (row single_cycle_bursts)
-     - 0 at 0 and 10 µA at every corner, met. 15 to 21 at 20 µA, open, set by the rising delay (note on long bursts). Ripple at 10 µA 22.1 to 28.0 mV, met.
+     - 0 at 0 and 10 µA at every corner, met. 16 to 23 at 20 µA, open, set by the rising delay (note on long bursts). Ripple at 10 µA 21.3 to 28.2 mV, met.
    * - B6
      - The mean output under mismatch spread with σ ≈ 23 mV at VOUT.
      - None beyond the comparator of B1. A preamplifier that met 3 mV slowed the falling edge past 138 ns (attempts 5 and 9).
      - vout_mean_mismatch row; comparator bench offset over the same 10 seeds (row comparator_offset)
-     - Mean output −1.2400 to −1.1647 V over the 10 seeds, met at the limit. Offset σ 6.18 mV at tt, open.
+     - Mean output −1.2390 to −1.1571 V over the 10 seeds, open, with seed 8 outside the limit. It was −1.2400 to −1.1647 V before the clock gate gained the detector's devices, which changed every seed's figure. Offset σ 6.18 mV at tt, open.
    * - B7
      - The clamp n-well dips on normal edges, and the p-well floats at disable when the high plate falls alone.
      - A tie gated by DIS for the disable, release switches on the flying nodes, wider n-well ties, and a hold of the high plate in clkgen until VOUT has reached ground.
      - junction row; pump bench (row pump_enable_junction); clkgen_off bench (rows plate_disable_hold and plate_disable_alone); fault with the wells tied to VSS
-     - Disable and running edges within 0.27 V. The junction row is open at 0.28 to 0.47 V, and the pump bench row at 0.29 to 0.42 V, both from enables with VOUT near ground (junction attempts). The fault gives 0.758 V at tt on a patched copy and waits for the row.
+     - Disable and running edges within 0.27 V. The junction row is open at 0.28 to 0.46 V, and the pump bench row at 0.29 to 0.42 V, both from enables with VOUT near ground (junction attempts). The fault gives 0.758 V at tt on a patched copy and waits for the row.
    * - B8
      - With CLK lost and EN high, VOUT rises through ground and forward-biases the p-wells at VOUT.
      - A missing-clock detector in the clock gate. Two timing nodes, each cleared by one clock level and charged by about 21 nA from a res_xhigh_po mirror, trip Schmitt triggers after about 300 ns, and the clock gate's EN-low state then drives the rail enable ENR that the other blocks take in place of EN (see section 4).

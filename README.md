@@ -76,6 +76,8 @@ The supply current splits by block as given in the table below, from the supply 
 | fast_hot, 20 µA | 2.45 µA | 1.21 µA | 1.90 µA | 23.26 µA | under 0.001 µA | 28.83 µA |
 | tt, 0 µA | 1.36 µA | 0.33 µA | 0.08 µA | 1.09 µA | under 0.001 µA | 2.86 µA |
 
+The idle current at tt rose from 2.74 to 2.86 µA with the missing-clock detector, and the clock gate's share at no load from 0.21 µA (the split of the previous tree) to 0.33 µA. The efficiency at fast_hot and 20 µA moved from 69.7 to 69.6 %.
+
 The drawn cells pass DRC (KLayout and Magic) and LVS in their own configurations: the pump (4062 µm²) in signoff/pump.toml, which signs off with its charge row and its ring-gap fault, and the plate drivers (824 µm²) in signoff/platedrv.toml, whose dead-time row is open at slow_cold because its bench drives the pump's schematic. doc/pump.png and doc/platedrv.png show the cells, made by layout/render.py from the GDS.
 
 ## 3 Use
