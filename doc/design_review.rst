@@ -134,7 +134,7 @@ The first whole rail was reviewed from its waveforms, with each block on its own
      - The clock gate drew 2.6 µA at fast_hot because every edge toggled its buffers and latches.
      - Clock devices at the ground end of every stack, GCLK passed from CLK by a transmission gate, and one weak CLKB inverter as the only gate that switches on a blocked cycle.
      - clkgate bench (row clock_gate_current)
-     - 0.914 µA at slow_cold, met. 1.093 µA at tt and 1.315 µA at fast_hot, open, with the missing-clock detector's 0.10 to 0.18 µA in them (C3). Before the detector they were 0.96, 0.82 and 1.136 µA.
+     - 0.914 µA at slow_cold, met. 1.093 µA at tt and 1.315 µA at fast_hot, open, with the missing-clock detector's 0.10 to 0.18 µA in them (L3). Before the detector they were 0.96, 0.82 and 1.136 µA.
    * - B4
      - rail and step started unsettled, so the step rows at slow_cold and 20 µA failed falsely and the rail's figures held part of the settling.
      - Both benches start enabled from VOUT at the setpoint, their windows open 6 µs after EN, and each measurement fails when its window still drifts by more than 5 mV between halves. Gear integration, because trapezoidal steps let the output run away below −5 V at fast_hot.
@@ -185,32 +185,32 @@ The missing-clock detector changes the architecture, because the clock gate gain
      - Fix
      - Covered by
      - Result
-   * - C1
+   * - L1
      - At the end of the disable hold, ENI in clkgen falls over about 20 ns while RUNB rises, so PREB pulses low for about 3 ns and the n-well precharge lifts FA. With CLK stopped low at tt the bias reached 0.282 V.
      - The PREB stack is gated by EN instead of ENI (note on the precharge pulse at the end of the disable hold).
      - clockloss bench (row clock_loss_junction); clkgen_off bench
      - 0.234 V at tt with CLK stopped low, met. PREB stays at or above 3.29 V after EN falls on the clkgen_off bench at tt.
-   * - C2
+   * - L2
      - A clock pause just longer than the detection time and shorter than 2 µs gives an ENR pulse shorter than the disable hold. The divider and the pump disable while clkgen does not, so the restart runs without the n-well precharge, and FB over NWB reached 0.609 V at tt for a 1.2 µs pause.
      - A minimum off time. The first loss edge empties a 50 fF hold node, whose Schmitt trigger keeps the timers tripped until the mirror has charged it, so ENR stays low for 2.5 to 6.2 µs (note on the short clock pause).
      - clockloss bench with a 1.2 µs pause (row clock_loss_off_time)
      - ENR low for 2.53 to 6.19 µs, met. The restart after that pause is an enable, 0.23 to 0.42 V, within the open junction row's own figures.
-   * - C3
+   * - L3
      - The detector's bias and timers add to the clock gate's supply current.
      - None beyond the mirror. Fifteen resistor units with a mirror of two to one would save about 20 nA at tt for 2500 µm more res_xhigh_po.
      - clkgate bench (row clock_gate_current); supply bench
      - 1.093 µA at tt and 1.315 µA at fast_hot, open, from 0.961 and 1.136 µA. Idle current 2.86 µA, met.
-   * - C4
+   * - L4
      - With the rail bench's 10 ns step limit, one 1.3 ns step at slow_cold, 26 ns after a restart, set both skip latches of the clock gate with no input moving, so the restart ran at one cycle in two and did not settle within the record.
      - The clockloss bench limits the step to 2 ns. A 2 ns limit, or reltol=1e-4, on a copy of that run folder kept the latches clear.
      - clockloss bench at slow_cold
      - Every clockloss run settles after the restart, in 4.8 to 13.2 µs.
-   * - C5
+   * - L5
      - A clock phase longer than about 270 ns at fast_hot is taken as a lost clock.
      - None. The clock is 10 MHz with 50 ns phases, as the datasheet's operating conditions give.
      - clkgate bench (timer_max_v, the highest timer level with the clock running)
      - Timers reach 0.16 to 0.33 V in a running clock, against a trip point near 1 V.
-   * - C6
+   * - L6
      - The clock gate's logic view runs through the stock flow on sky130hd cells at 1.6 and 1.95 V, not on the 5 V transistors of the cell, so its slacks judge the RTL and its constraints only.
      - None. The cell's own timing is judged at transistor level by the clkgate bench at every corner.
      - logic and flow benches; clkgate bench
