@@ -4,7 +4,7 @@
 PYTHON_SYSTEM ?= python3
 VENV          := build/venv
 PYTHON        := $(VENV)/bin/python
-LOAD          ?= 10e-6
+LOAD          ?=
 CELLS_DRAWN   := $(patsubst layout/%.py,%,$(filter-out layout/render.py layout/layers.py,$(wildcard layout/*.py)))
 RUN           := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
@@ -36,8 +36,9 @@ gds: venv
 # ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------
+# Each row at its own loads, or every row at LOAD where it is given
 rail: venv gds
-	$(RUN) signoff sim signoff/negrail.toml rail --corner tt --at iload=$(LOAD) --samples 0
+	$(RUN) signoff sim signoff/negrail.toml rail --corner tt --samples 0 $(if $(LOAD),--at iload=$(LOAD))
 
 test: venv
 	$(RUN) $(PYTHON) -m pytest -q tests

@@ -1,32 +1,49 @@
-rail with the clock stopped and restarted
+rail with the clock lost four times, stopped low and high, long and short
 * ----------------------------------------------------------------------
 * clockloss.sp  well bias and restart after a lost clock
 * ----------------------------------------------------------------------
 .include circuits/negrail.spice
 .include benches/rowgate.spice
 
-* Clock timing
-* CLK runs for 80 cycles, stops at the level clkstop (0 or 1) and returns
-* after the pause, at 38 us unless pause is set. Three sources in series:
-* the running clock, the held level, and the returning clock. For
-* clkstop = 1 the hold rises as the 80th pulse falls, so the two 2 ns
-* ramps cancel and CLK stays high from 8.0 us.
-.param pause  = 29.95u
-.param tstop  = 8.05u
-.param tend   = {tstop + pause + 20u}
-.csparam tend = {tend}
+* Clock losses
+* One record holds four losses: CLK stopped low and then high for the long
+* pause, then low and high for the short pause. A low stop falls 60 ns into
+* a cycle and a high stop 20 ns into it, and each return lands at the same
+* phase, so CLK keeps whole pulses. The long pause outlasts the minimum off
+* time at slow_cold (6.2 us), so ENR rises on the first edge after it. The
+* gaps after each return hold the restart at slow_cold (7.8 us after a long
+* pause, 13.2 us after a short one) with 2 us to spare.
+.param lost    = 8u
+.param brief   = 1.2u
+.param settle  = 10u
+.param restart = 15.2u
+.param stop1   = 6.06u
+.param back1   = {stop1 + lost}
+.param stop2   = {back1 + settle - 40n}
+.param back2   = {stop2 + lost}
+.param stop3   = {back2 + settle + 40n}
+.param back3   = {stop3 + brief}
+.param stop4   = {back3 + restart - 40n}
+.param back4   = {stop4 + brief}
+.param tend    = {back4 + restart}
+.csparam tend  = {tend}
 
 * Supplies and references
-VDD    vdd      0      {vdd}
-VROW   rowsup   0      {vdd}
-VCLKA  clk_run  0      pulse(0 {vdd} 100n 2n 2n 48n 100n 80)
-VCLKB  clk_hold clk_run pwl(0 0 {tstop} 0 {tstop + 2e-9} {vdd*clkstop} {tstop + pause} {vdd*clkstop} {tstop + pause + 2e-9} 0)
-VCLKC  clk_src  clk_hold pulse(0 {vdd} {tstop + pause + 50e-9} 2n 2n 48n 100n)
-RCLK   clk_src  clk    500
-VEN    en_src   0      pwl(0 0 2n {vdd})
-REN    en_src   en     1k
-VREFS  ref_src  0      {vref}
-RREF   ref_src  vref   1k
+VDD    vdd       0  {vdd}
+VROW   rowsup    0  {vdd}
+VCLK   clk_run   0  pulse(0 {vdd} 100n 2n 2n 48n 100n)
+VMASK  clk_mask  0  pwl(0 0 {stop1} 0 {stop1+2n} 1 {back1} 1 {back1+2n} 0
++                       {stop2} 0 {stop2+2n} 1 {back2} 1 {back2+2n} 0
++                       {stop3} 0 {stop3+2n} 1 {back3} 1 {back3+2n} 0
++                       {stop4} 0 {stop4+2n} 1 {back4} 1 {back4+2n} 0)
+VHELD  clk_held  0  pwl(0 0 {stop2} 0 {stop2+2n} 1 {back2} 1 {back2+2n} 0
++                       {stop4} 0 {stop4+2n} 1 {back4} 1 {back4+2n} 0)
+BCLK   clk_src   0  v = v(clk_run) * (1 - v(clk_mask)) + {vdd} * v(clk_held)
+RCLK   clk_src   clk     500
+VEN    en_src    0  pwl(0 0 2n {vdd})
+REN    en_src    en      1k
+VREFS  ref_src   0  {vref}
+RREF   ref_src   vref    1k
 
 * Rail
 Xrail  clk en vref vout vdd 0 negrail
@@ -42,10 +59,6 @@ Xrow   rowsup row vout rowsup 0 rowgate
 * Gear integration, for the same reason as in the rail bench
 .option method=gear
 
-* Step limit of 2 ns. With the rail bench's 10 ns at slow_cold, one 1.3 ns
-* step 26 ns after the restart set both skip latches of the clock gate with
-* no input moving, so the restart ran at one cycle in two. A 2 ns limit or
-* reltol=1e-4 on a copy of that run folder kept them clear.
 .control
 set num_threads=1
 save v(vout) v(vdd) v(clk) v(xrail.enr) v(xrail.fa) v(xrail.fb) v(xrail.pwa) v(xrail.pwb) v(xrail.nwa) v(xrail.nwb)

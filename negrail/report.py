@@ -11,8 +11,9 @@ from negrail.waveform import MeasurementError
 def run(label, raw_name, measure, argv=None):
     """Measure one raw file and print its figures as 'name = value'.
 
-    measure returns (figures, notes). Notes go to stderr, so that signoff
-    reads only the figures. Any fault in the file or the signals exits 1.
+    measure returns (figures, notes). A figure given as a list is printed
+    once for each value. Notes go to stderr, so that signoff reads only the
+    figures. Any fault in the file or the signals exits 1.
     """
     argv = sys.argv[1:] if argv is None else argv
     path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), raw_name)
@@ -22,7 +23,8 @@ def run(label, raw_name, measure, argv=None):
         print(f"{label}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        for each in value if isinstance(value, list) else [value]:
+            print(f"{name} = {each:.6g}")
     for note in notes:
         print(note, file=sys.stderr)
     return 0
