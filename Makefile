@@ -11,7 +11,7 @@ RUN           := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CROSSING_CORNERS := slow_cold_high_supply,fast_hot_low_supply,slow_cold_low_rc,fast_hot_high_rc
 CROSSING_BENCHES ?= clkgate clkgen clkgen_off platedrv clockpump pump comparator comparator_loop divider
 
-.PHONY: venv gds rail test signoff crossings cases datasheet model-sweeps supply-split ci
+.PHONY: venv gds rail test signoff crossings cases datasheet model-sweeps supply-split convergence ci
 
 # ----------------------------------------------------------------------
 # Python environment
@@ -77,6 +77,29 @@ model-sweeps: venv gds
 supply-split: venv gds
 	$(RUN) signoff sim signoff/negrail.toml supply --corner tt,slow_cold,fast_hot --at iload=0,20e-6 \
 	    --samples 0 --out build/supply -j 6
+
+# Convergence of the rail at fast_hot and 20 uA, outside CI. Each setting
+# is a copy of the rail bench with its step limit and relative tolerance
+# changed, run from a small configuration in build/convergence.
+CONVERGENCE      := build/convergence
+CONVERGENCE_RUNS := rail_10n rail_5n rail_2n rail_10n_tol rail_5n_tol rail_2n_tol
+
+convergence: venv gds
+	@mkdir -p $(CONVERGENCE)
+	@printf '%s\n' 'include = "signoff/negrail.toml"' > $(CONVERGENCE)/convergence.toml
+	@for limit in 10 5 2; do \
+	    for tol in "" _tol; do \
+	        deck=$(CONVERGENCE)/rail_$${limit}n$$tol.sp; \
+	        sed -E "s/^tran 1n \\\$$&tstop 0 [0-9.]+n$$/tran 1n \$$\&tstop 0 $${limit}n/" benches/rail.sp > $$deck; \
+	        grep -q "^tran 1n \\\$$&tstop 0 $${limit}n$$" $$deck || { echo "convergence: no tran line in benches/rail.sp" >&2; exit 1; }; \
+	        if [ -n "$$tol" ]; then sed -i 's/^\.option method=gear$$/.option method=gear reltol=1e-4/' $$deck; \
+	            grep -q "reltol=1e-4" $$deck || { echo "convergence: no option line in benches/rail.sp" >&2; exit 1; }; fi; \
+	        printf '%s\n' '[[bench]]' "name = \"rail_$${limit}n$$tol\"" "deck = \"$$deck\"" \
+	            'post = "python3 -m negrail.rail"' >> $(CONVERGENCE)/convergence.toml; \
+	    done; \
+	done
+	$(RUN) signoff sim $(CONVERGENCE)/convergence.toml $(CONVERGENCE_RUNS) --corner fast_hot --samples 0 \
+	    --at iload=20e-6 --out $(CONVERGENCE)/runs -j 2
 
 # Curves and layout views of the datasheet, from the runs that the last
 # signoff run left in build/signoff/negrail

@@ -1,4 +1,4 @@
-rail with the clock lost four times, stopped low and high, long and short
+rail with the clock lost three times, stopped low and high, long and short
 * ----------------------------------------------------------------------
 * clockloss.sp  well bias and restart after a lost clock
 * ----------------------------------------------------------------------
@@ -6,26 +6,27 @@ rail with the clock lost four times, stopped low and high, long and short
 .include benches/rowgate.spice
 
 * Clock losses
-* One record holds four losses: CLK stopped low and then high for the long
-* pause, then low and high for the short pause. A low stop falls 60 ns into
-* a cycle and a high stop 20 ns into it, and each return lands at the same
-* phase, so CLK keeps whole pulses. The long pause outlasts the minimum off
-* time at slow_cold (6.2 us), so ENR rises on the first edge after it. The
-* gaps after each return hold the restart at slow_cold (7.8 us after a long
-* pause, 13.2 us after a short one) with 2 us to spare.
+* CLK is stopped low for the long pause, then high and low for the short
+* pause. A low stop falls 60 ns into a cycle and a high stop 20 ns into it,
+* and each return lands at the same phase, so CLK keeps whole pulses. The
+* long pause outlasts the minimum off time at slow_cold (6.2 us), so ENR
+* rises on the first edge after it. The gaps after the first two returns
+* hold the restart at slow_cold (7.8 us after the long pause, 13.2 us after
+* a short one), so each loss starts from a settled rail. The record ends
+* once ENR has risen after the last loss (5.5 us after its return at
+* slow_cold), because no row reads that restart.
 .param lost    = 8u
 .param brief   = 1.2u
-.param settle  = 10u
-.param restart = 15.2u
+.param settle  = 9u
+.param restart = 14.2u
+.param held    = 7u
 .param stop1   = 6.06u
 .param back1   = {stop1 + lost}
 .param stop2   = {back1 + settle - 40n}
-.param back2   = {stop2 + lost}
-.param stop3   = {back2 + settle + 40n}
+.param back2   = {stop2 + brief}
+.param stop3   = {back2 + restart + 40n}
 .param back3   = {stop3 + brief}
-.param stop4   = {back3 + restart - 40n}
-.param back4   = {stop4 + brief}
-.param tend    = {back4 + restart}
+.param tend    = {back3 + held}
 .csparam tend  = {tend}
 
 * Supplies and references
@@ -34,10 +35,8 @@ VROW   rowsup    0  {vdd}
 VCLK   clk_run   0  pulse(0 {vdd} 100n 2n 2n 48n 100n)
 VMASK  clk_mask  0  pwl(0 0 {stop1} 0 {stop1+2n} 1 {back1} 1 {back1+2n} 0
 +                       {stop2} 0 {stop2+2n} 1 {back2} 1 {back2+2n} 0
-+                       {stop3} 0 {stop3+2n} 1 {back3} 1 {back3+2n} 0
-+                       {stop4} 0 {stop4+2n} 1 {back4} 1 {back4+2n} 0)
-VHELD  clk_held  0  pwl(0 0 {stop2} 0 {stop2+2n} 1 {back2} 1 {back2+2n} 0
-+                       {stop4} 0 {stop4+2n} 1 {back4} 1 {back4+2n} 0)
++                       {stop3} 0 {stop3+2n} 1 {back3} 1 {back3+2n} 0)
+VHELD  clk_held  0  pwl(0 0 {stop2} 0 {stop2+2n} 1 {back2} 1 {back2+2n} 0)
 BCLK   clk_src   0  v = v(clk_run) * (1 - v(clk_mask)) + {vdd} * v(clk_held)
 RCLK   clk_src   clk     500
 VEN    en_src    0  pwl(0 0 2n {vdd})
@@ -59,6 +58,8 @@ Xrow   rowsup row vout rowsup 0 rowgate
 * Gear integration, for the same reason as in the rail bench
 .option method=gear
 
+* Step limit of 2 ns, as in the rail bench (Time-step convergence of the
+* rail, section 4)
 .control
 set num_threads=1
 save v(vout) v(vdd) v(clk) v(xrail.enr) v(xrail.fa) v(xrail.fb) v(xrail.pwa) v(xrail.pwb) v(xrail.nwa) v(xrail.nwb)

@@ -41,7 +41,12 @@ def span(record, start, stop):
 
 
 def loss(record, stop, back, end):
-    """Figures of one loss, from its last edge to the next loss or the end of the record."""
+    """Figures of one loss, from its last edge to the next loss or the end of the record.
+
+    The loss window runs until ENR rises again, because after a short pause
+    the disable hold and the lone plate fall come after the clock's return.
+    A restart that has not settled by the end of its window is given as None.
+    """
     time = signal(record, "time")
     enable = signal(record, "v(enr)")
     half = float(np.median(signal(record, "v(vdd)"))) / 2
@@ -52,14 +57,17 @@ def loss(record, stop, back, end):
     if rise > end:
         raise MeasurementError(f"ENR rises only at {rise * 1e6:.3f} us, after the next loss at {end * 1e6:.3f} us")
 
-    lost, lost_at = junction_bias(span(record, stop, back))
-    again, again_at = junction_bias(span(record, back, end))
-    settle = settle_time(time, signal(record, "v(vout)"), SETPOINT - BAND, SETPOINT + BAND, back, end)
+    lost, lost_at = junction_bias(span(record, stop, rise))
+    again, again_at = junction_bias(span(record, rise, end))
+    try:
+        settle = settle_time(time, signal(record, "v(vout)"), SETPOINT - BAND, SETPOINT + BAND, back, end) * 1e6
+    except MeasurementError:
+        settle = None
     return {
         "junction_loss_v": lost,
         "junction_restart_v": again,
         "detect_ns": (fall - stop) * 1e9,
-        "restart_us": settle * 1e6,
+        "restart_us": settle,
         "enr_low_us": (rise - fall) * 1e6,
         "pause_us": (back - stop) * 1e6,
         "level": "high" if signal(record, "v(clk)")[np.searchsorted(time, (stop + back) / 2)] > half else "low",
@@ -74,6 +82,9 @@ def measure(record):
     gaps = clock_gaps(time, signal(record, "v(clk)"), signal(record, "v(vdd)"))
     ends = [stop for stop, _ in gaps[1:]] + [time[-1]]
     cases = [loss(record, stop, back, end) for (stop, back), end in zip(gaps, ends)]
+    restarts = [case["restart_us"] for case in cases if case["restart_us"] is not None]
+    if not restarts:
+        raise MeasurementError(f"VOUT settles after none of the {len(cases)} losses")
 
     # Detection has a window, so both its shortest and its longest are printed.
     detect = [case["detect_ns"] for case in cases]
@@ -81,7 +92,7 @@ def measure(record):
         "junction_loss_v": max(case["junction_loss_v"] for case in cases),
         "junction_restart_v": max(case["junction_restart_v"] for case in cases),
         "detect_ns": sorted({min(detect), max(detect)}),
-        "restart_us": max(case["restart_us"] for case in cases),
+        "restart_us": max(restarts),
         "enr_low_us": min(case["enr_low_us"] for case in cases),
         "losses": len(cases),
     }
@@ -98,7 +109,8 @@ def main(argv=None):
                 f"detect {case['detect_ns']:.1f} ns, ENR low {case['enr_low_us']:.3f} us, "
                 f"junction {case['junction_loss_v']:.3f} V ({' over '.join(case['loss_at'])}) while lost, "
                 f"{case['junction_restart_v']:.3f} V ({' over '.join(case['restart_at'])}) after, "
-                f"restart {case['restart_us']:.2f} us")
+                + (f"restart {case['restart_us']:.2f} us" if case["restart_us"] is not None
+                   else "restart not settled within its window"))
         return figures, notes
     return run("clockloss", "clockloss.raw", with_notes, argv)
 

@@ -155,6 +155,33 @@ def test_every_loss_is_measured_and_the_worst_printed(raw, capsys):
     assert "loss 2, CLK high for 1.20 us" in err
 
 
+def test_disable_after_a_short_return_counts_as_lost():
+    record, last, back = clockloss_record(0)
+    time = record["time"]
+    record["v(enr)"] = VDD * (1 - step(time, last + DETECT) + step(time, back + 2.5e-6))
+    record["v(pwa)"] = record["v(pwa)"] + blip(time, back + 1.5e-6, 0.4 + 0.2)
+    figures, cases = clockloss.measure(record)
+    assert figures["junction_loss_v"] == pytest.approx(0.4, abs=0.01)
+    assert cases[0]["loss_at"][0] == "pwa"
+
+
+def test_restart_cut_by_the_end_of_the_record_is_left_out(raw, capsys):
+    record, _ = losses_record([(0, 2e-6, 6e-6, 300e-9, 0.2e-6),
+                               (1, 12e-6, 13.2e-6, 300e-9, 2.5e-6)], end=16.5e-6)
+    figures, cases = clockloss.measure(record)
+    assert cases[1]["restart_us"] is None
+    assert figures["restart_us"] == pytest.approx((0.2e-6 + TAU * np.log(20)) * 1e6, rel=2e-3)
+    assert clockloss.main([str(raw(record))]) == 0
+    assert "loss 2, CLK high for 1.20 us" in capsys.readouterr().err
+
+
+def test_rail_that_settles_after_no_loss_fails(raw, capsys):
+    record, _ = losses_record([(0, 2e-6, 6e-6, 300e-9, 0.2e-6),
+                               (1, 7e-6, 8.2e-6, 300e-9, 2.5e-6)], end=11.5e-6)
+    assert clockloss.main([str(raw(record))]) == 1
+    assert "settles after none of the 2 losses" in capsys.readouterr().err
+
+
 def test_enable_low_into_the_next_loss_fails(raw, capsys):
     record, _ = losses_record([(0, 2e-6, 3.2e-6, 300e-9, 8e-6), (1, 10e-6, 12e-6, 300e-9, 0.2e-6)])
     assert clockloss.main([str(raw(record))]) == 1
