@@ -38,10 +38,13 @@ Xrow   rowsup row vout rowsup 0 rowgate
 .param tstop = {iload < 1u ? 34u : 22u}
 .csparam tstop = {tstop}
 
+* Step limit of 2 ns, chosen in Time-step convergence of the rail, section 4.
+* At 10 ns one time step cleared the clock gate's skip flag with no input
+* moving, so a skipped cycle passed (fast_hot, 20 uA, 17.59 us).
 .control
 set num_threads=1
 save v(vout) v(vdd) v(xrail.gclk) v(xrail.fa) v(xrail.fb) i(vdd) i(vload)
-tran 1n $&tstop 0 10n
+tran 1n $&tstop 0 2n
 
 let idd = -i(vdd)
 let iload = i(vload)

@@ -27,10 +27,13 @@ Xrow   rowsup row vout rowsup 0 rowgate
 * the disable hold drives VOUT to -18 V at fast_hot, which no circuit here can do.
 .option method=gear
 
+* Step limit of 2 ns, chosen in Time-step convergence of the rail, section 4.
+* At 10 ns one time step cleared the clock gate's skip flag with no input
+* moving, so a skipped cycle passed (fast_hot, 20 uA, 17.59 us).
 .control
 set num_threads=1
 save v(vout) v(vdd) v(en) v(xrail.fa) v(xrail.fb) v(xrail.pwa) v(xrail.pwb) v(xrail.nwa) v(xrail.nwb)
-tran 1n 29u 0 10n
+tran 1n 29u 0 2n
 
 let fa = v(xrail.fa)
 let fb = v(xrail.fb)

@@ -42,10 +42,13 @@ Xrow   rowsup row vout rowsup 0 rowgate
 .param tstop = {iload < 1u ? 34u : 22u}
 .csparam tstop = {tstop}
 
+* Step limit of 2 ns, chosen in Time-step convergence of the rail, section 4.
+* At 10 ns one time step cleared the clock gate's skip flag with no input
+* moving, so a skipped cycle passed (fast_hot, 20 uA, 17.59 us).
 .control
 set num_threads=1
 save i(vgate) i(vclock) i(vplate) i(vpump) i(vsense) i(vcomp) i(vdd) i(vload)
-tran 1n $&tstop 0 10n
+tran 1n $&tstop 0 2n
 
 * Averages over the rail bench's window, from 6 us to the end
 meas tran igate  avg i(vgate)  from=6u to=$&tstop

@@ -1,0 +1,51 @@
+# Time-step convergence of the rail
+
+## 1 Design
+
+The rail regulates by pulse skipping, so each of its figures rests on the clock gate's latches and flags keeping their state between the decisions of the comparator, and a run whose integration lets one of them flip gives figures of a loop that does not exist. The rail bench at fast_hot and 20 µA was therefore run at three step limits and two relative tolerances, and the benches of the running rail take their settings from that check.
+
+## 2 Convergence check
+
+The figures of the rail bench at fast_hot and 20 µA are given in the table below, with the pump and the plate drivers extracted and every other block from its schematic, without mismatch. Every run uses Gear integration, as the bench does. Long bursts are the bursts longer than one pumped cycle, and the window holds 32 bursts (31 whole periods) in every run. Run times are wall times with two runs at once on a shared machine.
+
+| Step limit | reltol | vout_mean (V) | ripple_mv | long_bursts | idd_ua | efficiency_pct | Run time (s) |
+|---|---|---|---|---|---|---|---|
+| 10 ns | 1e-3 | −1.19746 | 49.05 | 16 | 28.754 | 69.55 | 275 |
+| 5 ns  | 1e-3 | −1.19716 | 36.47 | 15 | 28.750 | 69.56 | 286 |
+| 2 ns  | 1e-3 | −1.19695 | 36.27 | 16 | 29.062 | 68.82 | 290 |
+| 10 ns | 1e-4 | −1.19705 | 36.46 | 16 | 29.233 | 68.42 | 606 |
+| 5 ns  | 1e-4 | −1.19705 | 36.49 | 16 | 29.238 | 68.40 | 613 |
+| 2 ns  | 1e-4 | −1.19703 | 36.47 | 16 | 29.275 | 68.32 | 593 |
+
+At reltol = 1e-4 the three step limits agree within 0.02 mV on the mean, 0.03 mV on the ripple and 0.1 point on the efficiency, so those runs are taken as the converged figures. At the default reltol of 1e-3, only the 10 ns run shows the flip of section 4 (ripple 49.05 mV against 36.5 mV). The 10 ns and 5 ns runs read the supply current 1.8 % below the converged figure (2 ns at reltol = 1e-4), and the 2 ns run 0.7 % below it.
+
+## 3 Commands
+
+The six runs are made by
+
+    make convergence
+
+which writes six copies of benches/rail.sp into build/convergence, each with its step limit on the `tran` line (10, 5 or 2 ns) and, for three of them, `reltol=1e-4` added to the `.option method=gear` line, writes build/convergence/convergence.toml with one bench for each copy, and runs
+
+    signoff sim build/convergence/convergence.toml rail_10n rail_5n rail_2n rail_10n_tol rail_5n_tol rail_2n_tol --corner fast_hot --samples 0 --at iload=20e-6 --out build/convergence/runs -j 2
+
+The rail_10n copy is the rail bench as it was before this check, so its run is the same as `signoff sim signoff/negrail.toml rail --corner fast_hot --samples 0 --at iload=20e-6` at the 10 ns limit.
+
+## 4 Skip flag cleared in one time step
+
+In the rail_10n run the skip flag of the clock gate (ARM, set on the first fall of REQ after enable and cleared only by EN low) went low at 17.594 µs, so the skip rule let the cycles at 17.60 and 17.70 µs pass in a row. The flag was set again on the next fall of REQ.
+
+The run folder was copied, the clock gate's inner nodes (the missing-clock detector's TIMEH, TIMEL, OKH, OKL, OKR and hold stage, ENB, ENI, the request-seen and skip-flag latches with their stack nodes, the request and cycle latches, DB and D) and the rail's CLK, EN, REQ, ENR, MID and GCLK were added to its `save` lines, and the deck was run in plain ngspice on one thread with the run's own start-up file (`SPICE_USERINIT_DIR=. ngspice -b run.sp` in the copy). The record kept at the bench's own nodes came out with the same figures as the signoff run, flip included. The steps around the flip are given in the table below.
+
+| Time step | Length | Nodes that move |
+|---|---|---|
+| 17.5877 to 17.5917 µs | 4.06 ns | REQ rises from 0 to 3.52 V (MID at 5 mV, a normal decision of the comparator), REQB falls, PASS rises in the request latch (CLK low), DB falls. ARM stays at 3.60 V and ARMB at −6 mV |
+| 17.5917 to 17.5938 µs | 2.11 ns | ARM falls from 3.60 to 0.11 V and ARMB rises from −6 mV to 3.34 V in the same step, while ENI (3.59 to 3.62 V) and SETB (3.59 V) stay at their levels |
+
+OKH and OKL stayed at 3.600 V and ENB below 1 mV through the whole window, so the missing-clock detector took no part. The only node to move before the flip is REQ with the nodes that it drives, and the latch then changed state within one 2.11 ns step with neither of its inputs (ENI for ARMB, SETB for ARM) moving. The same record has 28 more rising edges of REQ after 7 µs, each taken in one step of up to 4.16 ns (4.06 ns at 18.592 µs, as at the flip), and at none of them did ARMB rise by more than 23 mV. The flip is therefore a step of the solver that landed on the latch's other stable state, and no node of the circuit glitches, so clkgate is left as it is.
+
+## 5 Chosen settings
+
+The running-rail benches (rail, step, startup, clockloss and supply, which shares the rail bench's window) limit the time step to 2 ns and keep the default reltol of 1e-3. At 2 ns the flip of section 4 is gone, and the figures lie within 0.1 mV (mean), 0.2 mV (ripple) and 0.5 point (efficiency) of the converged runs at reltol = 1e-4, at about 1.05 times the run time of the 10 ns limit. reltol = 1e-4 would cost about 2.1 times, which the time budget of CI (CI run time of the rail, section 1) does not allow. The 5 ns limit also removed the flip in this run, but it reads the supply current as low as the 10 ns limit does.
+
+The efficiency at fast_hot and 20 µA reads 68.8 % at the chosen settings, against 69.6 % from the runs at the 10 ns limit.
