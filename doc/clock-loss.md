@@ -77,12 +77,26 @@ The sequence after a lost clock is given in the table below, with the times of t
 
 ## 3 Testbench
 
-The clockloss bench runs the rail with the sources, source impedances and settled start of the rail bench (VOUT starts at −1.2 V, Gear integration) at a DC load iload. CLK runs for 80 cycles, stops at the level clkstop (0 or 1) at 8.0 µs, stays stopped for the pause (the parameter pause, 29.95 µs unless set) and returns, and the record ends 20 µs after the return, which holds the restart after a short pause at slow_cold (13 µs). Without the detector, 30 µs is long enough for VOUT to cross ground and forward-bias the wells. The post script reads the record and prints the figures in the table below. The bench limits the time step to 2 ns. With the rail bench's 10 ns limit, one 1.3 ns step at slow_cold, 26 ns after a restart, set both skip latches of the clock gate with no input moving, and the restart ran at one cycle in two (plain ngspice on a copy of the run folder, with the latch nodes saved). A 2 ns limit, or reltol=1e-4, on the same folder kept them clear. The post script fails without figures if CLK never pauses for 1 µs, if ENR does not fall before CLK returns, if ENR does not rise again after its fall, if VOUT does not settle after the return, or if a signal is missing.
+The clockloss bench runs the rail with the sources, source impedances and settled start of the rail bench (VOUT starts at −1.2 V, Gear integration) at a DC load iload, and loses the clock three times in one record. The losses are given in the table below. A low stop falls 60 ns into a cycle and a high stop 20 ns into it, and each return lands at the same phase, so CLK keeps whole pulses.
+
+| Loss | CLK | Stop (µs) | Pause (µs) | Return to the next stop (µs) |
+|---|---|---|---|---|
+| 1 | low  | 6.06  | 8.0 | 9.0 |
+| 2 | high | 23.02 | 1.2 | 14.2 |
+| 3 | low  | 38.46 | 1.2 | record ends 7.0 µs after the return |
+
+The long pause outlasts the minimum off time at slow_cold (6.2 µs), so ENR rises on the first edge after the return. The gaps after the first two losses hold the restart at slow_cold (7.8 µs after the long pause, 13.2 µs after a short one), so every loss starts from a settled rail. The record ends once ENR has risen after the last loss, because no row reads that restart. Once ENR is low the discharge switch holds VOUT at ground however long the clock stays away, so a pause of 8 µs gives the same disable as one of 30 µs, and a detector that fails to trip fails the detection row.
+
+The disable that follows a short pause outlasts the pause (the lone plate fall comes 1.17 µs after ENR falls), so each loss is judged from its last CLK edge until ENR rises again, and the restart from there to the next loss. The disable after a high stop is the same for a short pause as for a long one, because GCLK is grounded while ENR is low, so the long pause is run at the low stop only.
+
+The bench limits the time step to 2 ns, as the rail bench does (Time-step convergence of the rail, section 5). With a 10 ns limit, one 1.3 ns step at slow_cold, 26 ns after a restart, once set both skip latches of the clock gate with no input moving, and the restart ran at one cycle in two.
+
+The post script gives each loss a note and prints the worst figure over the losses, and both the shortest and the longest detection. It fails without figures if CLK never pauses for 1 µs, if ENR does not fall before CLK returns or does not rise again before the next loss, if VOUT settles after none of the losses, or if a signal is missing. A restart cut off by the end of the record is left out of restart_us.
 
 | Figure | Meaning |
 |---|---|
-| junction_loss_v | largest forward bias of any isolated-well or deep n-well junction, from the last CLK edge to the first edge after the pause |
-| junction_restart_v | the same, from the first edge after the pause to the end |
+| junction_loss_v | largest forward bias of any isolated-well or deep n-well junction, from the last CLK edge until ENR rises again |
+| junction_restart_v | the same, from the rise of ENR to the next loss or the end of the record |
 | detect_ns | from the last CLK edge to ENR falling through half the supply |
 | restart_us | from the first edge after the pause to VOUT settling within 5 % of −1.20 V |
 | enr_low_us | from ENR falling through half the supply during the pause to its first rise after that |
@@ -93,7 +107,7 @@ The junctions are those of the startup bench. At a pause of 1.2 µs, enr_low_us 
 
 Every figure below is from the schematics of `clkgate`, `clkgen`, the divider, the comparator, the well diodes and the tank, with the pump and the plate drivers extracted where the rail is simulated. No mismatch sample has been run.
 
-The clockloss figures are from `signoff run signoff/negrail.toml -j 8`, which runs the bench at 20 µA with CLK stopped low (clkstop = 0) and high (clkstop = 1), for the default pause of 29.95 µs and for a pause of 1.2 µs, with the bench's 2 ns step limit. They are given in the table below as clkstop = 0 / clkstop = 1.
+The clockloss figures in the first table below are from `signoff run signoff/negrail.toml -j 8` on the earlier form of the bench, one loss in each run, which ran the bench at 20 µA with CLK stopped low (clkstop = 0) and high (clkstop = 1), for the default pause of 29.95 µs and for a pause of 1.2 µs, with the bench's 2 ns step limit. They are given in the table below as clkstop = 0 / clkstop = 1.
 
 | Figure | Pause | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|

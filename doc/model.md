@@ -103,7 +103,7 @@ The model and the rail at the loads of the model_agreement row are given in the 
 | fast_hot | 0 | −1.20834 | −1.20858 | +0.25 | 26.49 | 26.40 | 0 / 0 |
 | fast_hot | 20 | −1.20044 | −1.19746 | −2.98 | 39.16 | 49.05 | 46 / 16 |
 
-Every difference is within the 15 mV of model_agreement. At no load the model is within 0.25 mV of the rail and its ripple within 0.5 mV, because both are set by one charge step Q/C below the upper trip point. At 20 µA the model sits 3.0 to 3.1 mV below the rail. Its ripple is 1.7 to 3.5 mV larger at tt and slow_cold, and 9.9 mV smaller at fast_hot. There the rail passed two cycles in a row once in its window (at 17.6 µs), which the skip rule forbids. A plain ngspice rerun of that run folder, with the clock gate's nodes saved, showed the skip flag cleared in one time step with no input moving, a simulator fault of the kind that the clockloss bench avoids with its 2 ns step limit (open list, item sim-latch-flip). The model counts long bursts over its 60 periods and the rail over its window of 16 to 24 periods, and both show almost every burst at 20 µA as a pumped cycle, a skipped cycle and a second pumped cycle. The plate latency that the model leaves out (section 5) accounts for about 0.7 mV of the difference at 20 µA. An earlier set of the same six runs, made before the clock gate gained its missing-clock detector, gave the same model figures and rail figures within 1 mV, except a rail ripple of 36.12 mV at fast_hot and 20 µA.
+Every difference is within the 15 mV of model_agreement. At no load the model is within 0.25 mV of the rail and its ripple within 0.5 mV, because both are set by one charge step Q/C below the upper trip point. At 20 µA the model sits 3.0 to 3.1 mV below the rail. Its ripple is 1.7 to 3.5 mV larger at tt and slow_cold, and 9.9 mV smaller at fast_hot. There the rail passed two cycles in a row once in its window (at 17.6 µs), which the skip rule forbids. A plain ngspice rerun of that run folder, with the clock gate's nodes saved, showed the skip flag cleared in one time step with no input moving, a step of the solver that landed on the latch's other state (Time-step convergence of the rail, section 4). The figures of this section are from runs at the rail bench's former 10 ns step limit, and the bench now runs at 2 ns, where the flip is gone. At 2 ns the model bench was run again at slow_cold only (`signoff sim signoff/negrail.toml model --corner slow_cold --samples 0`), where it gives an agreement of 0.22 mV at no load and 3.28 mV at 20 µA. The model counts long bursts over its 60 periods and the rail over its window of 16 to 24 periods, and both show almost every burst at 20 µA as a pumped cycle, a skipped cycle and a second pumped cycle. The plate latency that the model leaves out (section 5) accounts for about 0.7 mV of the difference at 20 µA. An earlier set of the same six runs, made before the clock gate gained its missing-clock detector, gave the same model figures and rail figures within 1 mV, except a rail ripple of 36.12 mV at fast_hot and 20 µA.
 
 At 10 µA and tt the model gives −1.20162 V against −1.20012 V on the transistors (ripple 24.91 mV against 24.67 mV), from the nominal run of the mismatch set of section 4.4.
 
