@@ -120,6 +120,16 @@ The clockloss figures in the first table below are from `signoff run signoff/neg
 | junction_restart_v (V) | 1.2 µs | 0.336 / 0.332 | 0.229 / 0.226 | 0.418 / 0.417 | |
 | restart_us | 1.2 µs | 8.86 / 8.81 | 13.16 / 13.11 | 6.36 / 6.41 | |
 
+The present record of three losses was run at slow_cold only (`signoff sim signoff/negrail.toml step clockloss --corner slow_cold --samples 0`, 2 ns step limit), with the results in the table below.
+
+| Loss | junction_loss_v (V) | detect_ns | enr_low_us | restart_us |
+|---|---|---|---|---|
+| 1, CLK low for 8 µs    | 0.211 (PWB over FB) | 457.5 | 7.594 | 7.76 |
+| 2, CLK high for 1.2 µs | 0.198 (PWB over FB) | 470.5 | 6.183 | 13.11 |
+| 3, CLK low for 1.2 µs  | 0.217 (PWB over FB) | 457.5 | 6.194 | past the end of the record |
+
+The rows read 0.217 V, 457.5 to 470.5 ns and 6.183 µs there, and every restart after the losses stayed within 0.229 V (FB over NWB).
+
 The worst junction while the clock is lost is PWB over FB or PWB over VOUT during the disable, and after the return it is FB over NWB, the junction of an enable. With the rail bench's 10 ns step limit the slow_cold run with CLK stopped low failed once, because both skip latches of the clock gate were set in one time step after the restart (section 3).
 
 Before the minimum off time, the 1.2 µs pause at tt with CLK stopped low gave enr_low_us = 0.905 and junction_restart_v = 0.609 V (FB over NWB), and at fast_hot 0.988 µs and 0.468 V (plain ngspice on a copy of the run folder with the previous cell). The fault is described in the note on the short clock pause.
