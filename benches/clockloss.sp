@@ -59,7 +59,7 @@ Xrow   rowsup row vout rowsup 0 rowgate
 .option method=gear
 
 * Step limit of 2 ns, as in the rail bench (Time-step convergence of the
-* rail, section 4)
+* rail, section 5)
 .control
 set num_threads=1
 save v(vout) v(vdd) v(clk) v(xrail.enr) v(xrail.fa) v(xrail.fb) v(xrail.pwa) v(xrail.pwb) v(xrail.nwa) v(xrail.nwb)

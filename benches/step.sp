@@ -54,7 +54,7 @@ Xrow   row_in row vout rowsup 0 rowgate
 * at once, so the divider's discharge switch acts only during the edge.
 .ic v(vout)=-1.2
 
-* Step limit of 2 ns, chosen in Time-step convergence of the rail, section 4.
+* Step limit of 2 ns, chosen in Time-step convergence of the rail, section 5.
 * At 10 ns one time step cleared the clock gate's skip flag with no input
 * moving, so a skipped cycle passed (fast_hot, 20 uA, 17.59 us).
 .control

@@ -42,7 +42,7 @@ Xrow   rowsup row vout rowsup 0 rowgate
 .param tstop = {iload < 1u ? 34u : 22u}
 .csparam tstop = {tstop}
 
-* Step limit of 2 ns, chosen in Time-step convergence of the rail, section 4.
+* Step limit of 2 ns, chosen in Time-step convergence of the rail, section 5.
 * At 10 ns one time step cleared the clock gate's skip flag with no input
 * moving, so a skipped cycle passed (fast_hot, 20 uA, 17.59 us).
 .control

@@ -49,3 +49,22 @@ OKH and OKL stayed at 3.600 V and ENB below 1 mV through the whole window, so th
 The running-rail benches (rail, step, startup, clockloss and supply, which shares the rail bench's window) limit the time step to 2 ns and keep the default reltol of 1e-3. At 2 ns the flip of section 4 is gone, and the figures lie within 0.1 mV (mean), 0.2 mV (ripple) and 0.5 point (efficiency) of the converged runs at reltol = 1e-4, at about 1.05 times the run time of the 10 ns limit. reltol = 1e-4 would cost about 2.1 times, which the time budget of CI (CI run time of the rail, section 1) does not allow. The 5 ns limit also removed the flip in this run, but it reads the supply current as low as the 10 ns limit does.
 
 The efficiency at fast_hot and 20 µA reads 68.8 % at the chosen settings, against 69.6 % from the runs at the 10 ns limit.
+
+## 6 Figures at the chosen settings
+
+The running-rail benches were run at the chosen settings at the corners given in the table below, with the pump and the plate drivers extracted and the other blocks from their schematics, without mismatch. The other corners and the supply bench were not run again.
+
+| Bench | Command | Corner and load | Figures |
+|---|---|---|---|
+| rail | `make rail` | tt, 0 µA | vout_mean −1.2083 V, ripple 23.16 mV, idd 2.875 µA, 0 long bursts |
+| rail | `make rail` | tt, 10 µA | vout_mean −1.2001 V, ripple 24.58 mV, 0 long bursts |
+| rail | `make rail` | tt, 20 µA | vout_mean −1.1976 V, ripple 34.16 mV, efficiency 73.63 %, 21 long bursts |
+| rail | `make rail` | tt, 10 µA, −40 °C | ripple 24.86 mV |
+| rail | `signoff sim signoff/negrail.toml rail --corner slow_cold --samples 0 --at iload=0,20e-6` | slow_cold, 0 µA | vout_mean −1.2073 V, ripple 19.71 mV, 0 long bursts |
+| rail | the same | slow_cold, 20 µA | vout_mean −1.1963 V, ripple 33.32 mV, efficiency 76.58 %, 23 long bursts |
+| step | `signoff sim signoff/negrail.toml step clockloss --corner slow_cold --samples 0` | slow_cold, 0 and 20 µA | excursion 35.3 and 37.8 mV, recovery 0.52 and 0.66 µs |
+| clockloss | the same | slow_cold, 20 µA | junction_loss 0.217 V, detection 457 to 470 ns, ENR low 6.18 µs |
+| startup | `signoff sim signoff/negrail.toml startup --corner slow_cold --samples 0` | slow_cold, 10 µA | t_settle 6.51 µs, junction 0.278 V (FB over NWB) |
+| model | `signoff sim signoff/negrail.toml model --corner slow_cold --samples 0` | slow_cold, 0 and 20 µA | error 0.22 and 3.28 mV |
+
+Every row that these runs judge keeps its state of the runs at the 10 ns limit. The rows met stay met, and single_cycle_bursts at 20 µA and ripple_cold stay missed.
