@@ -42,7 +42,7 @@ The run folder was copied, the clock gate's inner nodes (the missing-clock detec
 | 17.5877 to 17.5917 µs | 4.06 ns | REQ rises from 0 to 3.52 V (MID at 5 mV, a normal decision of the comparator), REQB falls, PASS rises in the request latch (CLK low), DB falls. ARM stays at 3.60 V and ARMB at −6 mV |
 | 17.5917 to 17.5938 µs | 2.11 ns | ARM falls from 3.60 to 0.11 V and ARMB rises from −6 mV to 3.34 V in the same step, while ENI (3.59 to 3.62 V) and SETB (3.59 V) stay at their levels |
 
-OKH and OKL stayed at 3.600 V and ENB below 1 mV through the whole window, so the missing-clock detector took no part. The only node to move before the flip is REQ with the nodes that it drives, and the latch then changed state within one 2.11 ns step with neither of its inputs (ENI for ARMB, SETB for ARM) moving. The same record has 28 more rising edges of REQ after 7 µs, each taken in one step of up to 4.16 ns (4.06 ns at 18.592 µs, as at the flip), and at none of them did ARMB rise by more than 23 mV. The flip is therefore a step of the solver that landed on the latch's other stable state, and no node of the circuit glitches, so clkgate is left as it is.
+OKH and OKL stayed at 3.600 V and ENB below 1 mV through the whole window, so the missing-clock detector took no part. The only node to move before the flip is REQ with the nodes that it drives, and the latch then changed state within one 2.11 ns step with neither of its inputs (ENI for ARMB, SETB for ARM) moving. The same record has 28 more rising edges of REQ after 7 µs, each taken in one step of up to 4.16 ns (4.06 ns at 18.592 µs, as at the flip), and at none of them did ARMB rise by more than 23 mV. The rail_2n run, traced the same way, takes every one of its 29 REQ rises after 7 µs in steps of at most 0.88 ns, and ARMB rises by at most 23 mV at any of them, the one at 17.611 µs included. ARM stays high from its first setting to the end of that record. The flip is therefore a step of the solver that landed on the latch's other stable state, and no node of the circuit glitches, so clkgate is left as it is.
 
 ## 5 Chosen settings
 
@@ -67,4 +67,4 @@ The running-rail benches were run at the chosen settings at the corners given in
 | startup | `signoff sim signoff/negrail.toml startup --corner slow_cold --samples 0` | slow_cold, 10 µA | t_settle 6.51 µs, junction 0.278 V (FB over NWB) |
 | model | `signoff sim signoff/negrail.toml model --corner slow_cold --samples 0` | slow_cold, 0 and 20 µA | error 0.22 and 3.28 mV |
 
-Every row that these runs judge keeps its state of the runs at the 10 ns limit. The rows met stay met, and single_cycle_bursts at 20 µA and ripple_cold stay missed.
+At these corners every row that the runs judge keeps the state that it had at the 10 ns limit. The rows met stay met, single_cycle_bursts at 20 µA and ripple_cold stay missed, and the junction row, open at fast_hot, reads 0.278 V at slow_cold.
