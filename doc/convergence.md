@@ -33,16 +33,16 @@ The rail_10n copy is the rail bench as it was before this check, so its run is t
 
 ## 4 Skip flag cleared in one time step
 
-In the rail_10n run the skip flag of the clock gate (ARM, set on the first fall of REQ after enable and cleared only by EN low) went low at 17.594 µs, so the skip rule let the cycles at 17.60 and 17.70 µs pass in a row. The flag was set again on the next fall of REQ.
+In the rail_10n run the skip flag of the clock gate (ARM, set on the first fall of REQ after enable and cleared only by EN low) went low at 17.594 µs, so the skip rule let the cycles at 17.60 and 17.70 µs pass in a row. The flag was set again on the next fall of REQ, at 17.706 µs.
 
-The run folder was copied, the clock gate's inner nodes (the missing-clock detector's TIMEH, TIMEL, OKH, OKL, OKR and hold stage, ENB, ENI, the request-seen and skip-flag latches with their stack nodes, the request and cycle latches, DB and D) and the rail's CLK, EN, REQ, ENR, MID and GCLK were added to its `save` lines, and the deck was run in plain ngspice on one thread with the run's own start-up file (`SPICE_USERINIT_DIR=. ngspice -b run.sp` in the copy). The record kept at the bench's own nodes came out with the same figures as the signoff run, flip included. The steps around the flip are given in the table below.
+The run folder was copied, the clock gate's inner nodes (the missing-clock detector's TIMEH, TIMEL, OKH, OKL, OKR and hold stage, ENB, ENI, the request-seen and skip-flag latches with their stack nodes, the request and cycle latches, DB and D) and the rail's CLK, EN, REQ, ENR, MID and GCLK were added to its `save` lines, and the deck was run in plain ngspice on one thread with the run's own start-up file (`SPICE_USERINIT_DIR=$PWD ngspice -b run.sp` in the copy). The record kept at the bench's own nodes came out with the same figures as the signoff run, flip included. The steps around the flip are given in the table below.
 
 | Time step | Length | Nodes that move |
 |---|---|---|
 | 17.5877 to 17.5917 µs | 4.06 ns | REQ rises from 0 to 3.52 V (MID at 5 mV, a normal decision of the comparator), REQB falls, PASS rises in the request latch (CLK low), DB falls. ARM stays at 3.60 V and ARMB at −6 mV |
 | 17.5917 to 17.5938 µs | 2.11 ns | ARM falls from 3.60 to 0.11 V and ARMB rises from −6 mV to 3.34 V in the same step, while ENI (3.59 to 3.62 V) and SETB (3.59 V) stay at their levels |
 
-OKH and OKL stayed at 3.600 V and ENB below 1 mV through the whole window, so the missing-clock detector took no part. The only node to move before the flip is REQ with the nodes that it drives, and the latch then changed state within one 2.11 ns step with neither of its inputs (ENI for ARMB, SETB for ARM) moving. The same record has 28 more rising edges of REQ after 7 µs, each taken in one step of up to 4.16 ns (4.06 ns at 18.592 µs, as at the flip), and at none of them did ARMB rise by more than 23 mV. The rail_2n run, traced the same way, takes every one of its 29 REQ rises after 7 µs in steps of at most 0.88 ns, and ARMB rises by at most 23 mV at any of them, the one at 17.611 µs included. ARM stays high from its first setting to the end of that record. The flip is therefore a step of the solver that landed on the latch's other stable state, and no node of the circuit glitches, so clkgate is left as it is.
+From 17.5 to 17.8 µs OKH and OKL stayed within 3.58 to 3.60 V and ENB within ±9 mV, so the missing-clock detector took no part. The only node to move before the flip is REQ with the nodes that it drives, and the latch then changed state within one 2.11 ns step with neither of its inputs (ENI for ARMB, SETB for ARM) moving. The same record has 28 more rising edges of REQ after 7 µs, each taken in one step of up to 4.16 ns (4.06 ns at 18.592 µs, as at the flip), and at none of them did ARMB rise by more than 23 mV. The rail_2n run, traced the same way, takes every one of its 29 REQ rises after 7 µs in steps of at most 0.88 ns, and ARMB rises by at most 23 mV at any of them, the one at 17.611 µs included. ARM stays high from its first setting to the end of that record. The flip is therefore a step of the solver that landed on the latch's other stable state, and no node of the circuit glitches, so clkgate is left as it is.
 
 ## 5 Chosen settings
 
