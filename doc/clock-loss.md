@@ -130,7 +130,7 @@ The present record of three losses was run at slow_cold only (`signoff sim signo
 
 The rows read 0.217 V, 457.5 to 470.5 ns and 6.183 µs there, and every restart after the losses stayed within 0.229 V (FB over NWB).
 
-The worst junction while the clock is lost is PWB over FB or PWB over VOUT during the disable, and after the return it is FB over NWB, the junction of an enable. With the rail bench's 10 ns step limit the slow_cold run with CLK stopped low failed once, because both skip latches of the clock gate were set in one time step after the restart (section 3).
+The worst junction while the clock is lost is PWB over FB or PWB over VOUT during the disable, and after the return it is FB over NWB, the junction of an enable. With the rail bench's former 10 ns step limit the slow_cold run with CLK stopped low failed once, because both skip latches of the clock gate were set in one time step after the restart (section 3).
 
 Before the minimum off time, the 1.2 µs pause at tt with CLK stopped low gave enr_low_us = 0.905 and junction_restart_v = 0.609 V (FB over NWB), and at fast_hot 0.988 µs and 0.468 V (plain ngspice on a copy of the run folder with the previous cell). The fault is described in the note on the short clock pause.
 
@@ -181,6 +181,6 @@ The rail and startup figures at tt before and after the detector (`signoff sim s
 - The detection time follows the res_xhigh_po sheet resistance, whose temperature coefficient is lost in ngspice, as for the disable hold of `clkgen`.
 - A clock whose high or low phase lasts longer than about 270 ns is taken as lost at fast_hot, and the rail is then off for at least the minimum off time.
 - The minimum off time spreads from 2.53 µs at fast_hot to 6.19 µs at slow_cold with the mirror current, the trip point and the MIM corner, so a short pause at slow_cold delays the restart by about 6 µs (restart_us 13.16 µs for a 1.2 µs pause).
-- With the rail bench's 10 ns step limit, the clockloss bench at slow_cold with CLK stopped low and the default pause failed, because one time step set both skip latches of the clock gate with no input moving. The run of signoff sets its own compatibility mode (ngspice's hsa), and a plain ngspice rerun without it restarted normally. The bench now limits the step to 2 ns (section 3). The latches themselves were not changed, so the other rail benches keep the 10 ns limit, under which no such flip has been seen in their runs.
+- With the rail bench's former 10 ns step limit, the clockloss bench at slow_cold with CLK stopped low and the default pause failed, because one time step set both skip latches of the clock gate with no input moving. The run of signoff sets its own compatibility mode (ngspice's hsa), and a plain ngspice rerun without it restarted normally. The latches were not changed. The rail bench at fast_hot and 20 µA later showed the same kind of flip at 10 ns, and every running-rail bench now limits the step to 2 ns (Time-step convergence of the rail, sections 4 and 5).
 - In ngspice the divider's MID node can run away to kilovolts at fast_hot through the voltage coefficient of the res_xhigh_po model, after which VOUT is held near +0.55 V. It was seen with a restart placed between CLK edges, where the time steps are long (see the note on the short clock pause), and not in any run listed here.
 - At the end of the disable hold, PREB used to pulse low for about 3 ns, because ENI in `clkgen` fell slowly while RUNB rose. This set junction_loss_v at tt with CLK stopped low to 0.282 V. The PREB stack is now gated by EN, and the figure is 0.188 V at the 10 ns step limit and 0.234 V at the bench's present 2 ns limit (see the note on the precharge pulse at the end of the disable hold).
