@@ -45,7 +45,7 @@ The budget cannot be met with the present runs. On an idle machine the sum would
 
 The clock-loss cases now run in one record per corner, 3 runs of 46.7 µs in place of 12 runs of up to 58 µs. The record ends once ENR has risen after the last loss, and its long pause is 8 µs instead of 30 µs, so it holds only what the three clock-loss rows read.
 
-The offset's mismatch samples now run on their own bench (comparator_offset), which holds only the slow ramps of the comparator bench, because the ten samples are read for the offset alone. The bench gives σ = 6.18 mV over the same 10 seeds at tt, the figure that the comparator bench gave (`signoff sim signoff/negrail.toml comparator_offset --corner tt --samples 10`), in about 20 s a sample in place of about 105 s. The comparator bench keeps its 4 runs without samples. This saves about 850 s of the measured times.
+The offset's mismatch samples now run on their own bench (comparator_offset), which holds only the slow ramps of the comparator bench, because the ten samples are read for the offset alone. The bench gives σ = 6.18 mV over the same 10 seeds at tt (`signoff sim signoff/negrail.toml comparator_offset --corner tt --samples 10`), the figure recorded for the comparator bench in the last full run, in about 20 s a sample in place of about 105 s. The comparator bench keeps its 4 runs without samples. This saves about 850 s of the measured times.
 
 The cuts in the table below also keep every row read, and none of them has been made. Savings are in measured times.
 
@@ -56,4 +56,4 @@ The cuts in the table below also keep every row read, and none of them has been 
 | The comparator's 10 mV overdrive pair, read only by the model command, moved into the model's own deck | about 160 | none |
 | The ripple_cold run at slow_cold, a second run of the slow_cold rail at 10 µA | about 268 | `signoff` alone can merge it |
 
-A rail run with ngspice's KLU solver at slow_cold and 20 µA took 295 s against 316 s with the default solver, with the same figures within 0.02 mV, which is within the scatter of a shared machine. With every cut above, the sum would still be about 13000 s measured, about 6500 s on an idle machine, so the 2-core budget needs fewer long runs than the locked rows now make. The rail's 10 mismatch seeds and the model's six rail runs, which repeat the rail rows' own runs at the same corner and load, are the largest of them.
+A copy of the rail bench with `.option klu` (ngspice's KLU solver) at slow_cold and 20 µA took 295 s against 316 s with the default solver, with the same figures within 0.02 mV, which is within the scatter of a shared machine. With every cut above, the sum would still be about 13000 s measured, about 6500 s on an idle machine, so the 2-core budget needs fewer long runs than the locked rows now make. The rail's 10 mismatch seeds and the model's six rail runs, which repeat the rail rows' own runs at the same corner and load, are the largest of them.
