@@ -89,6 +89,15 @@ XTNB1   NWB   FA    FB    NWB   sky130_fd_pr__pfet_g5v0d10v5  w=12  l=0.5  ad=3.
 XTNA2   NWA   FA    VSS   NWA   sky130_fd_pr__pfet_g5v0d10v5  w=24  l=0.5  ad=6.96  as=6.96  pd=48.58  ps=48.58
 XTNB2   NWB   FB    VSS   NWB   sky130_fd_pr__pfet_g5v0d10v5  w=24  l=0.5  ad=6.96  as=6.96  pd=48.58  ps=48.58
 
+* to the other flying node while this one is low
+* With VOUT near ground the tie to VSS leaves the n-well only a threshold
+* above ground, and the next rise forward-biases the clamp's drain before
+* the tie to the flying node turns on. This tie holds the well near the
+* other node's high level instead. Narrow, so that the tie to VSS wins
+* whenever both conduct and the well never follows a falling node.
+XTNA3   NWA   FA    FB    NWA   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=0.5  ad=0.58  as=0.58  pd=4.58   ps=4.58
+XTNB3   NWB   FB    FA    NWB   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=0.5  ad=0.58  as=0.58  pd=4.58   ps=4.58
+
 * ----------------------------------------------------------------------
 * N-well precharge
 * ----------------------------------------------------------------------

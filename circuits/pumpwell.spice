@@ -24,8 +24,8 @@ DPO     VOUT  VSS   pwell_dnwell  area=103.54  pj=48.18
 * The kit has no n-well to p-substrate junction. Substrate to deep n-well
 * (ps2dn) is the nearest, both being lightly doped substrate against an
 * n-type well.
-DNA     VSS   NWA   substrate_nwell  area=98.84  pj=42.24
-DNB     VSS   NWB   substrate_nwell  area=98.84  pj=42.24
+DNA     VSS   NWA   substrate_nwell  area=123.97  pj=49.42
+DNB     VSS   NWB   substrate_nwell  area=123.97  pj=49.42
 
 * The deep n-well to substrate diode has both ends on VSS, so it is left out.
 

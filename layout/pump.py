@@ -324,7 +324,8 @@ SHIFT_TRACKS = {"HIB": (-13.9, -13.5), "HI": (-13.2, -12.8), "ENB": (-12.5, -12.
                 "VOUT": (-9.7, -9.3), "VSS": (-9.0, -8.6)}
 
 # Rows, left to right: a tap, or (name, w, fingers, l, gate net, net of the
-# side facing the channel). OWN, OTHER and WELL stand for the branch's nets.
+# side facing the channel, or None where the row joins it itself). OWN, OTHER
+# and WELL stand for the branch's nets.
 XFER_ROW = [("tap", W_XFER),
             ("release", 0.42, 1, 1.0, "DIS", "OWN"),
             ("tie3", W_XFER, 2, L_GATE, "DIS", "OWN"),
@@ -333,9 +334,11 @@ XFER_ROW = [("tap", W_XFER),
             ("tie2", W_XFER, 1, L_GATE, "OWN", "WELL"),
             ("tap", W_XFER)]
 CLAMP_ROW = [("tap", W_CLAMP),
+             ("ntie3", 2.0, 1, L_GATE, "OWN", None),
              ("ntie1", W_CLAMP, 2, L_GATE, "OTHER", "OWN"),
              ("clamp", W_CLAMP, 5, L_GATE, "OTHER", "OWN"),
-             ("ntie2", W_CLAMP, 4, L_GATE, "OWN", "WELL")]
+             ("ntie2", W_CLAMP, 4, L_GATE, "OWN", "WELL"),
+             ("tap", W_CLAMP)]
 SHIFT_PWELL_ROW = [("tap", 4.0),
                    ("lsna", 0.42, 1, 4.0, "HIB", "HI"),
                    ("lsnb", 0.42, 1, 4.0, "HI", "HIB"),
@@ -374,7 +377,8 @@ def row(canvas, channel, kind, x, y_top, items, flip, nets=None):
         y0 = y_top - w if flip else y_top
         device = mos(canvas, kind, x, y0, w, nf, l, flip)
         to_track(channel, canvas, device, "gate", nets.get(gate, gate))
-        to_track(channel, canvas, device, "a", nets.get(side, side))
+        if side is not None:
+            to_track(channel, canvas, device, "a", nets.get(side, side))
         devices[name] = device
         x += device["wd"] + GAP
     return taps, devices
@@ -407,15 +411,29 @@ def branch(canvas, main, shift, own, other, pwell, nwell):
     # clamp row in its n-well
     top0, top1 = Y_CLAMP + W_CLAMP + FAR, Y_CLAMP + W_CLAMP + FAR + FAR_W
     x = X_NWELL - WELL_ENC - row_width(CLAMP_ROW)
-    (tap_n,), ndev = row(canvas, main, "p", x, Y_CLAMP, CLAMP_ROW, False, dict(nets, WELL=nwell))
-    ntie1, clamp, ntie2 = ndev["ntie1"], ndev["clamp"], ndev["ntie2"]
+    (tap_n, tap_e), ndev = row(canvas, main, "p", x, Y_CLAMP, CLAMP_ROW, False, dict(nets, WELL=nwell))
+    ntie3, ntie1, clamp, ntie2 = ndev["ntie3"], ndev["ntie1"], ndev["clamp"], ndev["ntie2"]
     nw = (x - WELL_ENC, Y_CLAMP - WELL_ENC, X_NWELL, Y_CLAMP + W_CLAMP + WELL_ENC)
     canvas.box(NWELL, *nw)
     main.stub(canvas, nwell, tap_n[0], tap_n[1], top1)
-    for device in (ntie1, clamp, ntie2):
+    for device in (ntie3, ntie1, clamp, ntie2):
         to_far(canvas, device, top0, top1)
     canvas.box(M1, tap_n[0], top0, ntie1["x1"], top1)
     canvas.box(M1, clamp["x0"], top0, ntie2["x1"], top1)
+
+    # ntie3 reaches the other node through ntie1's gate, because a wide stub
+    # of its own would cross the transfer row's stubs on the own node's track
+    bus = Y_CLAMP - BUS
+    gate_x0, _, gate_x1, gate_y1 = ntie1["gate"]
+    for j, (sx0, sx1, span) in enumerate(ntie3["regions"]):
+        if j % 2 == 0:
+            canvas.box(M1, sx0, bus - 0.5, sx1, span[1])
+    canvas.box(M1, ntie3["x0"], bus - 0.5, gate_x1, bus)
+    canvas.box(M1, gate_x0, bus - 0.5, gate_x1, gate_y1)
+
+    # second n-tap at the row's end, joined through ntie2's well side
+    canvas.box(M1, ntie2["x0"], bus - 0.5, tap_e[1], bus)
+    canvas.box(M1, tap_e[0], bus - 0.5, tap_e[1], tap_e[3])
 
     # VSS: ring tap met1 down to the shifter channel and up to the clamp sources
     sx0, sy0, sx1, sy1 = ring["left"]
