@@ -41,6 +41,8 @@ Xrow   rowsup row vout rowsup 0 rowgate
 .control
 set num_threads=1
 save v(vout) v(vdd) v(xrail.gclk) v(xrail.fa) v(xrail.fb) i(vdd) i(vload)
+save v(xrail.pwa) v(xrail.pwb) v(xrail.nwa) v(xrail.nwb) v(xrail.enr) v(xrail.preb)
+save v(xrail.xpump.dis) v(xrail.xpump.enb) v(xrail.xpump.hi) v(xrail.xpump.hib)
 tran 1n $&tstop 0 10n
 
 let idd = -i(vdd)
@@ -48,6 +50,16 @@ let iload = i(vload)
 let gclk = v(xrail.gclk)
 let fa = v(xrail.fa)
 let fb = v(xrail.fb)
-write rail.raw vout vdd gclk fa fb idd iload
+let pwa = v(xrail.pwa)
+let pwb = v(xrail.pwb)
+let nwa = v(xrail.nwa)
+let nwb = v(xrail.nwb)
+let en = v(xrail.enr)
+let preb = v(xrail.preb)
+let dis = v(xrail.xpump.dis)
+let enb = v(xrail.xpump.enb)
+let hi = v(xrail.xpump.hi)
+let hib = v(xrail.xpump.hib)
+write rail.raw vout vdd gclk fa fb idd iload pwa pwb nwa nwb en preb dis enb hi hib
 .endc
 .end

@@ -43,6 +43,30 @@ def settled(time, vout, starts, name):
     return drift
 
 
+# Gate of every pump device against its source, drain and body; "0" is VSS
+GATES = {
+    "fa":   ("fb", "vout", "pwa", "pwb", "nwa", "nwb", "0"),
+    "fb":   ("fa", "vout", "pwa", "pwb", "nwa", "nwb", "0"),
+    "dis":  ("fa", "fb", "pwa", "pwb", "vout", "0"),
+    "en":   ("enb", "hib", "vdd", "0"),
+    "enb":  ("hi", "vdd"),
+    "hi":   ("hib", "dis", "vout", "vdd"),
+    "hib":  ("hi", "vout"),
+    "preb": ("nwa", "nwb", "vdd"),
+}
+
+
+def gate_stress(record):
+    """Largest gate to source, drain or body voltage over the pump's devices."""
+    time = signal(record, "time")
+
+    def node(name):
+        return np.zeros_like(time) if name == "0" else signal(record, f"v({name})")
+
+    return max(float(np.max(np.abs(node(gate) - node(other))))
+               for gate, others in GATES.items() for other in others)
+
+
 def measure(record):
     time = signal(record, "time")
     vout = signal(record, "v(vout)")
@@ -50,8 +74,6 @@ def measure(record):
     vdd = signal(record, "v(vdd)")
     idd = signal(record, "i(idd)")
     iload = signal(record, "i(iload)")
-    fa = signal(record, "v(fa)")
-    fb = signal(record, "v(fb)")
 
     found = [(start, cycles) for start, cycles in burst_list(time, gclk, float(np.median(vdd)))
              if start >= SETTLE]
@@ -68,8 +90,7 @@ def measure(record):
     if supply <= 0:
         raise MeasurementError(f"supply current {supply:g} A is not positive")
 
-    # Gate to source and gate to drain of the transfer switches and clamps
-    stress = np.max(np.abs(np.concatenate((fa - fb, fa - vout, fb - vout, fa, fb))))
+    stress = gate_stress(record)
 
     return {
         "vout_mean": time_average(time, vout, start, stop),

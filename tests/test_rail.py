@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from negrail import rail
+from negrail.rawfile import RawFileError
 from negrail.waveform import MeasurementError
 from waveforms import rail_record
 
@@ -33,6 +34,22 @@ def test_gate_stress_in_both_orders():
     record = rail_record("fa_fb")
     record["v(fa)"], record["v(fb)"] = 1.5 * record["v(fb)"], record["v(fa)"]
     assert rail.measure(record)["gate_stress_v"] == pytest.approx(5.0, abs=0.01)
+
+
+@pytest.mark.parametrize("gate, other, expected", [
+    ("fb", "nwb", 4.7), ("nwb", "fb", 4.7), ("dis", "fa", 4.9), ("hi", "vout", 4.6), ("preb", "nwa", 4.8)])
+def test_gate_stress_covers_every_pump_gate(gate, other, expected):
+    record = rail_record()
+    record[f"v({gate})"] = np.full_like(record["time"], 2.4)
+    record[f"v({other})"] = np.full_like(record["time"], 2.4 - expected)
+    assert rail.measure(record)["gate_stress_v"] == pytest.approx(expected, abs=0.01)
+
+
+def test_gate_stress_needs_every_pump_node():
+    record = rail_record()
+    del record["v(hib)"]
+    with pytest.raises(RawFileError):
+        rail.measure(record)
 
 
 def test_rail_that_never_bursts_fails():

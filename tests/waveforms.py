@@ -38,6 +38,8 @@ def rail_record(stress_pair="fa_fb", slope=0.0, seconds=()):
         "i(iload)": np.full_like(time, 10e-6),
         "v(fa)": fa,
         "v(fb)": fb,
+        **{f"v({name})": np.copy(vout) for name in ("pwa", "pwb", "dis", "hib")},
+        **{f"v({name})": np.zeros_like(time) for name in ("nwa", "nwb", "en", "enb", "hi", "preb")},
     }
 
 
