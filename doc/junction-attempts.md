@@ -1,21 +1,47 @@
 # Junction attempts
 
-The junction row of the specification limits the forward bias of every isolated-well and deep n-well junction to 0.3 V over the startup bench, which runs the rail through a supply ramp, an enable, a disable and a second enable at 10 µA. It is still missed. The attempts and the present cause are given below.
+The junction row of the specification limits the forward bias of every isolated-well and deep n-well junction to 0.3 V over the startup bench, which runs the rail through a supply ramp, an enable, a disable and a second enable at 10 µA. It is met at every corner with the pump as now drawn. Each clamp n-well has three ties, listed in the table below.
+
+| Tie | Device | Gate | Conducts while |
+|---|---|---|---|
+| to its own flying node | XTNA1, XTNB1 (12 µm) | other flying node | its node is clamped |
+| to VSS | XTNA2, XTNB2 (24 µm) | own flying node | its node is low |
+| to the other flying node | XTNA3, XTNB3 (2 µm) | own flying node | its node is low and the other node is high |
+
+The third tie holds the well near the other node's high level while its own node is low. With VOUT near ground the tie to VSS alone left the well only a threshold above ground, so the next rise of the node forward-biased its p+ drain before the tie to the node turned on. The third tie is narrow, so the tie to VSS wins whenever both conduct, and the well never follows the other node when that node falls.
 
 ## 1 Attempts
 
-The attempts are listed in the table below. Each figure is the startup bench's junction_fwd_v unless the table names the pump bench.
+The attempts are listed in the table below. Each figure is the startup bench's junction_fwd_v unless the table names another bench.
 
 | Attempt | Change | Result | Run and view |
 |---|---|---|---|
 | 1 | PMOS in series with the n-well tie to the flying node, gated by DIS | 0.53 to 0.61 V on the pump bench, worse than without it | pump bench, schematic (see the note on the n-well series switch) |
 | 2 | n-well ties to the flying node widened from 6 to 12 µm, tie to VSS 24 µm | no change with VOUT held at 0 V on the pump bench; the running edges at −1.2 V within 0.264 V | pump bench, pump extracted (see the note on the n-well tie ratio) |
 | 3 | clkgen holds the high plate for about 1 µs after EN falls, so that the divider's discharge switch lifts VOUT before the plate falls alone | the disable window within 0.24 V at every corner; the row at 0.385 V at tt, 0.278 V at slow_cold and 0.468 V at fast_hot | `signoff run signoff/negrail.toml`, startup bench, pump and plate drivers extracted |
+| 4 | slower plate edges: a narrower share switch with a longer share, or a slow rise of the share switch's gate | 0.309 to 0.387 V at fast_hot with VOUT at 0 V, and 8 to 18 points less delivered over drawn charge | copy of the platedrv bench, pump extracted, plate drivers and clkgen schematic (see the note on slower plate edges) |
+| 5 | n-well tie to the other flying node, gated by its own node (2 µm) | 0.206 V at tt, 0.186 V at slow_cold, 0.261 V at fast_hot | `signoff sim signoff/negrail.toml startup`, pump and plate drivers extracted |
 
-## 2 Present cause
+Before attempt 5 was drawn, it was tried on the schematic pump in the copy of the platedrv bench of attempt 4 (VOUT held at 0 V for 1 µs, then at −1.2 V, plate drivers extracted). With VOUT at 0 V the worst junction fell from 0.412 V to 0.199 V at fast_hot, and it was 0.179 V at tt and 0.195 V at slow_cold. The charge per cycle at −1.2 V stayed at 6.85 pC against 6.86 pC at fast_hot.
 
-The worst junction now comes in the first microsecond after each enable, from the p+ diffusion of the rising flying node into its clamp n-well (FB over NWB). While VOUT is near ground, the low level of the other flying node, which gates both the clamp and the n-well tie, is also near ground. The clamp and the tie then turn on only once the rising node is a threshold above ground, and the p+ to n-well junction conducts first. On a copy of the startup deck at tt, with a step limit of 0.2 ns, the first enable gives 0.334 V with trapezoidal and 0.326 V with Gear integration, against 0.337 V with Gear at the bench's 10 ns limit, so the figure is not a time step artefact.
+## 2 Results
 
-The same cause sets the pump bench's junction row in its start phase, where VOUT is held at 0 V while the pump runs. A fix needs a gate drive for the clamp and the n-well tie below ground before VOUT has moved, for example a bootstrapped gate from the plate edge, or plate edges slowed during the first cycles after enable.
+The worst junction of each bench and corner with attempt 5 is given in the table below. Every figure is from the pump as drawn in layout/pump.py, extracted, and for the rail benches the plate drivers are extracted as well.
 
-The fault with the pump's wells tied to VSS is written as a patch (0.758 V on the startup bench at tt, copy of the project with the patch applied) but is not yet a planted fault of the rail's configuration, because the row does not pass on the design itself.
+| Bench | tt | slow_cold | fast_hot | Junction and instant |
+|---|---|---|---|---|
+| startup, 10 µA | 0.206 V | 0.186 V | 0.261 V | fast_hot: PWB over the deep n-well, 14 ns after the second enable; tt: FA over NWA, 109 ns after it |
+| pump | 0.234 V | 0.215 V | 0.274 V | fast_hot: PWA over the deep n-well; tt and slow_cold: FA over NWA |
+
+Before attempt 5 the startup bench gave 0.462 V at fast_hot (FB over NWB, `signoff sim signoff/negrail.toml startup --corner fast_hot --samples 0`, the same views). The figures of the table come from the runs below, each with `--samples 0`.
+
+| Figures | Command |
+|---|---|
+| startup | `signoff sim signoff/negrail.toml startup --corner C --samples 0 --out build/startup_C` for tt, slow_cold and fast_hot |
+| pump | `signoff run signoff/pump.toml -j 1` |
+
+The worst junction and its instant were read from each run's startup.raw with the junction list of negrail/startup.py.
+
+## 3 Planted fault
+
+The patch tests/faults/pump_wells_vss.patch ties both p-wells of the pump to VSS and removes their ties from the schematic and the layout. It is a planted fault of the rail's configuration, aimed at the junction row.
