@@ -33,6 +33,15 @@ The worst junction of each bench and corner with attempt 5 is given in the table
 | startup, 10 µA | 0.206 V | 0.186 V | 0.261 V | fast_hot: PWB over the deep n-well, 14 ns after the second enable; tt: FA over NWA, 109 ns after it |
 | pump | 0.234 V | 0.215 V | 0.274 V | fast_hot: PWA over the deep n-well; tt and slow_cold: FA over NWA |
 
+The startup record splits into windows, whose worst junctions are given in the table below (same runs). The disable window holds the lone fall of the high plate after the hold, in which the new tie of the falling node joins its n-well to the other node. That node then sits near ground, because the discharge switch has lifted VOUT, and no n-well falls more than 0.184 V below the substrate in that window at any corner.
+
+| Window | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| supply ramp, EN low (0 to 3 µs) | 0.043 V | 0.052 V | 0.034 V |
+| first enable (3 to 15 µs) | 0.186 V | 0.182 V | 0.247 V |
+| disable (15 to 17 µs) | 0.205 V | 0.134 V | 0.237 V |
+| second enable (17 to 29 µs) | 0.206 V | 0.186 V | 0.261 V |
+
 Before attempt 5 the startup bench gave 0.462 V at fast_hot (FB over NWB, `signoff sim signoff/negrail.toml startup --corner fast_hot --samples 0`, the same views). The figures of the table come from the runs below, each with `--samples 0`.
 
 | Figures | Command |
@@ -44,4 +53,6 @@ The worst junction and its instant were read from each run's startup.raw with th
 
 ## 3 Planted fault
 
-The patch tests/faults/pump_wells_vss.patch ties both p-wells of the pump to VSS and removes their ties from the schematic and the layout. It is a planted fault of the rail's configuration, aimed at the junction row.
+The patch tests/faults/pump_wells_vss.patch ties both p-wells of the pump to VSS and removes their ties from the schematic and the layout. It is a planted fault of the rail's configuration, aimed at the junction row. The layout keeps the transfer row's left end where it was with the ties, so that the ring's VSS riser stays clear of the clamp row.
+
+On a copy of the project with the patch applied by `patch -p1`, the startup bench at tt (`signoff sim signoff/negrail.toml startup --corner tt --samples 0`, pump and plate drivers extracted from the patched layout) gave 0.753 V (PWB over FB), and neither enable settled, with VOUT near −0.64 V. Only tt was run on the copy.
