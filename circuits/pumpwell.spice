@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------
 * Well areas and perimeters come from the drawn wells of layout/pump.py,
 * which prints them. Each p-well is the inside of its deep n-well's ring,
-* and each clamp n-well holds the clamp with its two ties. The disable level
+* and each clamp n-well holds the clamp with its three ties. The disable level
 * shifter's NMOS sit in a third p-well at VOUT. The precharge switches sit in
 * a separate n-well at VDD.
 *
