@@ -21,6 +21,7 @@ The attempts are listed in the table below. Each figure is the startup bench's j
 | 3 | clkgen holds the high plate for about 1 µs after EN falls, so that the divider's discharge switch lifts VOUT before the plate falls alone | the disable window within 0.24 V at every corner; the row at 0.385 V at tt, 0.278 V at slow_cold and 0.468 V at fast_hot | `signoff run signoff/negrail.toml`, startup bench, pump and plate drivers extracted |
 | 4 | slower plate edges: a narrower share switch with a longer share, or a slow rise of the share switch's gate | 0.309 to 0.387 V at fast_hot with VOUT at 0 V, and 8 to 18 points less delivered over drawn charge | copy of the platedrv bench, pump extracted, plate drivers and clkgen schematic (see the note on slower plate edges) |
 | 5 | n-well tie to the other flying node, gated by its own node (2 µm) | 0.206 V at tt, 0.186 V at slow_cold, 0.261 V at fast_hot | `signoff sim signoff/negrail.toml startup`, pump and plate drivers extracted |
+| 6 | p-well tie to VOUT widened from 4 to 12 µm, for the first edge after an enable | 0.265 V to 0.242 V (PWA over the deep n-well) at fast_hot; not kept, because the drawn row shifted so that the gate stubs of XTNB3 and XTPB1 crossed and shorted FA to FB, and no time was left to redraw and rerun | pump bench, schematic pump, plain ngspice on a copy of the run folder |
 
 Before attempt 5 was drawn, it was tried on the schematic pump in the copy of the platedrv bench of attempt 4 (VOUT held at 0 V for 1 µs, then at −1.2 V, plate drivers extracted). With VOUT at 0 V the worst junction fell from 0.412 V to 0.199 V at fast_hot, and it was 0.179 V at tt and 0.195 V at slow_cold. The charge per cycle at −1.2 V stayed at 6.85 pC against 6.86 pC at fast_hot.
 
@@ -32,6 +33,8 @@ The worst junction of each bench and corner with attempt 5 is given in the table
 |---|---|---|---|---|
 | startup, 10 µA | 0.206 V | 0.186 V | 0.261 V | fast_hot: PWB over the deep n-well, 14 ns after the second enable; tt: FA over NWA, 109 ns after it |
 | pump | 0.234 V | 0.215 V | 0.274 V | fast_hot: PWA over the deep n-well; tt and slow_cold: FA over NWA |
+| clockloss, 20 µA, CLK lost | not run | not run | 0.247 V, 0.250 V | CLK stopped low, high: PWB over FB |
+| clockloss, 20 µA, restart after 1.2 µs | not run | not run | 0.307 V, 0.308 V | CLK stopped low, high: PWB over the deep n-well at the first edge after the return |
 
 The startup record splits into windows, whose worst junctions are given in the table below (same runs). The disable window holds the lone fall of the high plate after the hold, in which the new tie of the falling node joins its n-well to the other node. That node then sits near ground, because the discharge switch has lifted VOUT, and no n-well falls more than 0.184 V below the substrate in that window at any corner.
 
@@ -48,6 +51,7 @@ Before attempt 5 the startup bench gave 0.462 V at fast_hot (FB over NWB, `signo
 |---|---|
 | startup | `signoff sim signoff/negrail.toml startup --corner C --samples 0 --out build/startup_C` for tt, slow_cold and fast_hot |
 | pump | `signoff run signoff/pump.toml -j 1` |
+| clockloss | `signoff sim signoff/negrail.toml clockloss --corner fast_hot --samples 0 --at iload=20e-6 --at clkstop=C --out build/clockloss_fhC` for C = 0 and 1 |
 
 The worst junction and its instant were read from each run's startup.raw with the junction list of negrail/startup.py.
 
@@ -56,3 +60,7 @@ The worst junction and its instant were read from each run's startup.raw with th
 The patch tests/faults/pump_wells_vss.patch ties both p-wells of the pump to VSS and removes their ties from the schematic and the layout. It is a planted fault of the rail's configuration, aimed at the junction row. The layout keeps the transfer row's left end where it was with the ties, so that the ring's VSS riser stays clear of the clamp row.
 
 On a copy of the project with the patch applied by `patch -p1`, the startup bench at tt (`signoff sim signoff/negrail.toml startup --corner tt --samples 0`, pump and plate drivers extracted from the patched layout) gave 0.753 V (PWB over FB), and neither enable settled, with VOUT near −0.64 V. Only tt was run on the copy.
+
+## 4 Open
+
+The restart after a lost clock at 20 µA gives 0.307 V and 0.308 V at fast_hot, 7 to 8 mV over the limit. It is the first lone plate edge after the rail is enabled again, which lifts the p-well through its node's n+ junctions before the p-well tie to VOUT turns on. The startup bench has the same edge at 10 µA (0.261 V). The clockloss bench has no row on its restart figure, because a restart is an enable and the junction row covers it, but the row is judged at 10 µA only. Attempt 6 is the next step. The clockloss bench was run at fast_hot only, and the startup bench at the three sign-off corners only, so the crossings of supply and corner were not run.
