@@ -63,4 +63,4 @@ On a copy of the project with the patch applied by `patch -p1`, the startup benc
 
 ## 4 Open
 
-The restart after a lost clock at 20 µA gives 0.307 V and 0.308 V at fast_hot, 7 to 8 mV over the limit. It is the first lone plate edge after the rail is enabled again, which lifts the p-well through its node's n+ junctions before the p-well tie to VOUT turns on. The startup bench has the same edge at 10 µA (0.261 V). The clockloss bench has no row on its restart figure, because a restart is an enable and the junction row covers it, but the row is judged at 10 µA only. Attempt 6 is the next step. The clockloss bench was run at fast_hot only, and the startup bench at the three sign-off corners only, so the crossings of supply and corner were not run.
+The restart after a lost clock at 20 µA gives 0.307 V and 0.308 V at fast_hot, 7 to 8 mV over the limit. It comes at the first lone plate edge after the rail is enabled again, which lifts the p-well through its node's n+ junctions, and a wider p-well tie to VOUT lowered the same junction on the pump bench (attempt 6). The startup bench has the same edge at 10 µA (0.261 V). The clockloss bench has no row on its restart figure, because a restart is an enable and the junction row covers it, but the row is judged at 10 µA only. Attempt 6 is the next step. The clockloss bench was run at fast_hot only, and the startup bench at the three sign-off corners only, so the crossings of supply and corner were not run.
