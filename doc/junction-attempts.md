@@ -55,12 +55,28 @@ Before attempt 5 the startup bench gave 0.462 V at fast_hot (FB over NWB, `signo
 
 The worst junction and its instant were read from each run's startup.raw with the junction list of negrail/startup.py.
 
-## 3 Planted fault
+## 3 Other rows
+
+The third n-well tie loads each flying node with one more gate. The rows that it could move were run again at the corners in the table below, with the pump and the plate drivers extracted. Each command carries `--samples 0`.
+
+| Row | Figure | Corner and load | Command |
+|---|---|---|---|
+| startup | 5.01 µs, 6.41 µs, 4.21 µs (6.46 µs at slow_cold before) | tt, slow_cold, fast_hot, 10 µA | `signoff sim signoff/negrail.toml startup` |
+| efficiency | 69.2 % (69.6 % before) | fast_hot, 20 µA | `signoff sim signoff/negrail.toml rail --at iload=20e-6` |
+| ripple | 28.0 mV | fast_hot, 10 µA | `signoff sim signoff/negrail.toml rail --at iload=10e-6` |
+| gate_stress | 5.459 V, set by the level shifter (see the note on the shifter's enable stress) | fast_hot, 10 µA | as ripple |
+| pump_charge | 7.00, 6.77, 7.00 pC | tt, slow_cold, fast_hot | `signoff run signoff/pump.toml -j 1` |
+| plate_dead | 0.135 to 0.180, 0.263 to 0.300, 0.083 to 0.120 ns | tt, slow_cold, fast_hot | `signoff run signoff/platedrv.toml -j 1` |
+| plate_transfer | 82.2 % (82.4 % before) | fast_hot | `signoff sim signoff/negrail.toml clockpump` |
+| plate_disable_alone, plate_disable_hold | 0.004 V, 935 ns | fast_hot | `signoff sim signoff/negrail.toml clkgen_off` |
+| clock_loss_junction, clock_loss_off_time, clock_loss_detect | 0.247 and 0.250 V, 2.58 and 2.57 µs, 271 and 281 ns (CLK stopped low, high) | fast_hot, 20 µA | as in section 2 |
+
+## 4 Planted fault
 
 The patch tests/faults/pump_wells_vss.patch ties both p-wells of the pump to VSS and removes their ties from the schematic and the layout. It is a planted fault of the rail's configuration, aimed at the junction row. The layout keeps the transfer row's left end where it was with the ties, so that the ring's VSS riser stays clear of the clamp row.
 
 On a copy of the project with the patch applied by `patch -p1`, the startup bench at tt (`signoff sim signoff/negrail.toml startup --corner tt --samples 0`, pump and plate drivers extracted from the patched layout) gave 0.753 V (PWB over FB), and neither enable settled, with VOUT near −0.64 V. Only tt was run on the copy.
 
-## 4 Open
+## 5 Open
 
 The restart after a lost clock at 20 µA gives 0.307 V and 0.308 V at fast_hot, 7 to 8 mV over the limit. It comes at the first lone plate edge after the rail is enabled again, which lifts the p-well through its node's n+ junctions, and a wider p-well tie to VOUT lowered the same junction on the pump bench (attempt 6). The startup bench has the same edge at 10 µA (0.261 V). The clockloss bench has no row on its restart figure, because a restart is an enable and the junction row covers it, but the row is judged at 10 µA only. Attempt 6 is the next step. The clockloss bench was run at fast_hot only, and the startup bench at the three sign-off corners only, so the crossings of supply and corner were not run.
