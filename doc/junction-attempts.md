@@ -61,13 +61,14 @@ The third n-well tie loads each flying node with one more gate. The rows that it
 
 | Row | Figure | Corner and load | Command |
 |---|---|---|---|
-| startup | 5.01 µs, 6.41 µs, 4.21 µs (6.46 µs at slow_cold before) | tt, slow_cold, fast_hot, 10 µA | `signoff sim signoff/negrail.toml startup` |
-| efficiency | 69.2 % (69.6 % before) | fast_hot, 20 µA | `signoff sim signoff/negrail.toml rail --at iload=20e-6` |
+| startup | 5.01 µs, 6.41 µs, 4.21 µs (6.46 µs at slow_cold in the last sign-off run) | tt, slow_cold, fast_hot, 10 µA | `signoff sim signoff/negrail.toml startup` |
+| efficiency | 69.2 % (69.6 % in the last sign-off run) | fast_hot, 20 µA | `signoff sim signoff/negrail.toml rail --at iload=20e-6` |
 | ripple | 28.0 mV | fast_hot, 10 µA | `signoff sim signoff/negrail.toml rail --at iload=10e-6` |
+| idle_current | 2.86 µA | tt, 0 µA | `signoff sim signoff/negrail.toml rail --at iload=0` |
 | gate_stress | 5.459 V, set by the level shifter (see the note on the shifter's enable stress) | fast_hot, 10 µA | as ripple |
 | pump_charge | 7.00, 6.77, 7.00 pC | tt, slow_cold, fast_hot | `signoff run signoff/pump.toml -j 1` |
 | plate_dead | 0.135 to 0.180, 0.263 to 0.300, 0.083 to 0.120 ns | tt, slow_cold, fast_hot | `signoff run signoff/platedrv.toml -j 1` |
-| plate_transfer | 82.2 % (82.4 % before) | fast_hot | `signoff sim signoff/negrail.toml clockpump` |
+| plate_transfer | 82.2 % (82.4 % in the last sign-off run) | fast_hot | `signoff sim signoff/negrail.toml clockpump` |
 | plate_disable_alone, plate_disable_hold | 0.004 V, 935 ns | fast_hot | `signoff sim signoff/negrail.toml clkgen_off` |
 | clock_loss_junction, clock_loss_off_time, clock_loss_detect | 0.247 and 0.250 V, 2.58 and 2.57 µs, 271 and 281 ns (CLK stopped low, high) | fast_hot, 20 µA | as in section 2 |
 
