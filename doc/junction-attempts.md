@@ -36,6 +36,14 @@ The worst junction of each bench and corner with attempt 5 is given in the table
 | clockloss, 20 µA, CLK lost | not run | not run | 0.247 V, 0.250 V | CLK stopped low, high: PWB over FB |
 | clockloss, 20 µA, restart after 1.2 µs | not run | not run | 0.307 V, 0.308 V | CLK stopped low, high: PWB over the deep n-well at the first edge after the return |
 
+At the crossings of supply, process and passives the startup bench gave the figures below.
+
+| Crossing | Worst junction | Junction and instant | t_settle_us |
+|---|---|---|---|
+| fast_hot_low_supply (3.0 V) | 0.220 V | PWB over VOUT, 0.26 µs after the disable | 5.71 |
+| slow_cold_high_supply (3.6 V) | 0.218 V | FA over NWA, 109 ns after the second enable | 5.71 |
+| fast_hot_high_rc | 0.247 V | PWB over VOUT, 0.27 µs after the disable | 4.72 |
+
 The startup record splits into windows, whose worst junctions are given in the table below (same runs). The disable window holds the lone fall of the high plate after the hold, in which the new tie of the falling node joins its n-well to the other node. That node then sits near ground, because the discharge switch has lifted VOUT, and no n-well falls more than 0.184 V below the substrate in that window at any corner.
 
 | Window | tt | slow_cold | fast_hot |
@@ -51,6 +59,7 @@ Before attempt 5 the startup bench gave 0.462 V at fast_hot (FB over NWB, `signo
 |---|---|
 | startup | `signoff sim signoff/negrail.toml startup --corner C --samples 0 --out build/startup_C` for tt, slow_cold and fast_hot |
 | pump | `signoff run signoff/pump.toml -j 1` |
+| startup at crossings | `signoff sim crossings/crossings.toml startup --corner C --samples 0 -j 1` for the three crossings named |
 | clockloss | `signoff sim signoff/negrail.toml clockloss --corner fast_hot --samples 0 --at iload=20e-6 --at clkstop=C --out build/clockloss_fhC` for C = 0 and 1 |
 
 The worst junction and its instant were read from each run's startup.raw with the junction list of negrail/startup.py.
@@ -80,4 +89,4 @@ On a copy of the project with the patch applied by `patch -p1`, the startup benc
 
 ## 5 Open
 
-The restart after a lost clock at 20 µA gives 0.307 V and 0.308 V at fast_hot, 7 to 8 mV over the limit. It comes at the first lone plate edge after the rail is enabled again, which lifts the p-well through its node's n+ junctions, and a wider p-well tie to VOUT lowered the same junction on the pump bench (attempt 6). The startup bench has the same edge at 10 µA (0.261 V). The clockloss bench has no row on its restart figure, because a restart is an enable and the junction row covers it, but the row is judged at 10 µA only. Attempt 6 is the next step. The clockloss bench was run at fast_hot only, and the startup bench at the three sign-off corners only, so the crossings of supply and corner were not run.
+The restart after a lost clock at 20 µA gives 0.307 V and 0.308 V at fast_hot, 7 to 8 mV over the limit. It comes at the first lone plate edge after the rail is enabled again, which lifts the p-well through its node's n+ junctions, and a wider p-well tie to VOUT lowered the same junction on the pump bench (attempt 6). The startup bench has the same edge at 10 µA (0.261 V). The clockloss bench has no row on its restart figure, because a restart is an enable and the junction row covers it, but the row is judged at 10 µA only. Attempt 6 is the next step. The clockloss bench was run at fast_hot only. The startup bench was run at the three sign-off corners and at three of the four crossings (slow_cold_low_rc was not run).
