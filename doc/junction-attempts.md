@@ -1,21 +1,92 @@
 # Junction attempts
 
-The junction row of the specification limits the forward bias of every isolated-well and deep n-well junction to 0.3 V over the startup bench, which runs the rail through a supply ramp, an enable, a disable and a second enable at 10 µA. It is still missed. The attempts and the present cause are given below.
+The junction row of the specification limits the forward bias of every isolated-well and deep n-well junction to 0.3 V over the startup bench, which runs the rail through a supply ramp, an enable, a disable and a second enable at 10 µA. It is met at every corner with the pump as now drawn. Each clamp n-well has three ties, listed in the table below.
+
+| Tie | Device | Gate | Conducts while |
+|---|---|---|---|
+| to its own flying node | XTNA1, XTNB1 (12 µm) | other flying node | its node is clamped |
+| to VSS | XTNA2, XTNB2 (24 µm) | own flying node | its node is low |
+| to the other flying node | XTNA3, XTNB3 (2 µm) | own flying node | its node is low and the other node is high |
+
+The third tie holds the well near the other node's high level while its own node is low. With VOUT near ground the tie to VSS alone left the well only a threshold above ground, so the next rise of the node forward-biased its p+ drain before the tie to the node turned on. The third tie is narrow, so the tie to VSS wins whenever both conduct, and the well never follows the other node when that node falls.
 
 ## 1 Attempts
 
-The attempts are listed in the table below. Each figure is the startup bench's junction_fwd_v unless the table names the pump bench.
+The attempts are listed in the table below. Each figure is the startup bench's junction_fwd_v unless the table names another bench.
 
 | Attempt | Change | Result | Run and view |
 |---|---|---|---|
 | 1 | PMOS in series with the n-well tie to the flying node, gated by DIS | 0.53 to 0.61 V on the pump bench, worse than without it | pump bench, schematic (see the note on the n-well series switch) |
 | 2 | n-well ties to the flying node widened from 6 to 12 µm, tie to VSS 24 µm | no change with VOUT held at 0 V on the pump bench; the running edges at −1.2 V within 0.264 V | pump bench, pump extracted (see the note on the n-well tie ratio) |
 | 3 | clkgen holds the high plate for about 1 µs after EN falls, so that the divider's discharge switch lifts VOUT before the plate falls alone | the disable window within 0.24 V at every corner; the row at 0.385 V at tt, 0.278 V at slow_cold and 0.468 V at fast_hot | `signoff run signoff/negrail.toml`, startup bench, pump and plate drivers extracted |
+| 4 | slower plate edges: a narrower share switch with a longer share, or a slow rise of the share switch's gate | 0.309 to 0.387 V at fast_hot with VOUT at 0 V, and 8 to 18 points less delivered over drawn charge | copy of the platedrv bench, pump extracted, plate drivers and clkgen schematic (see the note on slower plate edges) |
+| 5 | n-well tie to the other flying node, gated by its own node (2 µm) | 0.206 V at tt, 0.186 V at slow_cold, 0.261 V at fast_hot | `signoff sim signoff/negrail.toml startup`, pump and plate drivers extracted |
+| 6 | p-well tie to VOUT widened from 4 to 12 µm, for the first edge after an enable | 0.265 V to 0.242 V (PWA over the deep n-well) at fast_hot; not kept, because the drawn row shifted so that the gate stubs of XTNB3 and XTPB1 crossed and shorted FA to FB, and no time was left to redraw and rerun | pump bench, schematic pump, plain ngspice on a copy of the run folder |
 
-## 2 Present cause
+Before attempt 5 was drawn, it was tried on the schematic pump in the copy of the platedrv bench of attempt 4 (VOUT held at 0 V for 1 µs, then at −1.2 V, plate drivers extracted). With VOUT at 0 V the worst junction fell from 0.412 V to 0.199 V at fast_hot, and it was 0.179 V at tt and 0.195 V at slow_cold. The charge per cycle at −1.2 V stayed at 6.85 pC against 6.86 pC at fast_hot.
 
-The worst junction now comes in the first microsecond after each enable, from the p+ diffusion of the rising flying node into its clamp n-well (FB over NWB). While VOUT is near ground, the low level of the other flying node, which gates both the clamp and the n-well tie, is also near ground. The clamp and the tie then turn on only once the rising node is a threshold above ground, and the p+ to n-well junction conducts first. On a copy of the startup deck at tt, with a step limit of 0.2 ns, the first enable gives 0.334 V with trapezoidal and 0.326 V with Gear integration, against 0.337 V with Gear at the bench's 10 ns limit, so the figure is not a time step artefact.
+## 2 Results
 
-The same cause sets the pump bench's junction row in its start phase, where VOUT is held at 0 V while the pump runs. A fix needs a gate drive for the clamp and the n-well tie below ground before VOUT has moved, for example a bootstrapped gate from the plate edge, or plate edges slowed during the first cycles after enable.
+The worst junction of each bench and corner with attempt 5 is given in the table below. Every figure is from the pump as drawn in layout/pump.py, extracted, and for the rail benches the plate drivers are extracted as well.
 
-The fault with the pump's wells tied to VSS is written as a patch (0.758 V on the startup bench at tt, copy of the project with the patch applied) but is not yet a planted fault of the rail's configuration, because the row does not pass on the design itself.
+| Bench | tt | slow_cold | fast_hot | Junction and instant |
+|---|---|---|---|---|
+| startup, 10 µA | 0.206 V | 0.186 V | 0.261 V | fast_hot: PWB over the deep n-well, 14 ns after the second enable; tt: FA over NWA, 109 ns after it |
+| pump | 0.234 V | 0.215 V | 0.274 V | fast_hot: PWA over the deep n-well; tt and slow_cold: FA over NWA |
+| clockloss, 20 µA, CLK lost | not run | not run | 0.247 V, 0.250 V | CLK stopped low, high: PWB over FB |
+| clockloss, 20 µA, restart after 1.2 µs | not run | not run | 0.307 V, 0.308 V | CLK stopped low, high: PWB over the deep n-well at the first edge after the return |
+
+At the crossings of supply, process and passives the startup bench gave the figures below.
+
+| Crossing | Worst junction | Junction and instant | t_settle_us |
+|---|---|---|---|
+| fast_hot_low_supply (3.0 V) | 0.220 V | PWB over VOUT, 0.26 µs after the disable | 5.71 |
+| slow_cold_high_supply (3.6 V) | 0.218 V | FA over NWA, 109 ns after the second enable | 5.71 |
+| fast_hot_high_rc | 0.247 V | PWB over VOUT, 0.27 µs after the disable | 4.72 |
+
+The startup record splits into windows, whose worst junctions are given in the table below (same runs). The disable window holds the lone fall of the high plate after the hold, in which the new tie of the falling node joins its n-well to the other node. That node then sits near ground, because the discharge switch has lifted VOUT, and no n-well falls more than 0.184 V below the substrate in that window at any corner.
+
+| Window | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| supply ramp, EN low (0 to 3 µs) | 0.043 V | 0.052 V | 0.034 V |
+| first enable (3 to 15 µs) | 0.186 V | 0.182 V | 0.247 V |
+| disable (15 to 17 µs) | 0.205 V | 0.134 V | 0.237 V |
+| second enable (17 to 29 µs) | 0.206 V | 0.186 V | 0.261 V |
+
+Before attempt 5 the startup bench gave 0.462 V at fast_hot (FB over NWB, `signoff sim signoff/negrail.toml startup --corner fast_hot --samples 0`, the same views). The figures of the table come from the runs below, each with `--samples 0`.
+
+| Figures | Command |
+|---|---|
+| startup | `signoff sim signoff/negrail.toml startup --corner C --samples 0 --out build/startup_C` for tt, slow_cold and fast_hot |
+| pump | `signoff run signoff/pump.toml -j 1` |
+| startup at crossings | `signoff sim crossings/crossings.toml startup --corner C --samples 0 -j 1` for the three crossings named |
+| clockloss | `signoff sim signoff/negrail.toml clockloss --corner fast_hot --samples 0 --at iload=20e-6 --at clkstop=C --out build/clockloss_fhC` for C = 0 and 1 |
+
+The worst junction and its instant were read from each run's startup.raw with the junction list of negrail/startup.py.
+
+## 3 Other rows
+
+The third n-well tie loads each flying node with one more gate. The rows that it could move were run again at the corners in the table below, with the pump and the plate drivers extracted. Each command carries `--samples 0`.
+
+| Row | Figure | Corner and load | Command |
+|---|---|---|---|
+| startup | 5.01 µs, 6.41 µs, 4.21 µs (6.46 µs at slow_cold in the last sign-off run) | tt, slow_cold, fast_hot, 10 µA | `signoff sim signoff/negrail.toml startup` |
+| efficiency | 69.2 % (69.6 % in the last sign-off run) | fast_hot, 20 µA | `signoff sim signoff/negrail.toml rail --at iload=20e-6` |
+| ripple | 28.0 mV | fast_hot, 10 µA | `signoff sim signoff/negrail.toml rail --at iload=10e-6` |
+| idle_current | 2.86 µA | tt, 0 µA | `signoff sim signoff/negrail.toml rail --at iload=0` |
+| gate_stress | 5.459 V, set by the level shifter (see the note on the shifter's enable stress) | fast_hot, 10 µA | as ripple |
+| pump_charge | 7.00, 6.77, 7.00 pC | tt, slow_cold, fast_hot | `signoff run signoff/pump.toml -j 1` |
+| plate_dead | 0.135 to 0.180, 0.263 to 0.300, 0.083 to 0.120 ns | tt, slow_cold, fast_hot | `signoff run signoff/platedrv.toml -j 1` |
+| plate_transfer | 82.2 % (82.4 % in the last sign-off run) | fast_hot | `signoff sim signoff/negrail.toml clockpump` |
+| plate_disable_alone, plate_disable_hold | 0.004 V, 935 ns | fast_hot | `signoff sim signoff/negrail.toml clkgen_off` |
+| clock_loss_junction, clock_loss_off_time, clock_loss_detect | 0.247 and 0.250 V, 2.58 and 2.57 µs, 271 and 281 ns (CLK stopped low, high) | fast_hot, 20 µA | as in section 2 |
+
+## 4 Planted fault
+
+The patch tests/faults/pump_wells_vss.patch ties both p-wells of the pump to VSS and removes their ties from the schematic and the layout. It is a planted fault of the rail's configuration, aimed at the junction row. The layout keeps the transfer row's left end where it was with the ties, so that the ring's VSS riser stays clear of the clamp row.
+
+On a copy of the project with the patch applied by `patch -p1`, the startup bench at tt (`signoff sim signoff/negrail.toml startup --corner tt --samples 0`, pump and plate drivers extracted from the patched layout) gave 0.753 V (PWB over FB), and neither enable settled, with VOUT near −0.64 V. Only tt was run on the copy.
+
+## 5 Open
+
+The restart after a lost clock at 20 µA gives 0.307 V and 0.308 V at fast_hot, 7 to 8 mV over the limit. It comes at the first lone plate edge after the rail is enabled again, which lifts the p-well through its node's n+ junctions, and a wider p-well tie to VOUT lowered the same junction on the pump bench (attempt 6). The startup bench has the same edge at 10 µA (0.261 V). The clockloss bench has no row on its restart figure, because a restart is an enable and the junction row covers it, but the row is judged at 10 µA only. Attempt 6 is the next step. The clockloss bench was run at fast_hot only. The startup bench was run at the three sign-off corners and at three of the four crossings (slow_cold_low_rc was not run).
