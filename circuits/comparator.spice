@@ -54,24 +54,18 @@ XCKICK ENK    pbias  sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 * ----------------------------------------------------------------------
 * first stage
 * ----------------------------------------------------------------------
-* tail, nine units
+* tail, five units
 XMT1   tail   pbias  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMT2   tail   pbias  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMT3   tail   pbias  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMT4   tail   pbias  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMT5   tail   pbias  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMT6   tail   pbias  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMT7   tail   pbias  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMT8   tail   pbias  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMT9   tail   pbias  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * input pair
 * The n-well is tied to VDD, so body effect lifts the tail and leaves the
-* drains room above the NMOS loads with the inputs at ground. Keep W/L at 16
-* so that the pair stays in weak inversion: a longer pair of the same area
-* loses gm, and every load's share of the offset grows with it.
-XM1    x1     INP    tail   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
-XM2    x2     INN    tail   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
+* drains room above the NMOS loads with the inputs at ground.
+XM1    x1     INP    tail   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XM2    x2     INN    tail   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * loads, diode and cross-coupled
 * The cross-coupled devices at w = 0.6 act as about 0.65 of the diodes once
@@ -82,27 +76,16 @@ XM4    x2     x2     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1     l=1    a
 XM3C   x1     x2     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=0.6   l=1    ad=0.174  as=0.174  pd=1.78   ps=1.78
 XM4C   x2     x1     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=0.6   l=1    ad=0.174  as=0.174  pd=1.78   ps=1.78
 
-* bleed
-* Each long NMOS sinks about 40 % of its side's pair current, so the pair
-* runs at 1.7 times the loads' current. A load's share of the offset is its
-* gm over the pair's, and the loads keep their current and so their speed.
-* The bleed is in strong inversion and adds about 0.3 mV.
-XMBL1  x1     nbl    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1.4   l=16   ad=0.406  as=0.406  pd=3.38   ps=3.38
-XMBL2  x2     nbl    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1.4   l=16   ad=0.406  as=0.406  pd=3.38   ps=3.38
-XMBLB  nbl    nbl    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMBLP  nbl    pbias  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58
-
 * ----------------------------------------------------------------------
 * second stage, current comparison at y
 * ----------------------------------------------------------------------
-* Mirrors at 1.3 times the diodes, since the pair's doubled gm already doubles
-* the signal current at the X nodes. XM5C and XM6C are cascodes gated by the
+* Mirrors at 2.6 times the diodes. XM5C and XM6C are cascodes gated by the
 * tail, about 1.4 V, so that the slew of y does not couple back onto x2
 * through the drain overlap of XM6. XM5C keeps the two mirrors at equal
 * drain voltage. The output node is split into yh (pull-up) and yl
 * (pull-down) by the diode XMYD, see the output buffer.
-XM5    n5c    x1     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1.3   l=1    ad=0.377  as=0.377  pd=3.18   ps=3.18
-XM6    n6c    x2     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1.3   l=1    ad=0.377  as=0.377  pd=3.18   ps=3.18
+XM5    n5c    x1     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2.6   l=1    ad=0.754  as=0.754  pd=5.78   ps=5.78
+XM6    n6c    x2     VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2.6   l=1    ad=0.754  as=0.754  pd=5.78   ps=5.78
 XM5C   n5     tail   n5c    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XM6C   yl     tail   n6c    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XM7    n5     n5     VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -112,18 +95,13 @@ XMYOFF yh     EN     VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=0.5  a
 * ----------------------------------------------------------------------
 * hysteresis current
 * ----------------------------------------------------------------------
-* Two stacks of four long PMOS give about 2 nA, steered into the diode of
-* the side that holds the present state. The window is 2*dI/gm and tracks
-* the bias, because both follow n*Vt. The second stack keeps the window
-* with the pair's gm doubled.
+* A stack of four long PMOS gives about 1 nA, steered into the diode of the
+* side that holds the present state. The window is 2*dI/gm and tracks the
+* bias, because both follow n*Vt.
 XMH1   hs1    pbias  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMH2   hs2    pbias  hs1    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMH3   hs3    pbias  hs2    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMH4   hsrc   pbias  hs3    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMJ1   js1    pbias  VDD    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMJ2   js2    pbias  js1    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMJ3   js3    pbias  js2    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMJ4   hsrc   pbias  js3    VDD    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMHA   x1     zh     hsrc   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMHB   x2     z2     hsrc   VDD    sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
@@ -202,10 +180,6 @@ CWN6C   n6c     VSS    1f
 CWHS1   hs1     VSS    1f
 CWHS2   hs2     VSS    1f
 CWHS3   hs3     VSS    1f
-CWJS1   js1     VSS    1f
-CWJS2   js2     VSS    1f
-CWJS3   js3     VSS    1f
-CWNBL   nbl     VSS    1f
 CWR1N1  r1n1    VSS    1f
 CWR1N2  r1n2    VSS    1f
 CWR1N3  r1n3    VSS    1f

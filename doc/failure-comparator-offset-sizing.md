@@ -14,6 +14,6 @@ A load's share is its gm over the pair's gm, times its σVth. Long and narrow lo
 
 The pair of 8/8 has a W/L of 1. At 232 nA it leaves weak inversion, and its gm falls by about a third. Every load's sensitivity rises by the same factor (0.46 to 0.72 for a diode), so the offset grows although the pair's own share falls to 1.5 mV, and the smaller signal current slows both edges.
 
-The bleed of the last row is a long NMOS from each X node to VSS, gated from a diode on its own bias branch, which lets the pair run at twice the loads' current. At a width of 2.1 it took 381 nA of the pair's 464 nA, so the loads ran at 83 nA and the X nodes slowed with them. The kept design sizes the bleed so that the loads keep about their former current (see the comparator offset note).
+The bleed of the last row is a long NMOS from each X node to VSS, gated from a diode on its own bias branch, which lets the pair run at twice the loads' current. At a width of 2.1 it took 381 nA of the pair's 464 nA, so the loads ran at 83 nA and the X nodes slowed with them. A narrower bleed (w = 1.4, attempt 3 of the comparator offset note) lets the loads keep about their former current, but it fails under mismatch (see the note on the X node collapse with the bleed).
 
 Every figure in this note is from the schematic with estimated wire loads, at tt.

@@ -8,4 +8,6 @@ A resistor-loaded preamplifier with a gain of about 6 ahead of the first stage c
 
 The offset row is left missed. Within the 2 µA supply limit and the 138 ns that the falling edge may take, a continuous-time comparator on these devices does not reach 3 mV. An offset trim, or a comparator that is auto-zeroed on the 10 MHz clock, would.
 
+The offset was later broken down by device, each device's trip shift for a source in series with its gate times its σVth (comparator offset note). It gives 9.66 mV at tt: 39 % of the variance from the input pair, 58 % from the four first-stage loads, whose sensitivities are 0.33 to 0.46, and 3 % from the second stage. Three further attempts are recorded there. None is kept.
+
 Every figure in this note is from the schematic with estimated wire loads, from the bench runs that it names (`signoff sim` or plain ngspice on a copy of the bench deck where it says so).
