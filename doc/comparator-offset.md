@@ -8,7 +8,7 @@ The comparator's input offset sets the mean output of the rail under mismatch, b
 
 The sensitivity of a device is the shift of the mean trip point for a 2 mV source in series with its gate, divided by 2 mV. negrail/offset.py inserts the source into a copy of the comparator netlist, drives the input straight from a source with a ramp from −24 to +24 mV and back at 1 mV/µs, and reads both trip points where OUT crosses VDD/2. It takes the models, corner and temperature from a run folder that `signoff sim` wrote for the comparator testbench. A DC sweep through the hysteresis latch did not finish within ten minutes at tt, so the ramp stands in for it. The ramp reads the nominal offset as 0.33 mV, the same as the comparator testbench, and the window as 0.90 mV against 0.68 mV, because the faster ramp adds delay to both trip points.
 
-The breakdown below was made at tt without mismatch by
+The breakdown below was made at tt without mismatch, with a ramp of ±16 mV at the same rate (the range was widened later for the seeds), by
 
     signoff sim signoff/negrail.toml comparator --corner tt --samples 10 --out build/cmp_tt0 -j 2
     python3 -m negrail.offset build/cmp_tt0/spec/comparator/tt circuits/comparator.spice --out build/offset_a0
