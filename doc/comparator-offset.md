@@ -71,6 +71,6 @@ Attempt 1 cut the pair's share to 1.5 mV a device, but the loads were left at 91
 
 ## 6 Present state
 
-The comparator is as drawn in section 3, and the comparator_offset row stays missed (6.18 mV over the testbench's 10 seeds, 9.66 mV from the breakdown). The rail was not run under mismatch again, because the comparator is unchanged, so the rail's mismatch figures stand at −1.2390 to −1.1571 V over its 10 seeds. At the 2 µA loop supply limit, meeting 3 mV by margin (about 2.5 mV from the breakdown) needs the loads' variance cut by nearly twenty times at the former speed, with the pair at 1.5 mV a device. Attempt 3 shows that more pair current against the same loads is the way that keeps the speed, if its bleed is made to hold at every seed. Longer cross-coupled loads (0.6/1.3) make it hold at the testbench's seeds, but the loop supply at tt then reaches its 2 µA limit (the note on the X node collapse with the bleed). A comparator auto-zeroed on the 10 MHz clock would remove the loads' and the pair's offset together.
+The comparator is as drawn in section 3, and the comparator_offset row stays missed (6.18 mV over the testbench's 10 seeds, 9.66 mV from the breakdown). The rail under mismatch with this comparator (`signoff sim signoff/negrail.toml rail --corner tt --at iload=10e-6 --samples 10 --out build/rail_mc -j 2`, schematic, the rail bench's 10 ns step limit) spans −1.239 to −1.157 V over its 10 seeds, sample 8 outside the ±40 mV row, with a sigma of 24.4 mV. The samples also count 0 to 12 bursts longer than one pumped cycle at 10 µA, against 0 without mismatch. At the 2 µA loop supply limit, meeting 3 mV by margin (about 2.5 mV from the breakdown) needs the loads' variance cut by nearly twenty times at the former speed, with the pair at 1.5 mV a device. Attempt 3 shows that more pair current against the same loads is the way that keeps the speed, if its bleed is made to hold at every seed. Longer cross-coupled loads (0.6/1.3) make it hold at the testbench's seeds, but the loop supply at tt then reaches its 2 µA limit (the note on the X node collapse with the bleed). A comparator auto-zeroed on the 10 MHz clock would remove the loads' and the pair's offset together.
 
 Every figure in this note is from the schematic with estimated wire loads.
