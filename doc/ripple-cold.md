@@ -26,5 +26,12 @@ The runs below were made with `signoff sim signoff/negrail.toml rail --corner tt
 |---|---|---|---|---|
 | 0 | 300 pF tank (the design) | 24.9, 28.4, 21.3 mV | 6.46 µs | met |
 | 1 | 430 pF tank (119 and 118 plates) | 17.5, 19.8, 23.5 mV | 9.16 µs | single_cycle_bursts 5 at slow_cold and 10 µA |
+| 2 | 430 pF tank, with the pump's third n-well tie and the 2 ns step limit | 17.2, 19.6, 22.4 mV | 9.21 µs | single_cycle_bursts 4 at slow_cold and 10 µA |
+| 3 | 460 pF tank (127 and 126 plates), same design as attempt 2 | 16.2, 18.4, 22.2 mV | 9.81 µs | single_cycle_bursts 6 at slow_cold and 10 µA |
 
 In attempt 1 the ripple fell by the ratio of the tanks at tt and at fast devices. At slow_cold five bursts ran two cycles, because each pass now moves the divider midpoint by less, and the comparator's delay at that smaller overdrive (191 ns at 3 mV at slow_cold, the open comparator_delay row) lets the next cycle pass. The larger tank therefore needs the comparator's rising delay closed first. The tank also grows by 36 sites of 30 × 30 µm MIM.
+
+Attempts 2 and 3 repeat the tank of attempt 1 on the design with the pump's third n-well tie, at the 2 ns step limit that the convergence check chose (Time-step convergence of the rail, section 5), and then try the upper end of the window. The step limit removes one long burst at slow_cold but not the cause. At tt and at fast devices the ripple follows the tank as the analysis predicts, and 460 pF meets the row there with 1.6 mV to spare. At slow_cold the ripple stays near 22 mV whatever the tank, because bursts of two cycles then set it, and the start-up at 460 pF has only 0.19 µs of margin. The row therefore stays missed with its best figure of 22.2 mV (attempt 3, slow_cold), and the design keeps its 300 pF tank, which meets the start-up row with 3.5 µs to spare. A larger tank needs a comparator whose rising delay ends a burst after one cycle at slow_cold, or one transfer per pass with the skip rule revisited (section 1), neither of which is built.
+
+The runs of attempts 2 and 3 were made on copies of the project with the tank's plate counts changed, by the same commands as above (rail at the three corners at −40 °C and 10 µA, startup at slow_cold and 10 µA), pump and plate drivers extracted, the other blocks from their schematics.
+
