@@ -11,7 +11,7 @@ RUN           := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CROSSING_CORNERS := slow_cold_high_supply,fast_hot_low_supply,slow_cold_low_rc,fast_hot_high_rc
 CROSSING_BENCHES ?= clkgate clkgen clkgen_off platedrv clockpump pump comparator comparator_loop divider
 
-.PHONY: venv gds rail test signoff crossings cases datasheet model-sweeps supply-split convergence ci
+.PHONY: venv gds rail test signoff crossings cases datasheet model-sweeps supply-split convergence block-convergence ci
 
 # ----------------------------------------------------------------------
 # Python environment
@@ -100,6 +100,28 @@ convergence: venv gds
 	done
 	$(RUN) signoff sim $(CONVERGENCE)/convergence.toml $(CONVERGENCE_RUNS) --corner fast_hot --samples 0 \
 	    --at iload=20e-6 --out $(CONVERGENCE)/runs -j 2
+
+# Step limits of the block benches, outside CI. Each bench is copied into
+# build/block-convergence with the coarser limit and run beside the bench
+# itself at CORNER.
+BLOCK_CONVERGENCE := build/block-convergence
+CORNER            ?= slow_cold
+COARSE_STEPS      := clkgate:0.05n:0.2n clkgen_off:0.05n:0.2n clockpump:0.05n:0.2n pump:0.05n:0.2n \
+                     platedrv:0.02n:0.05n comparator:0.1n:0.5n
+
+block-convergence: venv gds
+	@mkdir -p $(BLOCK_CONVERGENCE)
+	@printf '%s\n' 'include = "signoff/negrail.toml"' > $(BLOCK_CONVERGENCE)/coarse.toml
+	@for item in $(COARSE_STEPS); do \
+	    bench=$${item%%:*}; rest=$${item#*:}; fine=$${rest%%:*}; coarse=$${rest#*:}; \
+	    deck=$(BLOCK_CONVERGENCE)/$${bench}_coarse.sp; \
+	    sed -E "/^\.?tran /s/$$fine/$$coarse/g" benches/$$bench.sp > $$deck; \
+	    ! cmp -s benches/$$bench.sp $$deck || { echo "block-convergence: no $$fine step in $$bench" >&2; exit 1; }; \
+	    printf '%s\n' '[[bench]]' "name = \"$${bench}_coarse\"" "deck = \"$$deck\"" >> $(BLOCK_CONVERGENCE)/coarse.toml; \
+	done
+	$(RUN) signoff sim $(BLOCK_CONVERGENCE)/coarse.toml clkgate clkgate_coarse clkgen_off clkgen_off_coarse \
+	    clockpump clockpump_coarse pump pump_coarse platedrv platedrv_coarse comparator comparator_coarse \
+	    --corner $(CORNER) --samples 0 --out $(BLOCK_CONVERGENCE)/$(CORNER) -j 2
 
 # Curves and layout views of the datasheet, from the runs that the last
 # signoff run left in build/signoff/negrail

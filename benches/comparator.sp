@@ -95,39 +95,6 @@ echo "delay_ns = $&delay_ns"
 echo "idd_ua = $&idd_ua"
 echo "idd_far_ua = $idd_far_ua"
 echo "out_disabled_v = $out_disabled_v"
-
-* both edges again, 10 mV beyond each trip, for the loop model
-* The loop model fits its delay against overdrive through this pair and the
-* pair at 3 mV. These runs follow every figure above and change none of them.
-let up_start = ($offset_mv + $hyst_mv/2)/1000 - 10m
-let up_end = ($offset_mv + $hyst_mv/2)/1000 + 10m
-let dn_start = ($offset_mv - $hyst_mv/2)/1000 + 10m
-let dn_end = ($offset_mv - $hyst_mv/2)/1000 - 10m
-set up_start = $&up_start
-set up_end = $&up_end
-set dn_start = $&dn_start
-set dn_end = $&dn_end
-
-alterparam vstart=$up_start
-alterparam vend=$up_end
-reset
-tran 0.1n 3u
-let mid = ($up_start + $up_end)/2
-let half = v(vdd)[0]/2
-meas tran delay_rise_wide trig v(source) val=$&mid rise=1 targ v(out) val=$&half rise=1
-set rise_wide_ns = $&delay_rise_wide
-
-alterparam vstart=$dn_start
-alterparam vend=$dn_end
-reset
-tran 0.1n 3u
-let mid = ($dn_start + $dn_end)/2
-let half = v(vdd)[0]/2
-meas tran delay_fall_wide trig v(source) val=$&mid fall=1 targ v(out) val=$&half fall=1
-let rise_10mv_ns = $rise_wide_ns*1e9
-let fall_10mv_ns = delay_fall_wide*1e9
-echo "rise_10mv_ns = $&rise_10mv_ns"
-echo "fall_10mv_ns = $&fall_10mv_ns"
 .endc
 
 .end

@@ -34,8 +34,11 @@ Xrow   rowsup row vout rowsup 0 rowgate
 
 * Record length
 * At no load the ripple period nears 10 us, so the record is longer to
-* hold at least two whole periods after the 6 us of settling.
-.param tstop = {iload < 1u ? 34u : 22u}
+* hold at least two whole periods after the 6 us of settling. Under load
+* the window of 10 us holds about 10 periods at 10 uA and 14 at 20 uA,
+* and a longer one moves the mean and efficiency by less than the
+* step-limit check allows (CI run time of the rail, section 4).
+.param tstop = {iload < 1u ? 34u : 16u}
 .csparam tstop = {tstop}
 
 * Step limit of 2 ns, chosen in Time-step convergence of the rail, section 5.

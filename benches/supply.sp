@@ -39,7 +39,7 @@ Xrow   rowsup row vout rowsup 0 rowgate
 
 .ic v(vout)=-1.2
 .option method=gear
-.param tstop = {iload < 1u ? 34u : 22u}
+.param tstop = {iload < 1u ? 34u : 16u}
 .csparam tstop = {tstop}
 
 * Step limit of 2 ns, chosen in Time-step convergence of the rail, section 5.

@@ -26,7 +26,9 @@ BURST_LIMIT = 1000
 
 # Figures read from each block bench
 DIVIDER_FIGURES = ("mid_mv", "ratio", "idiv_ua")
-COMPARATOR_FIGURES = ("offset_mv", "hyst_mv", "rise_ns", "fall_ns", "rise_10mv_ns", "fall_10mv_ns")
+COMPARATOR_BENCH_FIGURES = ("offset_mv", "hyst_mv", "rise_ns", "fall_ns")
+OVERDRIVE_FIGURES = ("rise_10mv_ns", "fall_10mv_ns")
+COMPARATOR_FIGURES = COMPARATOR_BENCH_FIGURES + OVERDRIVE_FIGURES
 PUMP_FIGURES = ("charge_0v_pc", "charge_1v2_pc")
 CAPACITANCE_FIGURES = ("tank_pf", "row_pf")
 

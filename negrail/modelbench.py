@@ -17,9 +17,54 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # Block benches and the figures that the model takes from each
 BLOCK_BENCHES = (
     ("divider", "benches/divider.sp", model.DIVIDER_FIGURES),
-    ("comparator", "benches/comparator.sp", model.COMPARATOR_FIGURES),
+    ("comparator", "benches/comparator.sp", model.COMPARATOR_BENCH_FIGURES),
     ("pump", "benches/pump.sp", model.PUMP_FIGURES),
 )
+
+# Comparator delay 10 mV beyond each trip point, the model's second overdrive
+# The input network and load are those of the comparator bench, and each step
+# starts 10 mV on the other side of the trip point that the bench printed.
+OVERDRIVE_DECK = """\
+comparator delay at 10 mV overdrive, for the loop model
+.param vstart={up_start} vend={up_end}
+
+VDD    vdd    0      {{vdd}}
+VSS    vss    0      0
+VENS   ens    0      {{vdd}}
+REN    ens    en     1k
+
+VSTEP  source 0      pwl(0 {{vstart}} 2u {{vstart}} 2.002u {{vend}})
+RDIV   source inp    600k
+CDIV   source inp    2p
+CLATCH out    vss    10f
+
+XCMP   inp    vss    en     out    vdd    vss    comparator
+
+.control
+set num_threads=1
+save v(inp) v(source) v(out) v(vdd)
+
+tran 0.1n 3u
+let mid = ({up_start} + {up_end})/2
+let half = v(vdd)[0]/2
+meas tran delay_rise trig v(source) val=$&mid rise=1 targ v(out) val=$&half rise=1
+set rise_ns = $&delay_rise
+
+alterparam vstart={down_start}
+alterparam vend={down_end}
+reset
+tran 0.1n 3u
+let mid = ({down_start} + {down_end})/2
+let half = v(vdd)[0]/2
+meas tran delay_fall trig v(source) val=$&mid fall=1 targ v(out) val=$&half fall=1
+
+let rise_10mv_ns = $rise_ns*1e9
+let fall_10mv_ns = delay_fall*1e9
+echo "rise_10mv_ns = $&rise_10mv_ns"
+echo "fall_10mv_ns = $&fall_10mv_ns"
+.endc
+.end
+"""
 
 # Output capacitance of the rail bench: the tank and the row gate held at the rail
 CAPACITANCE_DECK = """\
@@ -111,6 +156,16 @@ def block_figures(folder, header, netlist):
     for name, deck, names in BLOCK_BENCHES:
         text = compose((ROOT / deck).read_text(), header, netlist)
         figures[name] = model.read_figures(simulate(name, text, folder), names, f"{name} bench")
+
+    comparator = figures["comparator"]
+    trip_up = (comparator["offset_mv"] + comparator["hyst_mv"] / 2) * 1e-3
+    trip_down = (comparator["offset_mv"] - comparator["hyst_mv"] / 2) * 1e-3
+    text = compose(OVERDRIVE_DECK.format(up_start=f"{trip_up - 10e-3:.6g}", up_end=f"{trip_up + 10e-3:.6g}",
+                                         down_start=f"{trip_down + 10e-3:.6g}",
+                                         down_end=f"{trip_down - 10e-3:.6g}"), header, netlist)
+    comparator.update(model.read_figures(simulate("overdrive", text, folder), model.OVERDRIVE_FIGURES,
+                                         "overdrive deck"))
+
     text = compose(CAPACITANCE_DECK.format(root=ROOT), header, netlist)
     figures["capacitance"] = model.read_figures(simulate("capacitance", text, folder),
                                                 model.CAPACITANCE_FIGURES, "capacitance deck")
