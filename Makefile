@@ -102,25 +102,24 @@ convergence: venv gds
 	    --at iload=20e-6 --out $(CONVERGENCE)/runs -j 2
 
 # Step limits of the block benches, outside CI. Each bench is copied into
-# build/block-convergence with the coarser limit and run beside the bench
-# itself at CORNER.
+# build/block-convergence with a second step limit, and both run at CORNER.
 BLOCK_CONVERGENCE := build/block-convergence
 CORNER            ?= slow_cold
-COARSE_STEPS      := clkgate:0.05n:0.2n clkgen_off:0.05n:0.2n clockpump:0.05n:0.2n pump:0.05n:0.2n \
-                     platedrv:0.02n:0.05n comparator:0.1n:0.5n
+STEP_PAIRS        := clkgate:0.2n:0.05n clkgen_off:0.2n:0.05n clockpump:0.2n:0.05n comparator:0.5n:0.1n \
+                     pump:0.05n:0.2n platedrv:0.02n:0.05n
 
 block-convergence: venv gds
 	@mkdir -p $(BLOCK_CONVERGENCE)
-	@printf '%s\n' 'include = "signoff/negrail.toml"' > $(BLOCK_CONVERGENCE)/coarse.toml
-	@for item in $(COARSE_STEPS); do \
-	    bench=$${item%%:*}; rest=$${item#*:}; fine=$${rest%%:*}; coarse=$${rest#*:}; \
-	    deck=$(BLOCK_CONVERGENCE)/$${bench}_coarse.sp; \
-	    sed -E "/^\.?tran /s/$$fine/$$coarse/g" benches/$$bench.sp > $$deck; \
-	    ! cmp -s benches/$$bench.sp $$deck || { echo "block-convergence: no $$fine step in $$bench" >&2; exit 1; }; \
-	    printf '%s\n' '[[bench]]' "name = \"$${bench}_coarse\"" "deck = \"$$deck\"" >> $(BLOCK_CONVERGENCE)/coarse.toml; \
+	@printf '%s\n' 'include = "signoff/negrail.toml"' > $(BLOCK_CONVERGENCE)/steps.toml
+	@for pair in $(STEP_PAIRS); do \
+	    bench=$${pair%%:*}; rest=$${pair#*:}; own=$${rest%%:*}; other=$${rest#*:}; \
+	    deck=$(BLOCK_CONVERGENCE)/$${bench}_other.sp; \
+	    sed -E "/^\.?tran /s/ $$own / $$other /g; /^\.?tran /s/ $$own\$$/ $$other/" benches/$$bench.sp > $$deck; \
+	    ! cmp -s benches/$$bench.sp $$deck || { echo "block-convergence: no $$own step in $$bench" >&2; exit 1; }; \
+	    printf '%s\n' '[[bench]]' "name = \"$${bench}_other\"" "deck = \"$$deck\"" >> $(BLOCK_CONVERGENCE)/steps.toml; \
 	done
-	$(RUN) signoff sim $(BLOCK_CONVERGENCE)/coarse.toml clkgate clkgate_coarse clkgen_off clkgen_off_coarse \
-	    clockpump clockpump_coarse pump pump_coarse platedrv platedrv_coarse comparator comparator_coarse \
+	$(RUN) signoff sim $(BLOCK_CONVERGENCE)/steps.toml clkgate clkgate_other clkgen_off clkgen_off_other \
+	    clockpump clockpump_other comparator comparator_other pump pump_other platedrv platedrv_other \
 	    --corner $(CORNER) --samples 0 --out $(BLOCK_CONVERGENCE)/$(CORNER) -j 2
 
 # Curves and layout views of the datasheet, from the runs that the last

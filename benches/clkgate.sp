@@ -46,7 +46,8 @@ CGCLK gclk 0 8f
 * (about 60 fF with overlaps), and 20 fF of route
 CENR  enr 0 80f
 
-.tran 0.05n 5950n
+* Step limit from Time-step convergence of the rail, section 7
+.tran 0.2n 5950n
 
 .control
 set num_threads=1

@@ -30,7 +30,8 @@ CPRE  preb 0 50f
 RFA   fa 0 100meg
 RFB   fb 0 100meg
 
-.tran 0.05n 2400n 0 0.05n
+* Step limit from Time-step convergence of the rail, section 7
+.tran 0.2n 2400n 0 0.2n
 
 .control
 set num_threads=1

@@ -31,7 +31,8 @@ RHOLD hold vout 10
 .control
 set num_threads=1
 save i(vdd) i(vsc) i(vsp) i(vsm) i(vhold)
-tran 0.05n 1610n 0 0.05n
+* Step limit from Time-step convergence of the rail, section 7
+tran 0.2n 1610n 0 0.2n
 
 * ---- charge over ten whole cycles -------------------------------------
 * The enable sequence ends near 100 ns, and the output has settled from its

@@ -55,12 +55,13 @@ set dn_start = $&dn_start
 set dn_end = $&dn_end
 
 * rising output, 3 mV beyond the upper trip
-* Each step starts 3 mV on the other side of its trip point.
+* Each step starts 3 mV on the other side of its trip point. The step limit
+* is from Time-step convergence of the rail, section 7.
 alterparam ramp=0
 alterparam vstart=$up_start
 alterparam vend=$up_end
 reset
-tran 0.1n 3u
+tran 0.5n 3u
 let mid = ($up_start + $up_end)/2
 let half = v(vdd)[0]/2
 meas tran delay_rise trig v(source) val=$&mid rise=1 targ v(out) val=$&half rise=1
@@ -72,7 +73,7 @@ set idd_low = $&idd_low
 alterparam vstart=$dn_start
 alterparam vend=$dn_end
 reset
-tran 0.1n 3u
+tran 0.5n 3u
 let mid = ($dn_start + $dn_end)/2
 let half = v(vdd)[0]/2
 meas tran delay_fall trig v(source) val=$&mid fall=1 targ v(out) val=$&half fall=1

@@ -22,8 +22,9 @@ BLOCK_BENCHES = (
 )
 
 # Comparator delay 10 mV beyond each trip point, the model's second overdrive
-# The input network and load are those of the comparator bench, and each step
-# starts 10 mV on the other side of the trip point that the bench printed.
+# The input network, load and step limit are those of the comparator bench,
+# and each step starts 10 mV on the other side of the trip point that the
+# bench printed.
 OVERDRIVE_DECK = """\
 comparator delay at 10 mV overdrive, for the loop model
 .param vstart={up_start} vend={up_end}
@@ -44,7 +45,7 @@ XCMP   inp    vss    en     out    vdd    vss    comparator
 set num_threads=1
 save v(inp) v(source) v(out) v(vdd)
 
-tran 0.1n 3u
+tran 0.5n 3u
 let mid = ({up_start} + {up_end})/2
 let half = v(vdd)[0]/2
 meas tran delay_rise trig v(source) val=$&mid rise=1 targ v(out) val=$&half rise=1
@@ -53,7 +54,7 @@ set rise_ns = $&delay_rise
 alterparam vstart={down_start}
 alterparam vend={down_end}
 reset
-tran 0.1n 3u
+tran 0.5n 3u
 let mid = ({down_start} + {down_end})/2
 let half = v(vdd)[0]/2
 meas tran delay_fall trig v(source) val=$&mid fall=1 targ v(out) val=$&half fall=1
