@@ -68,3 +68,32 @@ The running-rail benches were run at the chosen settings at the corners given in
 | model | `signoff sim signoff/negrail.toml model --corner slow_cold --samples 0` | slow_cold, 0 and 20 µA | error 0.22 and 3.28 mV |
 
 At these corners every row that the runs judge keeps the state that it had at the 10 ns limit. The rows met stay met, single_cycle_bursts at 20 µA and ripple_cold stay missed, and the junction row, open at fast_hot, reads 0.278 V at slow_cold.
+
+## 7 Step limits of the block benches
+
+The block benches stepped at fixed limits of 0.02 to 0.1 ns. Each was run at its own limit and at a second one, at slow_cold with the pump and the plate drivers extracted and the other blocks from their schematics, without mismatch. The figures of both runs are given in the table below, with the wall time of each run (two runs at once, load average 5 to 6 on 8 cores).
+
+| Bench | Step limit | Figures | Run time (s) |
+|---|---|---|---|
+| clkgate | 0.05 ns | runts 0, errors 0, idd 0.9141 µA, width_min 50.109 ns, clk_to_gclk 0.128 ns, en_to_enr 1.536 and 1.095 ns | 156 |
+| clkgate | 0.2 ns | runts 0, errors 0, idd 0.9150 µA, width_min 50.096 ns, clk_to_gclk 0.132 ns, en_to_enr 1.535 and 1.099 ns | 48 |
+| clkgen_off | 0.05 ns | pa_max_off 2.40 mV, pb_hold 1398.3 ns, pb_min_hold 3.000 V, preb_min_off 2.994 V | 41 |
+| clkgen_off | 0.2 ns | pa_max_off 2.34 mV, pb_hold 1398.4 ns, pb_min_hold 3.000 V, preb_min_off 2.994 V | 12 |
+| clockpump | 0.05 ns | transfer 85.13 %, q_out 6.741 pC, q_in 7.919 pC | 51 |
+| clockpump | 0.2 ns | transfer 84.91 %, q_out 6.726 pC, q_in 7.922 pC | 19 |
+| comparator | 0.1 ns | rise 191.28 ns, fall 97.37 ns, hyst 0.947 mV, idd 0.883 µA | 58 |
+| comparator | 0.5 ns | rise 191.21 ns, fall 97.30 ns, hyst 0.947 mV, idd 0.883 µA | 19 |
+| pump | 0.05 ns | charge_1v2 6.787 pC, charge_0v 7.410 pC, junction_fwd 0.285 V, gate_stress 2.430 V | 23 |
+| pump | 0.2 ns | charge_1v2 6.774 pC, charge_0v 7.387 pC, junction_fwd 0.266 V, gate_stress 2.429 V | 8 |
+| platedrv | 0.02 ns | dead_min 0.240 ns, dead_max 0.300 ns, pa_rise 5.437 ns | 121 |
+| platedrv | 0.05 ns | dead_min 0.244 ns, dead_max 0.244 ns, pa_rise 5.438 ns | 54 |
+
+The clkgate, clkgen_off and comparator benches give the same verdicts at both limits, with every judged figure within 0.2 % (the comparator's delays within 0.07 ns), so they now step at 0.2 ns, 0.2 ns and 0.5 ns. The comparator's slow ramps keep their 10 ns step, and the comparator_offset bench is unchanged. The clockpump bench reads the transfer 0.22 point lower at 0.2 ns, within the 0.5 point that section 5 accepts for the efficiency, and now steps at 0.2 ns.
+
+The pump and plate driver benches keep their limits. At 0.2 ns the pump's junction figure falls by 19 mV, beside a row limit of 0.3 V. The plate drivers' dead time is integrated from the samples of the record, so its figures move in whole steps (0.300 ns is 15 steps of 0.02 ns), and at 0.05 ns dead_max falls from the row's limit to 0.244 ns. The dead-time rows at 0.02 ns therefore hold a resolution of one step, 0.02 ns.
+
+The twelve runs are made by
+
+    make block-convergence CORNER=slow_cold
+
+which copies each bench into build/block-convergence with the other limit of its pair on the `tran` line and runs both with `signoff sim build/block-convergence/steps.toml BENCH BENCH_other ... --corner slow_cold --samples 0 -j 2`. The runs in the table were made before the benches took their new limits, so the benches ran at the finer limit and the copies at the coarser one. The target fails because some of its rows are missed (plate_transfer and comparator_delay, as in the last full run). The other corners were not run.
