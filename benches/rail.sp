@@ -35,9 +35,8 @@ Xrow   rowsup row vout rowsup 0 rowgate
 * Record length
 * At no load the ripple period nears 10 us, so the record is longer to
 * hold at least two whole periods after the 6 us of settling. Under load
-* the window of 10 us holds about 10 periods at 10 uA and 14 at 20 uA,
-* and a longer one moves the mean and efficiency by less than the
-* step-limit check allows (CI run time of the rail, section 4).
+* the window of about 9 us holds 13 to 19 periods, and the 22 us record
+* read the mean within 0.11 mV of it (CI run time of the rail, section 4.1).
 .param tstop = {iload < 1u ? 34u : 16u}
 .csparam tstop = {tstop}
 

@@ -6,54 +6,91 @@ CI builds the project, runs `make test` and then `signoff run` on every configur
 
 ## 2 Runs
 
-The runs that `signoff run signoff/negrail.toml` makes are counted from the configuration and its limits: each row's loads and conditions at each of its corners, times its samples, where rows of one bench at the same corner, conditions and seed share a run. The rail bench has 9 runs for three loads at three corners, 3 for the stretch ripple row at −40 °C at every corner (slow_cold is run a second time, because the row's temperature counts as a condition of its own), and 10 for the mismatch seeds at tt. The planted divider fault adds one rail run at tt.
+The runs that `signoff run signoff/negrail.toml` makes are counted from the configuration and its limits: each row's loads and conditions at each of its corners, times its samples, where rows of one bench at the same corner, conditions and seed share a run. The rail bench has 9 runs for three loads at three corners, 3 for the stretch ripple row at −40 °C at every corner (slow_cold is run a second time, because the row's temperature counts as a condition of its own), and 10 for the mismatch seeds at tt. The planted divider fault adds one rail run at tt. Of the 23 rail runs, 3 are at 0 µA, 17 at 10 µA (12 of them at tt) and 3 at 20 µA.
 
-The run times at the chosen settings (2 ns step limit, reltol 1e-3) are given in the table below. Each time is the wall time of one single-thread run, measured while the machine carried other work (load average 4.5 to 5 on 8 cores). Every bench but comparator_offset was timed at slow_cold, the rail also at tt and fast_hot, and comparator_offset at tt, where its samples run. The total is the longest run times the runs, an upper bound.
+The run times after the cuts of section 4 are given in the table below. Each time is the wall time of one single-thread run with at most two runs at once, while the machine carried other work (load average 4.5 to 6 on 8 cores). Times marked (before) are from the benches that section 4 leaves unchanged and were measured before the cuts, at a load average of 4.5 to 5. The total is the longest run of each load or case times its runs, an upper bound.
 
 | Bench | Runs | Measured (s) | Longest (s) | Total (s) |
 |---|---|---|---|---|
-| rail | 23 | 262 (slow_cold, 0 µA), 316 (slow_cold, 20 µA), 290 (fast_hot, 20 µA), 282 (tt, 0 µA), 268 (tt, 10 µA) | 316 | 7268 |
-| model | 6 | 393 (slow_cold, 0 µA), 455 (slow_cold, 20 µA), of which the rail takes 264 and 326 | 455 | 2730 |
-| step | 6 | 331 (slow_cold, 0 µA), 261 (slow_cold, 20 µA) | 331 | 1986 |
-| startup | 3 | 456 (slow_cold, 10 µA) | 456 | 1368 |
-| clockloss | 3 | 617 (slow_cold, 20 µA) | 617 | 1851 |
-| clkgate | 3 | 151 (slow_cold), 174 (tt) | 174 | 522 |
-| clkgen_off | 3 | 37 (slow_cold) | 37 | 111 |
-| clockpump | 3 | 49 (slow_cold) | 49 | 147 |
-| platedrv | 3 | 116 (slow_cold) | 116 | 348 |
-| pump | 3 | 26 (slow_cold) | 26 | 78 |
-| comparator | 4 | 105 (slow_cold), 105 (slow_cold at 3.0 V) | 105 | 420 |
-| comparator_offset | 10 | 9 to 20 (tt, 10 samples) | 20 | 200 |
-| comparator_loop | 3 | 24 (slow_cold) | 24 | 72 |
-| divider | 3 | 3 (slow_cold) | 3 | 9 |
-| Sum | 76 | | 617 | 17110 |
+| rail | 23 | 294 (slow_cold, 0 µA, 34 µs record), 231 (slow_cold, 20 µA), 269 (fast_hot, 20 µA), 188 (tt, 10 µA) | 294 | 5290 |
+| model | 6 | 327 (slow_cold, 20 µA), of which the rail takes 259 and the block benches and decks 64 | 358 | 2148 |
+| step | 6 | 331 (slow_cold, 0 µA), 261 (slow_cold, 20 µA) (before) | 331 | 1986 |
+| startup | 3 | 487 (slow_cold, 10 µA), 407 (fast_hot, 10 µA) | 487 | 1461 |
+| clockloss | 3 | 617 (slow_cold, 20 µA) (before) | 617 | 1851 |
+| clkgate | 3 | 48 (slow_cold) | 48 | 144 |
+| clkgen_off | 3 | 12 (slow_cold) | 12 | 36 |
+| clockpump | 3 | 19 (slow_cold) | 19 | 57 |
+| platedrv | 3 | 121 (slow_cold) | 121 | 363 |
+| pump | 3 | 23 (slow_cold) | 23 | 69 |
+| comparator | 4 | 19 (slow_cold) | 19 | 76 |
+| comparator_offset | 10 | 9 to 20 (tt, 10 samples) (before) | 20 | 200 |
+| comparator_loop | 3 | 24 (slow_cold) (before) | 24 | 72 |
+| divider | 3 | 3 (slow_cold) (before) | 3 | 9 |
+| Sum | 76 | | 617 | 13762 |
 
-The logic bench, the stock flow, the extraction of the drawn cells and the configurations of the pump and the plate drivers come on top and were not timed here.
+The rail's total counts the 3 runs at 0 µA at 294 s, the 12 runs at tt and 10 µA at 188 s and the other 8 runs at 269 s, the longest run under load. The model's total counts every run at 358 s, the rail's 294 s at 0 µA plus the 64 s of the block benches, because its runs at 0 µA were not timed. The startup runs were made under the heaviest load of the set (load average 6.3 to 7.1), when the unchanged comparator deck took 142 s against 105 s in the measurements before the cuts, so their times read about a third high beside the others. The logic bench, the stock flow, the extraction of the drawn cells and the configurations of the pump and the plate drivers come on top and were not timed here. The rail's times were measured at the corners named in the table only.
 
 ## 3 Estimate
 
-The model command took at most 216 s in the last full CI run on this machine, and 455 s here at slow_cold and 20 µA, so the times above are taken as about twice those of the idle machine. The estimates of the full `signoff run signoff/negrail.toml` are given in the table below, from the sum of section 2 spread evenly over the cores, and the longest run (617 s) is shorter than that spread on 8 cores.
+The model command took at most 216 s in the last full CI run on this machine, and 455 s under a load average of 4.5 to 5 at slow_cold and 20 µA, so the measured times are taken as about twice those of the idle machine. The estimates of the full `signoff run signoff/negrail.toml` are given in the table below, from the sum of section 2 spread evenly over the cores. The longest run (617 s, the clockloss record at slow_cold) is shorter than that spread on 8 cores.
 
 | Case | Measured times | Idle machine (half) | Budget |
 |---|---|---|---|
-| 8 cores, this machine | 2140 s | 1070 s | 720 s |
-| 2 cores, three times slower | 25670 s | 12830 s | 7200 s |
+| 8 cores, this machine | 1720 s | 860 s | 720 s |
+| 2 cores, three times slower | 20640 s | 10320 s | 7200 s |
 
-The budget cannot be met with the present runs. On an idle machine the sum would be about 8560 s against the 4800 s that the 2-core budget allows, and the rail bench alone (23 runs of about 150 s) takes about 3630 s of it. The 2 ns step limit is not the cause, because it costs about 5 % over the former 10 ns limit (Time-step convergence of the rail, section 2). The longest run, the clockloss record at slow_cold, would reach about 31 minutes on the slower machine at the times measured here, and about 15 minutes on an idle one.
+The cuts bring the sum from 17110 s to 13762 s of measured time, about 6880 s on an idle machine, against about 4500 s that the budget of section 1 leaves once the build, the extraction, the logic and the flow are counted. Neither budget is met: the 8-core spread of about 860 s on an idle machine is above 720 s before the rest of CI is added, and the 2-core budget of a machine three times slower is missed by about 40 %. The rail (5290 s), the model (2148 s), the step bench (1986 s) and the clockloss bench (1851 s) make up more than three quarters of the sum. The longest run, the clockloss record at slow_cold, would take about 15 minutes on the slower machine when idle.
 
 ## 4 Cuts
 
 The clock-loss cases now run in one record per corner, 3 runs of 46.7 µs in place of 12 runs of up to 58 µs. The record ends once ENR has risen after the last loss, and its long pause is 8 µs instead of 30 µs, so it holds only what the three clock-loss rows read.
 
-The offset's mismatch samples now run on their own bench (comparator_offset), which holds only the slow ramps of the comparator bench, because the ten samples are read for the offset alone. The bench gives σ = 6.18 mV over the same 10 seeds at tt (`signoff sim signoff/negrail.toml comparator_offset --corner tt --samples 10`), the figure recorded for the comparator bench in the last full run, in about 20 s a sample in place of about 105 s. The comparator bench keeps its 4 runs without samples. This saves about 850 s of the measured times.
+The offset's mismatch samples run on their own bench (comparator_offset), which holds only the slow ramps of the comparator bench, because the ten samples are read for the offset alone. It gives σ = 6.18 mV over the same 10 seeds at tt (`signoff sim signoff/negrail.toml comparator_offset --corner tt --samples 10`), the figure recorded for the comparator bench in the last full run.
 
-The cuts in the table below also keep every row read, and none of them has been made. Savings are in measured times.
+### 4.1 Rail record
 
-| Cut | Saving (s) | Cost |
+The rail bench starts settled, with VOUT held at the setpoint by `.ic` during the operating point and EN rising at 2 ns, and the pump runs its own start sequence from there. Its window opens at 6 µs, and the record under load now ends at 16 µs in place of 22 µs, so the window holds about 9 µs (13 to 19 periods in the runs below). The record at 0 µA keeps its 34 µs, because its bursts come every 7.7 µs at slow_cold and the window needs three of them after 6 µs (bursts at 12.5, 20.2 and 27.9 µs in the run below). An earlier window start does not work: at slow_cold and 20 µA the bursts are 3 to 5 cycles long until 5.1 µs, and a window from 4 µs reads 38.07 mV of ripple against 33.32 mV from 6 µs. The supply bench shares the rail's record length, and the model command runs the rail's own deck.
+
+The rail's figures before and after the cut are given in the table below. The figures before are from the 22 µs record (Time-step convergence of the rail, sections 2 and 6), and those after from the 16 µs record. Both are with the pump and the plate drivers extracted and the other blocks from their schematics.
+
+| Corner and load | Command | vout_mean (V) | ripple_mv | idd_ua | efficiency_pct | long_bursts (periods) |
+|---|---|---|---|---|---|---|
+| slow_cold, 20 µA, before | `signoff sim signoff/negrail.toml rail --corner slow_cold --samples 0 --at iload=0,20e-6` | −1.19630 | 33.32 | 26.117 | 76.58 | 23 (23) |
+| slow_cold, 20 µA, after | `signoff sim signoff/negrail.toml rail --corner slow_cold --samples 0 --at iload=20e-6 --at temp=-40` | −1.19636 | 33.32 | 26.128 | 76.55 | 13 (13) |
+| fast_hot, 20 µA, before | `make convergence` (rail_2n) | −1.19695 | 36.27 | 29.062 | 68.82 | 16 |
+| fast_hot, 20 µA, after | `signoff sim signoff/negrail.toml rail --corner fast_hot --samples 0 --at iload=20e-6 --at temp=85` | −1.19684 | 35.73 | 29.022 | 68.91 | 10 (19) |
+| tt, 10 µA, before | `make rail` | −1.2001 | 24.58 | | | 0 |
+| tt, 10 µA, after | `signoff sim signoff/negrail.toml rail --corner tt --samples 0 --at iload=10e-6 --at temp=27` | −1.19999 | 24.52 | 15.191 | 65.83 | 0 (14) |
+
+At slow_cold and 20 µA and at tt and 10 µA the mean moves by at most 0.11 mV, the ripple by at most 0.06 mV and the efficiency by at most 0.03 point, within what Time-step convergence of the rail, section 5, accepts. At fast_hot and 20 µA the 16 µs record reads the ripple 0.54 mV lower and the mean 0.11 mV higher than the run of the convergence check, which was made from an earlier state of the design. No row reads the ripple at 20 µA, but the ripple rows at 10 µA were checked at tt only, and slow_cold and fast_hot at 10 µA were not run after the cut. The 0 µA record is unchanged. The count of long bursts covers fewer periods, so a rare long burst at 10 µA is less likely to fall in the window, while at 20 µA every period holds one both before and after.
+
+### 4.2 Block benches
+
+The clkgate, clkgen_off, clockpump and comparator benches now step at 0.2, 0.2, 0.2 and 0.5 ns, from the check in Time-step convergence of the rail, section 7, at slow_cold. The pump and plate driver benches keep 0.05 and 0.02 ns, because their figures move at a coarser limit. At slow_cold the four benches took 48, 12, 19 and 19 s against 156, 41, 51 and 58 s at their former limits in the same check, about 630 s less over their 13 runs.
+
+### 4.3 Comparator overdrive pair
+
+The comparator's delays at 10 mV overdrive, which only the model reads, now come from a deck of the model command (modelbench), which steps the comparator's input 10 mV across each trip point that the comparator bench printed, through the bench's input network and at its step limit. The comparator bench no longer makes these two runs. At slow_cold the former comparator deck (0.1 ns, with the pair) gave rise_10mv_ns = 164.77 and fall_10mv_ns = 90.63, and the model's deck (0.5 ns) gives 164.28 and 90.50. The model's error at slow_cold and 20 µA reads 3.22 mV (`signoff sim signoff/negrail.toml model --corner slow_cold --samples 0 --at iload=20e-6`) against 3.28 mV before the cuts. The overdrive deck instantiates the comparator alone, as the comparator bench does, so under a mismatch seed both are meant to draw the same devices, which has not been checked (mismatch runs of the model are made by `make model-sweeps`, outside CI).
+
+### 4.4 Start-up record
+
+The startup bench now disables the rail at 12 µs in place of 15 µs, enables it again at 14 µs in place of 17 µs, and ends at 23 µs in place of 29 µs. Each enable settles within 6.5 µs at slow_cold, so the disable still meets a settled rail, and the record ends 2.5 µs after the second enable has settled. The figures before and after are given in the table below, with the pump and the plate drivers extracted.
+
+| Corner | Command | t_settle (µs) | junction_fwd (V) |
+|---|---|---|---|
+| slow_cold, before | `signoff sim signoff/negrail.toml startup --corner slow_cold --samples 0` (Time-step convergence of the rail, section 6) | 6.51 | 0.278 (FB over NWB) |
+| slow_cold, after | the same | 6.514 (6.461 and 6.514 for the two enables) | 0.279 (FB over NWB) |
+| fast_hot, after | `signoff sim signoff/negrail.toml startup --corner fast_hot --samples 0` | 4.256 (4.208 and 4.256) | 0.462 (FB over NWB) |
+
+The fast_hot run was not made before the cut at the 2 ns limit, and its junction figure is the 0.462 V recorded for the open junction row.
+
+### 4.5 Cuts not made
+
+The cuts in the table below would also keep every row read, and none of them has been made.
+
+| Cut | Saving (measured) | Cost |
 |---|---|---|
-| Rail record at 10 and 20 µA from 22 to 14 µs (20 rail runs and the 3 model runs at 20 µA) | about 2500 | From the records at tt, slow_cold and fast_hot cut at 14 µs: mean within 0.15 mV, ripple up to 0.7 mV lower, efficiency within 0.5 point, and long bursts counted over about half the periods, so the ripple and burst rows see fewer periods |
-| Step limits of the clkgate, clkgen_off, clockpump, platedrv and pump benches, which now step at a fixed 0.02 to 0.05 ns | not measured, at most 1106 | a convergence check of each bench's own figures |
-| The comparator's 10 mV overdrive pair, read only by the model command, moved into the model's own deck | about 160 | none |
-| The ripple_cold run at slow_cold, a second run of the slow_cold rail at 10 µA | about 268 | `signoff` alone can merge it |
+| Rail record at 10 µA from 16 to 14 µs (17 runs) | about 400 s | At tt the 14 µs record reads the same ripple and the mean within 0.07 mV, but no other corner has been checked, and at slow_cold and 20 µA the efficiency moves 0.5 point |
+| The ripple_cold run at slow_cold, a second run of the slow_cold rail at 10 µA | about 230 s | `signoff` alone can merge it |
 
-A copy of the rail bench with `.option klu` (ngspice's KLU solver) at slow_cold and 20 µA took 295 s against 316 s with the default solver, with the same figures within 0.02 mV, which is within the scatter of a shared machine. With every cut above, the sum would still be about 13000 s measured, about 6500 s on an idle machine, so the 2-core budget needs fewer long runs than the locked rows now make. The rail's 10 mismatch seeds and the model's six rail runs, which repeat the rail rows' own runs at the same corner and load, are the largest of them.
+The 2-core budget still needs fewer long runs than the locked rows now make. The rail's 10 mismatch seeds and the model's six rail runs, which repeat the rail rows' own runs at the same corner and load, are the largest of them.
