@@ -8,7 +8,7 @@ CI builds the project, runs `make test` and then `signoff run` on every configur
 
 The runs that `signoff run signoff/negrail.toml` makes are counted from the configuration and its limits: each row's loads and conditions at each of its corners, times its samples, where rows of one bench at the same corner, conditions and seed share a run. The rail bench has 9 runs for three loads at three corners, 3 for the stretch ripple row at −40 °C at every corner (slow_cold is run a second time, because the row's temperature counts as a condition of its own), and 10 for the mismatch seeds at tt. The planted divider fault adds one rail run at tt. Of the 23 rail runs, 3 are at 0 µA, 17 at 10 µA (12 of them at tt) and 3 at 20 µA.
 
-The run times after the cuts of section 4 are given in the table below. Each time is the wall time of one single-thread run with at most two runs at once, while the machine carried other work (load average 4.5 to 6 on 8 cores). Times marked (before) are from the benches that section 4 leaves unchanged and were measured before the cuts, at a load average of 4.5 to 5. The total is the longest run of each load or case times its runs, an upper bound.
+The run times after the cuts of section 4 are given in the table below. Each time is the wall time of one single-thread run with at most two runs at once, while the machine carried other work (load average 4.5 to 7 on 8 cores). Times marked (before) are from the benches that section 4 leaves unchanged and were measured before the cuts, at a load average of 4.5 to 5. The total is the longest run of each load or case times its runs, an upper bound.
 
 | Bench | Runs | Measured (s) | Longest (s) | Total (s) |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ The rail's figures before and after the cut are given in the table below. The fi
 | tt, 10 µA, before | `make rail` | −1.2001 | 24.58 | | | 0 |
 | tt, 10 µA, after | `signoff sim signoff/negrail.toml rail --corner tt --samples 0 --at iload=10e-6 --at temp=27` | −1.19999 | 24.52 | 15.191 | 65.83 | 0 (14) |
 
-At slow_cold and 20 µA and at tt and 10 µA the mean moves by at most 0.11 mV, the ripple by at most 0.06 mV and the efficiency by at most 0.03 point, within what Time-step convergence of the rail, section 5, accepts. At fast_hot and 20 µA the 16 µs record reads the ripple 0.54 mV lower and the mean 0.11 mV higher than the run of the convergence check, which was made from an earlier state of the design. No row reads the ripple at 20 µA, but the ripple rows at 10 µA were checked at tt only, and slow_cold and fast_hot at 10 µA were not run after the cut. The 0 µA record is unchanged. The count of long bursts covers fewer periods, so a rare long burst at 10 µA is less likely to fall in the window, while at 20 µA every period holds one both before and after.
+At slow_cold and 20 µA and at tt and 10 µA the mean moves by at most 0.11 mV, the ripple by at most 0.06 mV and the efficiency by at most 0.03 point, within what Time-step convergence of the rail, section 5, accepts. At fast_hot and 20 µA the 16 µs record reads the ripple 0.54 mV lower and the mean 0.11 mV higher than the run of the convergence check (Time-step convergence of the rail, section 2), which was not repeated on the present design before the cut. No row reads the ripple at 20 µA, but the ripple rows at 10 µA were checked at tt only, and slow_cold and fast_hot at 10 µA were not run after the cut. The 0 µA record is unchanged. The count of long bursts covers fewer periods, so a rare long burst at 10 µA is less likely to fall in the window, while at 20 µA every period holds one both before and after.
 
 ### 4.2 Block benches
 
@@ -90,7 +90,7 @@ The cuts in the table below would also keep every row read, and none of them has
 
 | Cut | Saving (measured) | Cost |
 |---|---|---|
-| Rail record at 10 µA from 16 to 14 µs (17 runs) | about 400 s | At tt the 14 µs record reads the same ripple and the mean within 0.07 mV, but no other corner has been checked, and at slow_cold and 20 µA the efficiency moves 0.5 point |
+| Rail record at 10 µA from 16 to 14 µs (17 runs) | about 400 s | At tt the 14 µs record reads the same ripple and the mean within 0.07 mV, and the efficiency 0.07 point higher, but no other corner has been checked |
 | The ripple_cold run at slow_cold, a second run of the slow_cold rail at 10 µA | about 230 s | `signoff` alone can merge it |
 
 The 2-core budget still needs fewer long runs than the locked rows now make. The rail's 10 mismatch seeds and the model's six rail runs, which repeat the rail rows' own runs at the same corner and load, are the largest of them.
