@@ -5,14 +5,14 @@ rail start-up from a supply ramp, with a disable and a second enable
 .include circuits/negrail.spice
 .include benches/rowgate.spice
 
-* Supply ramp, then EN at 3 us, low at 12 us, high again at 14 us
-* Each enable settles within 6.5 us at slow_cold, so the disable meets a
-* settled rail and the record ends 2.5 us after the second settling.
+* Supply ramp, then EN at 3 us, low at 15 us, high again at 17 us
+* Each enable lasts 12 us, the 10 us that the startup row allows and 2 us
+* in which the settled output must stay inside its band.
 VDD    vdd      0  pwl(0 0 2u {vdd})
 VROW   rowsup   0  pwl(0 0 2u {vdd})
 VCLK   clk_src  0  pulse(0 {vdd} 100n 2n 2n 48n 100n)
 RCLK   clk_src  clk 500
-VEN    en_src   0  pwl(0 0 3u 0 3.002u {vdd} 12u {vdd} 12.002u 0 14u 0 14.002u {vdd})
+VEN    en_src   0  pwl(0 0 3u 0 3.002u {vdd} 15u {vdd} 15.002u 0 17u 0 17.002u {vdd})
 REN    en_src   en 1k
 VREFS  ref_src  0  pwl(0 0 2u {vref})
 RREF   ref_src  vref 1k
@@ -35,7 +35,7 @@ Xrow   rowsup row vout rowsup 0 rowgate
 .control
 set num_threads=1
 save v(vout) v(vdd) v(en) v(xrail.fa) v(xrail.fb) v(xrail.pwa) v(xrail.pwb) v(xrail.nwa) v(xrail.nwb)
-tran 1n 23u 0 2n
+tran 1n 29u 0 2n
 
 let fa = v(xrail.fa)
 let fb = v(xrail.fb)

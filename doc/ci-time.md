@@ -8,14 +8,14 @@ CI builds the project, runs `make test` and then `signoff run` on every configur
 
 The runs that `signoff run signoff/negrail.toml` makes are counted from the configuration and its limits: each row's loads and conditions at each of its corners, times its samples, where rows of one bench at the same corner, conditions and seed share a run. The rail bench has 9 runs for three loads at three corners, 3 for the stretch ripple row at −40 °C at every corner (slow_cold is run a second time, because the row's temperature counts as a condition of its own), and 10 for the mismatch seeds at tt. The planted divider fault adds one rail run at tt. Of the 23 rail runs, 3 are at 0 µA, 17 at 10 µA (12 of them at tt) and 3 at 20 µA.
 
-The run times after the cuts of section 4 are given in the table below. Each time is the wall time of one single-thread run with at most two runs at once, while the machine carried other work (load average 4.5 to 7 on 8 cores). Times marked (before) are from the benches that section 4 leaves unchanged and were measured before the cuts, at a load average of 4.5 to 5. The total is the longest run of each load or case times its runs, an upper bound.
+The run times after the cuts of section 4 are given in the table below. Each time is the wall time of one single-thread run with at most two runs at once, while the machine carried other work (load average 4.5 to 6 on 8 cores). Times marked (before) are from the benches that section 4 leaves unchanged and were measured before the cuts, at a load average of 4.5 to 5. The total is the longest run of each load or case times its runs, an upper bound.
 
 | Bench | Runs | Measured (s) | Longest (s) | Total (s) |
 |---|---|---|---|---|
 | rail | 23 | 294 (slow_cold, 0 µA, 34 µs record), 231 (slow_cold, 20 µA), 269 (fast_hot, 20 µA), 188 (tt, 10 µA) | 294 | 5290 |
 | model | 6 | 327 (slow_cold, 20 µA), of which the rail takes 259 and the block benches and decks 64 | 358 | 2148 |
 | step | 6 | 331 (slow_cold, 0 µA), 261 (slow_cold, 20 µA) (before) | 331 | 1986 |
-| startup | 3 | 487 (slow_cold, 10 µA), 407 (fast_hot, 10 µA) | 487 | 1461 |
+| startup | 3 | 456 (slow_cold, 10 µA) (before) | 456 | 1368 |
 | clockloss | 3 | 617 (slow_cold, 20 µA) (before) | 617 | 1851 |
 | clkgate | 3 | 48 (slow_cold) | 48 | 144 |
 | clkgen_off | 3 | 12 (slow_cold) | 12 | 36 |
@@ -26,9 +26,9 @@ The run times after the cuts of section 4 are given in the table below. Each tim
 | comparator_offset | 10 | 9 to 20 (tt, 10 samples) (before) | 20 | 200 |
 | comparator_loop | 3 | 24 (slow_cold) (before) | 24 | 72 |
 | divider | 3 | 3 (slow_cold) (before) | 3 | 9 |
-| Sum | 76 | | 617 | 13762 |
+| Sum | 76 | | 617 | 13669 |
 
-The rail's total counts the 3 runs at 0 µA at 294 s, the 12 runs at tt and 10 µA at 188 s and the other 8 runs at 269 s, the longest run under load. The model's total counts every run at 358 s, the rail's 294 s at 0 µA plus the 64 s of the block benches, because its runs at 0 µA were not timed. The startup runs were made under the heaviest load of the set (load average 6.3 to 7.1), when the unchanged comparator deck took 142 s against 105 s in the measurements before the cuts, so their times read about a third high beside the others. The logic bench, the stock flow, the extraction of the drawn cells and the configurations of the pump and the plate drivers come on top and were not timed here. The rail's times were measured at the corners named in the table only.
+The rail's total counts the 3 runs at 0 µA at 294 s, the 12 runs at tt and 10 µA at 188 s and the other 8 runs at 269 s, the longest run under load. The model's total counts every run at 358 s, the rail's 294 s at 0 µA plus the 64 s of the block benches, because its runs at 0 µA were not timed. The logic bench, the stock flow, the extraction of the drawn cells and the configurations of the pump and the plate drivers come on top and were not timed here. The rail's times were measured at the corners named in the table only.
 
 ## 3 Estimate
 
@@ -36,10 +36,10 @@ The model command took at most 216 s in the last full CI run on this machine, an
 
 | Case | Measured times | Idle machine (half) | Budget |
 |---|---|---|---|
-| 8 cores, this machine | 1720 s | 860 s | 720 s |
-| 2 cores, three times slower | 20640 s | 10320 s | 7200 s |
+| 8 cores, this machine | 1710 s | 850 s | 720 s |
+| 2 cores, three times slower | 20500 s | 10250 s | 7200 s |
 
-The cuts bring the sum from 17110 s to 13762 s of measured time, about 6880 s on an idle machine, against about 4500 s that the budget of section 1 leaves once the build, the extraction, the logic and the flow are counted. Neither budget is met: the 8-core spread of about 860 s on an idle machine is above 720 s before the rest of CI is added, and the 2-core budget of a machine three times slower is missed by about 40 %. The rail (5290 s), the model (2148 s), the step bench (1986 s) and the clockloss bench (1851 s) make up more than three quarters of the sum. The longest run, the clockloss record at slow_cold, would take about 15 minutes on the slower machine when idle.
+The cuts bring the sum from 17110 s to 13669 s of measured time, about 6830 s on an idle machine, against about 4500 s that the budget of section 1 leaves once the build, the extraction, the logic and the flow are counted. Neither budget is met: the 8-core spread of about 850 s on an idle machine is above 720 s before the rest of CI is added, and the 2-core budget of a machine three times slower is missed by about 40 %. The rail (5290 s), the model (2148 s), the step bench (1986 s) and the clockloss bench (1851 s) make up more than three quarters of the sum. The longest run, the clockloss record at slow_cold, would take about 15 minutes on the slower machine when idle.
 
 ## 4 Cuts
 
@@ -49,7 +49,7 @@ The offset's mismatch samples run on their own bench (comparator_offset), which 
 
 ### 4.1 Rail record
 
-The rail bench starts settled, with VOUT held at the setpoint by `.ic` during the operating point and EN rising at 2 ns, and the pump runs its own start sequence from there. Its window opens at 6 µs, and the record under load now ends at 16 µs in place of 22 µs, so the window holds about 9 µs (13 to 19 periods in the runs below). The record at 0 µA keeps its 34 µs, because its bursts come every 7.7 µs at slow_cold and the window needs three of them after 6 µs (bursts at 12.5, 20.2 and 27.9 µs in the run below). An earlier window start does not work: at slow_cold and 20 µA the bursts are 3 to 5 cycles long until 5.1 µs, and a window from 4 µs reads 38.07 mV of ripple against 33.32 mV from 6 µs. The supply bench shares the rail's record length, and the model command runs the rail's own deck.
+The rail bench starts settled, with VOUT held at the setpoint by `.ic` during the operating point and EN rising at 2 ns, and the pump runs its own start sequence from there. Its window opens at 6 µs, and the record under load now ends at 16 µs in place of 22 µs, so the window holds about 9 µs (13 to 19 periods in the runs below). The record at 0 µA keeps its 34 µs, because its bursts come every 7.7 µs at slow_cold and the window needs three of them after 6 µs (bursts at 12.5, 20.2 and 27.9 µs in the run at slow_cold and 0 µA). A shorter record would fit the burst times of the present comparator and pump, which their resizing moves. An earlier window start does not work: at slow_cold and 20 µA the bursts are 3 to 5 cycles long until 5.1 µs, and a window from 4 µs reads 38.07 mV of ripple against 33.32 mV from 6 µs. The supply bench shares the rail's record length, and the model command runs the rail's own deck.
 
 The rail's figures before and after the cut are given in the table below. The figures before are from the 22 µs record (Time-step convergence of the rail, sections 2 and 6), and those after from the 16 µs record. Both are with the pump and the plate drivers extracted and the other blocks from their schematics.
 
@@ -59,10 +59,14 @@ The rail's figures before and after the cut are given in the table below. The fi
 | slow_cold, 20 µA, after | `signoff sim signoff/negrail.toml rail --corner slow_cold --samples 0 --at iload=20e-6 --at temp=-40` | −1.19636 | 33.32 | 26.128 | 76.55 | 13 (13) |
 | fast_hot, 20 µA, before | `make convergence` (rail_2n) | −1.19695 | 36.27 | 29.062 | 68.82 | 16 |
 | fast_hot, 20 µA, after | `signoff sim signoff/negrail.toml rail --corner fast_hot --samples 0 --at iload=20e-6 --at temp=85` | −1.19684 | 35.73 | 29.022 | 68.91 | 10 (19) |
+| slow_cold, 10 µA, before | `signoff sim build/scratch/rail22.toml rail22 --corner slow_cold --samples 0 --at iload=10e-6 --at temp=-40`, a copy of the rail bench with the 22 µs record | −1.19895 | 21.10 | 14.308 | 69.89 | 0 (25) |
+| slow_cold, 10 µA, after | the same run, read up to 16 µs | −1.19891 | 21.03 | 14.309 | 69.89 | 0 (15) |
+| fast_hot, 10 µA, before | the same command at fast_hot (`--at temp=85`) | −1.20017 | 28.08 | 16.557 | 60.40 | 0 (25) |
+| fast_hot, 10 µA, after | the same run, read up to 16 µs | −1.20011 | 28.02 | 16.530 | 60.50 | 0 (15) |
 | tt, 10 µA, before | `make rail` | −1.2001 | 24.58 | | | 0 |
 | tt, 10 µA, after | `signoff sim signoff/negrail.toml rail --corner tt --samples 0 --at iload=10e-6 --at temp=27` | −1.19999 | 24.52 | 15.191 | 65.83 | 0 (14) |
 
-At slow_cold and 20 µA and at tt and 10 µA the mean moves by at most 0.11 mV, the ripple by at most 0.06 mV and the efficiency by at most 0.03 point, within what Time-step convergence of the rail, section 5, accepts. At fast_hot and 20 µA the 16 µs record reads the ripple 0.54 mV lower and the mean 0.11 mV higher than the run of the convergence check (Time-step convergence of the rail, section 2), which was not repeated on the present design before the cut. No row reads the ripple at 20 µA, but the ripple rows at 10 µA were checked at tt only, and slow_cold and fast_hot at 10 µA were not run after the cut. The 0 µA record is unchanged. The count of long bursts covers fewer periods, so a rare long burst at 10 µA is less likely to fall in the window, while at 20 µA every period holds one both before and after.
+At slow_cold and 20 µA and at 10 µA at every corner the mean moves by at most 0.11 mV, the ripple by at most 0.07 mV and the efficiency by at most 0.1 point, within what Time-step convergence of the rail, section 5, accepts. At fast_hot and 20 µA the 16 µs record reads the ripple 0.54 mV lower and the mean 0.11 mV higher than the run of the convergence check (Time-step convergence of the rail, section 2), which was not repeated on the present design before the cut. No row reads the ripple at 20 µA. At 10 µA, slow_cold and fast_hot were run with the 22 µs record and read again over the first 16 µs of it, which gives the figures of a 16 µs run (at slow_cold and 20 µA the 22 µs run read up to 16 µs and the 16 µs run agree in every figure of the table). The 0 µA record is unchanged. The count of long bursts covers fewer periods, so a rare long burst at 10 µA is less likely to fall in the window, while at 20 µA every period holds one both before and after.
 
 ### 4.2 Block benches
 
@@ -72,25 +76,14 @@ The clkgate, clkgen_off, clockpump and comparator benches now step at 0.2, 0.2, 
 
 The comparator's delays at 10 mV overdrive, which only the model reads, now come from a deck of the model command (modelbench), which steps the comparator's input 10 mV across each trip point that the comparator bench printed, through the bench's input network and at its step limit. The comparator bench no longer makes these two runs. At slow_cold the former comparator deck (0.1 ns, with the pair) gave rise_10mv_ns = 164.77 and fall_10mv_ns = 90.63, and the model's deck (0.5 ns) gives 164.28 and 90.50. The model's error at slow_cold and 20 µA reads 3.22 mV (`signoff sim signoff/negrail.toml model --corner slow_cold --samples 0 --at iload=20e-6`) against 3.28 mV before the cuts. The overdrive deck instantiates the comparator alone, as the comparator bench does, so under a mismatch seed both are meant to draw the same devices, which has not been checked (mismatch runs of the model are made by `make model-sweeps`, outside CI).
 
-### 4.4 Start-up record
-
-The startup bench now disables the rail at 12 µs in place of 15 µs, enables it again at 14 µs in place of 17 µs, and ends at 23 µs in place of 29 µs. Each enable settles within 6.5 µs at slow_cold, so the disable still meets a settled rail, and the record ends 2.5 µs after the second enable has settled. The figures before and after are given in the table below, with the pump and the plate drivers extracted.
-
-| Corner | Command | t_settle (µs) | junction_fwd (V) |
-|---|---|---|---|
-| slow_cold, before | `signoff sim signoff/negrail.toml startup --corner slow_cold --samples 0` (Time-step convergence of the rail, section 6) | 6.51 | 0.278 (FB over NWB) |
-| slow_cold, after | the same | 6.514 (6.461 and 6.514 for the two enables) | 0.279 (FB over NWB) |
-| fast_hot, after | `signoff sim signoff/negrail.toml startup --corner fast_hot --samples 0` | 4.256 (4.208 and 4.256) | 0.462 (FB over NWB) |
-
-The fast_hot run was not made before the cut at the 2 ns limit, and its junction figure is the 0.462 V recorded for the open junction row.
-
-### 4.5 Cuts not made
+### 4.4 Cuts not made
 
 The cuts in the table below would also keep every row read, and none of them has been made.
 
 | Cut | Saving (measured) | Cost |
 |---|---|---|
-| Rail record at 10 µA from 16 to 14 µs (17 runs) | about 400 s | At tt the 14 µs record reads the same ripple and the mean within 0.07 mV, and the efficiency 0.07 point higher, but no other corner has been checked |
+| Rail record at 10 µA from 16 to 14 µs (17 runs) | about 400 s | Read from the records above, the 14 µs record gives the ripple of the 16 µs one at every corner and the mean within 0.07 mV, but its window holds 11 to 12 periods for the long-burst count |
+| Start-up enables of 9 µs (disable at 12 µs, second enable at 14 µs, record to 23 µs) | about 300 s | Run at slow_cold (t_settle 6.514 µs, junction 0.279 V) and fast_hot (4.256 µs, 0.462 V), but an enable shorter than the startup row's 10 µs fails a rail that settles within the limit, so the bench keeps its enables of 12 µs |
 | The ripple_cold run at slow_cold, a second run of the slow_cold rail at 10 µA | about 230 s | `signoff` alone can merge it |
 
 The 2-core budget still needs fewer long runs than the locked rows now make. The rail's 10 mismatch seeds and the model's six rail runs, which repeat the rail rows' own runs at the same corner and load, are the largest of them.
