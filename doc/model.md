@@ -40,7 +40,7 @@ The loop starts at the setpoint with the skip rule not yet armed. Bursts group p
 
 ## 2 Parameters
 
-The parameters and the testbench figure behind each are given in the table below, with their values at the three sign-off corners. The capacitance is that of the tank and of the row gate stand-in that the rail bench hangs on the output, each measured at the corner by a ramp of 0.1 V/µs in a deck of the model bench. The delay at 10 mV overdrive is printed by the comparator bench as rise_10mv_ns and fall_10mv_ns. Every value is from the model bench runs of section 4.1, at the corner named.
+The parameters and the testbench figure behind each are given in the table below, with their values at the three sign-off corners. The capacitance is that of the tank and of the row gate stand-in that the rail bench hangs on the output, each measured at the corner by a ramp of 0.1 V/µs in a deck of the model bench. The delay at 10 mV overdrive (rise_10mv_ns and fall_10mv_ns) is measured by a deck of the model bench, which steps the comparator's input 10 mV across each trip point that the comparator bench printed, through that bench's input network and at its step limit. The values in the table are from the comparator bench at its former 0.1 ns step, which printed this pair itself, and at slow_cold the model's deck at 0.5 ns reads 164.28 and 90.50 ns (CI run time of the rail, section 4.3). Every value is from the model bench runs of section 4.1, at the corner named.
 
 | Parameter | Bench, figure | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ The model bench is a command bench of the rail's configuration. Its [[bench]] en
     cell       = ["clkgate", "clkgen", "platedrv", "pump", "pumpwell", "tank", "divider", "comparator"]
     as_printed = ["error_mv"]
 
-For each corner and load, negrail/modelbench.py writes one deck for each of the divider, comparator and pump benches, the capacitance deck and the rail bench. Each deck is the bench deck with the corner's header and cells included after its title, and each runs in ngspice on one thread in the run's folder. The block figures set the model's parameters, the model is run at the load, and the rail's record is measured by the rail bench's own measurement. The command exits with status 1 and prints no figure when a simulation fails, a figure is missing or not a number, or a parameter is implausible (a ratio outside 0 to 1, a negative hysteresis, no charge per cycle). It also leaves its parameters and results in model.json in the run's folder. The figures that it prints are listed in the table below.
+For each corner and load, negrail/modelbench.py writes one deck for each of the divider, comparator and pump benches, the comparator's overdrive deck, the capacitance deck and the rail bench. Each deck is the bench deck with the corner's header and cells included after its title, and each runs in ngspice on one thread in the run's folder. The block figures set the model's parameters, the model is run at the load, and the rail's record is measured by the rail bench's own measurement. The command exits with status 1 and prints no figure when a simulation fails, a figure is missing or not a number, or a parameter is implausible (a ratio outside 0 to 1, a negative hysteresis, no charge per cycle). It also leaves its parameters and results in model.json in the run's folder. The figures that it prints are listed in the table below.
 
 | Figure | Unit | Meaning |
 |---|---|---|
