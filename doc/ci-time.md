@@ -12,8 +12,8 @@ The run times after the cuts of section 4 are given in the table below. Each tim
 
 | Bench | Runs | Measured (s) | Longest (s) | Total (s) |
 |---|---|---|---|---|
-| rail | 23 | 294 (slow_cold, 0 µA, 34 µs record), 231 (slow_cold, 20 µA), 269 (fast_hot, 20 µA), 188 (tt, 10 µA) | 294 | 5290 |
-| model | 6 | 327 (slow_cold, 20 µA), of which the rail takes 259 and the block benches and decks 64 | 358 | 2148 |
+| rail | 23 | 294 (slow_cold, 0 µA), 326 (tt, 0 µA), 329 (fast_hot, 0 µA), 188 (tt, 10 µA), 231 (slow_cold, 20 µA), 269 (fast_hot, 20 µA) | 329 | 5395 |
+| model | 6 | 327 (slow_cold, 20 µA), of which the rail takes 259 and the block benches and decks 64 | 393 | 2358 |
 | step | 6 | 331 (slow_cold, 0 µA), 261 (slow_cold, 20 µA) (before) | 331 | 1986 |
 | startup | 3 | 456 (slow_cold, 10 µA) (before) | 456 | 1368 |
 | clockloss | 3 | 617 (slow_cold, 20 µA) (before) | 617 | 1851 |
@@ -26,9 +26,9 @@ The run times after the cuts of section 4 are given in the table below. Each tim
 | comparator_offset | 10 | 9 to 20 (tt, 10 samples) (before) | 20 | 200 |
 | comparator_loop | 3 | 24 (slow_cold) (before) | 24 | 72 |
 | divider | 3 | 3 (slow_cold) (before) | 3 | 9 |
-| Sum | 76 | | 617 | 13669 |
+| Sum | 76 | | 617 | 13984 |
 
-The rail's total counts the 3 runs at 0 µA at 294 s, the 12 runs at tt and 10 µA at 188 s and the other 8 runs at 269 s, the longest run under load. The model's total counts every run at 358 s, the rail's 294 s at 0 µA plus the 64 s of the block benches, because its runs at 0 µA were not timed. The logic bench, the stock flow, the extraction of the drawn cells and the configurations of the pump and the plate drivers come on top and were not timed here. The rail's times were measured at the corners named in the table only.
+The rail's total counts the 3 runs at 0 µA at 329 s, the 12 runs at tt and 10 µA at 188 s and the other 8 runs at 269 s, the longest run under load. The model's total counts every run at 393 s, the rail's 329 s at 0 µA plus the 64 s of the block benches, because its runs at 0 µA were not timed. The logic bench, the stock flow, the extraction of the drawn cells and the configurations of the pump and the plate drivers come on top and were not timed here. The rail's times were measured at the corners named in the table only.
 
 ## 3 Estimate
 
@@ -36,10 +36,10 @@ The model command took at most 216 s in the last full CI run on this machine, an
 
 | Case | Measured times | Idle machine (half) | Budget |
 |---|---|---|---|
-| 8 cores, this machine | 1710 s | 850 s | 720 s |
-| 2 cores, three times slower | 20500 s | 10250 s | 7200 s |
+| 8 cores, this machine | 1750 s | 870 s | 720 s |
+| 2 cores, three times slower | 20980 s | 10490 s | 7200 s |
 
-The cuts bring the sum from 17110 s to 13669 s of measured time, about 6830 s on an idle machine, against about 4500 s that the budget of section 1 leaves once the build, the extraction, the logic and the flow are counted. Neither budget is met: the 8-core spread of about 850 s on an idle machine is above 720 s before the rest of CI is added, and the 2-core budget of a machine three times slower is missed by about 40 %. The rail (5290 s), the model (2148 s), the step bench (1986 s) and the clockloss bench (1851 s) make up more than three quarters of the sum. The longest run, the clockloss record at slow_cold, would take about 15 minutes on the slower machine when idle.
+The cuts bring the sum from 17110 s to 13984 s of measured time, about 6990 s on an idle machine, against about 4500 s that the budget of section 1 leaves once the build, the extraction, the logic and the flow are counted. Neither budget is met: the 8-core spread of about 870 s on an idle machine is above 720 s before the rest of CI is added, and the 2-core budget of a machine three times slower is missed by about 45 %. The rail (5395 s), the model (2358 s), the step bench (1986 s) and the clockloss bench (1851 s) make up more than three quarters of the sum. The longest run, the clockloss record at slow_cold, would take about 15 minutes on the slower machine when idle.
 
 ## 4 Cuts
 
@@ -49,7 +49,7 @@ The offset's mismatch samples run on their own bench (comparator_offset), which 
 
 ### 4.1 Rail record
 
-The rail bench starts settled, with VOUT held at the setpoint by `.ic` during the operating point and EN rising at 2 ns, and the pump runs its own start sequence from there. Its window opens at 6 µs, and the record under load now ends at 16 µs in place of 22 µs, so the window holds about 9 µs (13 to 19 periods in the runs below). The record at 0 µA keeps its 34 µs, because its bursts come every 7.7 µs at slow_cold and the window needs three of them after 6 µs (bursts at 12.5, 20.2 and 27.9 µs in the run at slow_cold and 0 µA). A shorter record would fit the burst times of the present comparator and pump, which their resizing moves. An earlier window start does not work: at slow_cold and 20 µA the bursts are 3 to 5 cycles long until 5.1 µs, and a window from 4 µs reads 38.07 mV of ripple against 33.32 mV from 6 µs. The supply bench shares the rail's record length, and the model command runs the rail's own deck.
+The rail bench starts settled, with VOUT held at the setpoint by `.ic` during the operating point and EN rising at 2 ns, and the pump runs its own start sequence from there. Its window opens at 6 µs, and the record under load now ends at 16 µs in place of 22 µs, so the window holds about 9 µs (13 to 19 periods in the runs below). The record at 0 µA keeps its 34 µs, because the window needs three bursts after 6 µs, and at 0 µA they come every 7.7 µs at slow_cold, 7.0 µs at tt and 6.0 µs at fast_hot, so the third one after 6 µs falls at 27.9, 26.0 and 19.8 µs. A shorter record would fit the burst times of the present comparator and pump, which their resizing moves. An earlier window start does not work: at slow_cold and 20 µA the bursts are 3 to 5 cycles long until 5.1 µs, and a window from 4 µs reads 38.07 mV of ripple against 33.32 mV from 6 µs. The supply bench shares the rail's record length, and the model command runs the rail's own deck.
 
 The rail's figures before and after the cut are given in the table below. The figures before are from the 22 µs record (Time-step convergence of the rail, sections 2 and 6), and those after from the 16 µs record. Both are with the pump and the plate drivers extracted and the other blocks from their schematics.
 
@@ -84,6 +84,7 @@ The cuts in the table below would also keep every row read, and none of them has
 |---|---|---|
 | Rail record at 10 µA from 16 to 14 µs (17 runs) | about 400 s | Read from the records above, the 14 µs record gives the ripple of the 16 µs one at every corner and the mean within 0.07 mV, but its window holds 11 to 12 periods for the long-burst count |
 | Start-up enables of 9 µs (disable at 12 µs, second enable at 14 µs, record to 23 µs) | about 300 s | Run at slow_cold (t_settle 6.514 µs, junction 0.279 V) and fast_hot (4.256 µs, 0.462 V), but an enable shorter than the startup row's 10 µs fails a rail that settles within the limit, so the bench keeps its enables of 12 µs |
+| Rail record at 0 µA from 34 to 30 µs (3 rail and 3 model runs) | about 230 s | The third burst after 6 µs falls at 27.9 µs at slow_cold, so the cut leaves about 2 µs for changes to the comparator and the pump |
 | The ripple_cold run at slow_cold, a second run of the slow_cold rail at 10 µA | about 230 s | `signoff` alone can merge it |
 
 The 2-core budget still needs fewer long runs than the locked rows now make. The rail's 10 mismatch seeds and the model's six rail runs, which repeat the rail rows' own runs at the same corner and load, are the largest of them.
