@@ -49,7 +49,7 @@ The offset's mismatch samples run on their own bench (comparator_offset), which 
 
 ### 4.1 Rail record
 
-The rail bench starts settled, with VOUT held at the setpoint by `.ic` during the operating point and EN rising at 2 ns, and the pump runs its own start sequence from there. Its window opens at 6 µs, and the record under load now ends at 16 µs in place of 22 µs, so the window holds about 9 µs (13 to 19 periods in the runs below). The record at 0 µA keeps its 34 µs, because the window needs three bursts after 6 µs, and at 0 µA they come every 7.7 µs at slow_cold, 7.0 µs at tt and 6.0 µs at fast_hot, so the third one after 6 µs falls at 27.9, 26.0 and 19.8 µs. A shorter record would fit the burst times of the present comparator and pump, which their resizing moves. An earlier window start does not work: at slow_cold and 20 µA the bursts are 3 to 5 cycles long until 5.1 µs, and a window from 4 µs reads 38.07 mV of ripple against 33.32 mV from 6 µs. The supply bench shares the rail's record length, and the model command runs the rail's own deck.
+The rail bench starts settled, with VOUT held at the setpoint by `.ic` during the operating point and EN rising at 2 ns, and the pump runs its own start sequence from there. Its window opens at 6 µs, and the record under load now ends at 16 µs in place of 22 µs, so the window holds about 9 µs (13 to 19 periods in the runs below). The record at 0 µA keeps its 34 µs, because the window needs three bursts after 6 µs, and at 0 µA they come every 7.7 µs at slow_cold, 7.0 µs at tt and 6.0 µs at fast_hot, so the third one after 6 µs falls at 27.9, 26.0 and 19.8 µs (`signoff sim signoff/negrail.toml rail --corner C --samples 0 --at iload=0 --at temp=T` at each corner and its own temperature). A shorter record would fit the burst times of the present comparator and pump, which their resizing moves. An earlier window start does not work: at slow_cold and 20 µA the bursts are 3 to 5 cycles long until 5.1 µs, and a window from 4 µs reads 38.07 mV of ripple against 33.32 mV from 6 µs. The supply bench shares the rail's record length, and the model command runs the rail's own deck.
 
 The rail's figures before and after the cut are given in the table below. The figures before are from the 22 µs record (Time-step convergence of the rail, sections 2 and 6), and those after from the 16 µs record. Both are with the pump and the plate drivers extracted and the other blocks from their schematics.
 
@@ -83,7 +83,7 @@ The cuts in the table below would also keep every row read, and none of them has
 | Cut | Saving (measured) | Cost |
 |---|---|---|
 | Rail record at 10 µA from 16 to 14 µs (17 runs) | about 400 s | Read from the records above, the 14 µs record gives the ripple of the 16 µs one at every corner and the mean within 0.07 mV, but its window holds 11 to 12 periods for the long-burst count |
-| Start-up enables of 9 µs (disable at 12 µs, second enable at 14 µs, record to 23 µs) | about 300 s | Run at slow_cold (t_settle 6.514 µs, junction 0.279 V) and fast_hot (4.256 µs, 0.462 V), but an enable shorter than the startup row's 10 µs fails a rail that settles within the limit, so the bench keeps its enables of 12 µs |
+| Start-up enables of 9 µs (disable at 12 µs, second enable at 14 µs, record to 23 µs) | about 300 s | Run with `signoff sim signoff/negrail.toml startup --corner C --samples 0` at slow_cold (t_settle 6.514 µs, junction 0.279 V, 487 s) and fast_hot (4.256 µs, 0.462 V, 407 s), but an enable shorter than the startup row's 10 µs fails a rail that settles within the limit, so the bench keeps its enables of 12 µs |
 | Rail record at 0 µA from 34 to 30 µs (3 rail and 3 model runs) | about 230 s | The third burst after 6 µs falls at 27.9 µs at slow_cold, so the cut leaves about 2 µs for changes to the comparator and the pump |
 | The ripple_cold run at slow_cold, a second run of the slow_cold rail at 10 µA | about 230 s | `signoff` alone can merge it |
 
