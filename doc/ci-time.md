@@ -8,15 +8,15 @@ CI builds the project, runs `make test` and then `signoff run` on every configur
 
 The runs that `signoff run signoff/negrail.toml` makes are counted from the configuration and its limits: each row's loads and conditions at each of its corners, times its samples, where rows of one bench at the same corner, conditions and seed share a run. The rail bench has 9 runs for three loads at three corners, 3 for the stretch ripple row at −40 °C at every corner (slow_cold is run a second time, because the row's temperature counts as a condition of its own), and 10 for the mismatch seeds at tt. The planted divider fault adds one rail run at tt. Of the 23 rail runs, 3 are at 0 µA, 17 at 10 µA (12 of them at tt) and 3 at 20 µA.
 
-The run times after the cuts of section 4 are given in the table below. Each time is the wall time of one single-thread run with at most two runs at once, while the machine carried other work (load average 4.5 to 6 on 8 cores). Times marked (before) are from the benches that section 4 leaves unchanged and were measured before the cuts, at a load average of 4.5 to 5. The total is the longest run of each load or case times its runs, an upper bound.
+The run times after the cuts of section 4 are given in the table below. Each time is the wall time of one single-thread run with at most two runs at once, while the machine carried other work (load average 4.5 to 6 on 8 cores). Times marked (before) are from the benches that section 4 leaves unchanged and were measured before the cuts, at a load average of 4.5 to 5. The step and clockloss decks, which the cuts leave unchanged, took 432 and 976 s in this set against 331 and 617 s before, at a load average of 4 to 5, so the machine's speed varies by a third or more between sets at the same load, and the sum of this set reads high beside the 17110 s of the set before the cuts. The total is the longest run of each load or case times its runs, an upper bound.
 
 | Bench | Runs | Measured (s) | Longest (s) | Total (s) |
 |---|---|---|---|---|
 | rail | 23 | 294 (slow_cold, 0 µA), 326 (tt, 0 µA), 329 (fast_hot, 0 µA), 188 (tt, 10 µA), 231 (slow_cold, 20 µA), 269 (fast_hot, 20 µA) | 329 | 5395 |
 | model | 6 | 327 (slow_cold, 20 µA), of which the rail takes 259 and the block benches and decks 64 | 393 | 2358 |
-| step | 6 | 331 (slow_cold, 0 µA), 261 (slow_cold, 20 µA) (before) | 331 | 1986 |
+| step | 6 | 432 (slow_cold, 0 µA), and 331 (slow_cold, 0 µA) and 261 (slow_cold, 20 µA) before | 432 | 2592 |
 | startup | 3 | 456 (slow_cold, 10 µA) (before) | 456 | 1368 |
-| clockloss | 3 | 617 (slow_cold, 20 µA) (before) | 617 | 1851 |
+| clockloss | 3 | 976 (slow_cold, 20 µA), and 617 (slow_cold, 20 µA) before | 976 | 2928 |
 | clkgate | 3 | 48 (slow_cold) | 48 | 144 |
 | clkgen_off | 3 | 12 (slow_cold) | 12 | 36 |
 | clockpump | 3 | 19 (slow_cold) | 19 | 57 |
@@ -26,20 +26,20 @@ The run times after the cuts of section 4 are given in the table below. Each tim
 | comparator_offset | 10 | 9 to 20 (tt, 10 samples) (before) | 20 | 200 |
 | comparator_loop | 3 | 24 (slow_cold) (before) | 24 | 72 |
 | divider | 3 | 3 (slow_cold) (before) | 3 | 9 |
-| Sum | 76 | | 617 | 13984 |
+| Sum | 76 | | 976 | 15667 |
 
 The rail's total counts the 3 runs at 0 µA at 329 s, the 12 runs at tt and 10 µA at 188 s and the other 8 runs at 269 s, the longest run under load. The model's total counts every run at 393 s, the rail's 329 s at 0 µA plus the 64 s of the block benches, because its runs at 0 µA were not timed. The logic bench, the stock flow, the extraction of the drawn cells and the configurations of the pump and the plate drivers come on top and were not timed here. The rail's times were measured at the corners named in the table only.
 
 ## 3 Estimate
 
-The model command took at most 216 s in the last full CI run on this machine, and 455 s under a load average of 4.5 to 5 at slow_cold and 20 µA, so the measured times are taken as about twice those of the idle machine. The estimates of the full `signoff run signoff/negrail.toml` are given in the table below, from the sum of section 2 spread evenly over the cores. The longest run (617 s, the clockloss record at slow_cold) is shorter than that spread on 8 cores.
+The model command took at most 216 s in the last full CI run on this machine, and 455 s under a load average of 4.5 to 5 at slow_cold and 20 µA, so the measured times are taken as about twice those of the idle machine. The estimates of the full `signoff run signoff/negrail.toml` are given in the table below, from the sum of section 2 spread evenly over the cores. The longest run (976 s, the clockloss record at slow_cold) is shorter than that spread on 8 cores.
 
 | Case | Measured times | Idle machine (half) | Budget |
 |---|---|---|---|
-| 8 cores, this machine | 1750 s | 870 s | 720 s |
-| 2 cores, three times slower | 20980 s | 10490 s | 7200 s |
+| 8 cores, this machine | 1960 s | 980 s | 720 s |
+| 2 cores, three times slower | 23500 s | 11750 s | 7200 s |
 
-The cuts bring the sum from 17110 s to 13984 s of measured time, about 6990 s on an idle machine, against about 4500 s that the budget of section 1 leaves once the build, the extraction, the logic and the flow are counted. Neither budget is met: the 8-core spread of about 870 s on an idle machine is above 720 s before the rest of CI is added, and the 2-core budget of a machine three times slower is missed by about 45 %. The rail (5395 s), the model (2358 s), the step bench (1986 s) and the clockloss bench (1851 s) make up more than three quarters of the sum. The longest run, the clockloss record at slow_cold, would take about 15 minutes on the slower machine when idle.
+The sum of this set is 15667 s of measured time, about 7830 s on an idle machine. With the step and clockloss times of the set before the cuts in place of this set's, it would be 13984 s, about 6990 s on an idle machine, against about 4500 s that the budget of section 1 leaves once the build, the extraction, the logic and the flow are counted. Neither budget is met: the 8-core spread of 870 to 980 s on an idle machine is above 720 s before the rest of CI is added, and the 2-core budget of a machine three times slower is missed by 45 to 65 %. The rail (5395 s), the model (2358 s), the step bench (2592 s) and the clockloss bench (2928 s) make up more than four fifths of the sum. The longest run, the clockloss record at slow_cold, would take 15 to 25 minutes on the slower machine when idle.
 
 ## 4 Cuts
 
