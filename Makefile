@@ -11,7 +11,7 @@ RUN           := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CROSSING_CORNERS := slow_cold_high_supply,fast_hot_low_supply,slow_cold_low_rc,fast_hot_high_rc
 CROSSING_BENCHES ?= clkgate clkgen clkgen_off platedrv clockpump pump comparator comparator_loop divider
 
-.PHONY: venv gds rail test signoff crossings cases datasheet model-sweeps supply-split convergence ci
+.PHONY: venv gds rail test signoff crossings cases datasheet model-sweeps supply-split convergence block-convergence ci
 
 # ----------------------------------------------------------------------
 # Python environment
@@ -100,6 +100,27 @@ convergence: venv gds
 	done
 	$(RUN) signoff sim $(CONVERGENCE)/convergence.toml $(CONVERGENCE_RUNS) --corner fast_hot --samples 0 \
 	    --at iload=20e-6 --out $(CONVERGENCE)/runs -j 2
+
+# Step limits of the block benches, outside CI. Each bench is copied into
+# build/block-convergence with a second step limit, and both run at CORNER.
+BLOCK_CONVERGENCE := build/block-convergence
+CORNER            ?= slow_cold
+STEP_PAIRS        := clkgate:0.2n:0.05n clkgen_off:0.2n:0.05n clockpump:0.2n:0.05n comparator:0.5n:0.1n \
+                     pump:0.05n:0.2n platedrv:0.02n:0.05n
+
+block-convergence: venv gds
+	@mkdir -p $(BLOCK_CONVERGENCE)
+	@printf '%s\n' 'include = "signoff/negrail.toml"' > $(BLOCK_CONVERGENCE)/steps.toml
+	@for pair in $(STEP_PAIRS); do \
+	    bench=$${pair%%:*}; rest=$${pair#*:}; own=$${rest%%:*}; other=$${rest#*:}; \
+	    deck=$(BLOCK_CONVERGENCE)/$${bench}_other.sp; \
+	    sed -E "/^\.?tran /s/ $$own / $$other /g; /^\.?tran /s/ $$own\$$/ $$other/" benches/$$bench.sp > $$deck; \
+	    ! cmp -s benches/$$bench.sp $$deck || { echo "block-convergence: no $$own step in $$bench" >&2; exit 1; }; \
+	    printf '%s\n' '[[bench]]' "name = \"$${bench}_other\"" "deck = \"$$deck\"" >> $(BLOCK_CONVERGENCE)/steps.toml; \
+	done
+	$(RUN) signoff sim $(BLOCK_CONVERGENCE)/steps.toml clkgate clkgate_other clkgen_off clkgen_off_other \
+	    clockpump clockpump_other comparator comparator_other pump pump_other platedrv platedrv_other \
+	    --corner $(CORNER) --samples 0 --out $(BLOCK_CONVERGENCE)/$(CORNER) -j 2
 
 # Curves and layout views of the datasheet, from the runs that the last
 # signoff run left in build/signoff/negrail

@@ -6,6 +6,8 @@ rail start-up from a supply ramp, with a disable and a second enable
 .include benches/rowgate.spice
 
 * Supply ramp, then EN at 3 us, low at 15 us, high again at 17 us
+* Each enable lasts 12 us, the 10 us that the startup row allows and 2 us
+* in which the settled output must stay inside its band.
 VDD    vdd      0  pwl(0 0 2u {vdd})
 VROW   rowsup   0  pwl(0 0 2u {vdd})
 VCLK   clk_src  0  pulse(0 {vdd} 100n 2n 2n 48n 100n)
