@@ -47,6 +47,10 @@ XDSU    DIS   HI    VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=20   ad=
 XDSR    DIS   DIS   VOUT  VOUT  sky130_fd_pr__nfet_g5v0d10v5  w=4     l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58
 XDSD    DIS   HI    VOUT  VOUT  sky130_fd_pr__nfet_g5v0d10v5  w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XCKICK  DIS   HIB   sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+* Gate capacitance that holds HIB near VDD as HI and EN rise at an enable
+* with VOUT already low. Without it the edges lift HIB into XLSPA's drain
+* junction, 0.68 V over VDD, and XLSNA's gate sits 5.46 V over VOUT.
+XHOLD   VOUT  HIB   VOUT  VOUT  sky130_fd_pr__nfet_g5v0d10v5  w=4     l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ----------------------------------------------------------------------
 * P-well ties

@@ -18,7 +18,7 @@
 * p-well to deep n-well (VSS), pw2dn parameters
 DPA     PWA   VSS   pwell_dnwell  area=133.84  pj=59.0
 DPB     PWB   VSS   pwell_dnwell  area=133.84  pj=59.0
-DPO     VOUT  VSS   pwell_dnwell  area=103.54  pj=48.18
+DPO     VOUT  VSS   pwell_dnwell  area=135.07  pj=59.44
 
 * n-well to substrate (VSS)
 * The kit has no n-well to p-substrate junction. Substrate to deep n-well

@@ -347,6 +347,7 @@ SHIFT_PWELL_ROW = [("tap", 4.0),
                    ("lsnb", 0.42, 1, 4.0, "HI", "HIB"),
                    ("dsr", 4.0, 1, 1.0, "DIS", "DIS"),
                    ("dsd", 1.0, 1, L_GATE, "HI", "DIS"),
+                   ("hold", 4.0, 1, 4.0, "HIB", "VOUT"),
                    ("tap", 4.0)]
 SHIFT_NWELL_ROW = [("tap", 2.0),
                    ("dsu", 0.42, 1, 20.0, "HI", "DIS"),
@@ -512,7 +513,7 @@ def shifter(canvas, main, shift):
     """EN level shifter and DIS bias, with the kick capacitor."""
     # p-well at VOUT
     (tap_l, tap_r), dev = row(canvas, shift, "n", X_SHIFT, Y_SHIFT, SHIFT_PWELL_ROW, True)
-    first, last = dev["lsna"], dev["dsd"]
+    first, last = dev["lsna"], dev["hold"]
     canvas.box(HVNTM, first["x0"] - 0.185, Y_SHIFT - 4.0 - 0.185, last["x1"] + 0.185, Y_SHIFT + 0.185)
     pw = (tap_l[0] - TAP_IN, Y_SHIFT - 4.0 - PW_ENC, tap_r[1] + TAP_IN, Y_SHIFT + PW_ENC)
     ring = isolated_pwell(canvas, *pw, metal_sides=("right",))
