@@ -22,4 +22,10 @@ The stress with and without XHOLD is given in the table below. Both runs are `si
 
 The largest stress is still HIB against VOUT in both runs, and the next is ENB against HI at 4.82 V. The HIB peak and the DIS delay were read from each run's rail.raw.
 
+The startup bench enables twice, each time with VOUT near ground, so HIB reaches only 3.91 V over VOUT there, 0.32 V above VDD (`signoff sim signoff/negrail.toml startup --corner fast_hot --samples 0`, repeated with plain ngspice on a copy of its deck that also saves the shifter's nodes, pump and plate drivers extracted, with XHOLD). Its worst junction and settling time are given in the note on the junction attempts.
+
+## 3 Open
+
+The disable has the mirror of this hazard. As EN falls, the rising ENB and HIB edges lift HI about 0.53 V above VDD before XLSNA pulls it down, and HI then sits 5.34 V above VOUT for about 1 ns (startup bench at fast_hot, the copy named above, 15.003 µs). That meets the 5.5 V limit, but not the 5.2 V aimed at for the shifter. It does not come from XHOLD, because the shortened deck gave 5.294 V without XHOLD and 5.291 V with it. The same gate capacitor on HI would hold it, but it would also load HI's rise, which sets the enable delay of DIS, so it needs its own check of that delay. It was not tried.
+
 The disable was checked with plain ngspice on a copy of the fast_hot rail deck without XHOLD, shortened to 400 ns, with EN falling at 150 ns and rising again at 250 ns, and with XHOLD added as a kit NMOS to its extracted pump netlist (4 µm p-well ties). DIS passed 0.3 V above VOUT 15.6 ns after EN fell without XHOLD and 16.5 ns after it with XHOLD, because HI falls through the long XLSNA in both cases and HIB now rises a little slower. The enable that followed gave the same DIS delay as the first. Before the drawing, the same shortened deck at fast_hot gave 5.459 V without XHOLD, 5.248 V with a gate of 4 µm by 2 µm, 5.129 V with 4 µm by 4 µm and 5.009 V with 8 µm by 4 µm, and 5.108 V with 4 µm by 4 µm at −40 °C.
