@@ -28,16 +28,16 @@ Before attempt 5 was drawn, it was tried on the schematic pump in the copy of th
 
 ## 2 Results
 
-The worst junction of each bench and corner with attempt 5 is given in the table below. Every figure is from the pump as drawn in layout/pump.py, extracted, and for the rail benches the plate drivers are extracted as well.
+The worst junction of each bench and corner with attempts 5 and 7 is given in the table below. Every figure is from the pump as drawn in layout/pump.py, extracted, and for the rail benches the plate drivers are extracted as well. The startup bench at tt and slow_cold was not run again after attempt 7, so those two figures are from attempt 5. The clockloss bench runs three losses in one record: CLK stopped low for 8 µs, then high and low for 1.2 µs each.
 
-| Bench | tt | slow_cold | fast_hot | Junction and instant |
-|---|---|---|---|---|
-| startup, 10 µA | 0.206 V | 0.186 V | 0.261 V | fast_hot: PWB over the deep n-well, 14 ns after the second enable; tt: FA over NWA, 109 ns after it |
-| pump | 0.234 V | 0.215 V | 0.274 V | fast_hot: PWA over the deep n-well; tt and slow_cold: FA over NWA |
-| clockloss, 20 µA, CLK lost | not run | not run | 0.247 V, 0.250 V | CLK stopped low, high: PWB over FB |
-| clockloss, 20 µA, restart after 1.2 µs | not run | not run | 0.307 V, 0.308 V | CLK stopped low, high: PWB over the deep n-well at the first edge after the return |
+| Bench | tt | slow_cold | fast_hot | fast_hot before attempt 7 | Junction and instant at fast_hot |
+|---|---|---|---|---|---|
+| startup, 10 µA | 0.206 V (attempt 5) | 0.186 V (attempt 5) | 0.258 V | 0.261 V | PWB over the deep n-well, 13 ns after the second enable |
+| pump | 0.233 V | 0.214 V | 0.256 V | 0.274 V | the substrate over NWA at 1.65 µs; PWA over the deep n-well reaches 0.248 V |
+| clockloss, 20 µA, CLK lost (long low, high, low) | CL_TT_LOSS | CL_SC_LOSS | 0.250 V, 0.220 V, 0.256 V | 0.247 V (low), 0.250 V (high) | PWB over FB, PWB over VOUT, PWB over FB |
+| clockloss, 20 µA, restart (long low, high, low) | CL_TT_RE | CL_SC_RE | 0.219 V, 0.312 V, 0.308 V | 0.308 V (high), 0.307 V (low) | after the short pauses: PWB over the deep n-well at the first plate edge after ENR rises |
 
-At the crossings of supply, process and passives the startup bench gave the figures below.
+At the crossings of supply, process and passives the startup bench gave the figures below with attempt 5. They were not run again after attempt 7.
 
 | Crossing | Worst junction | Junction and instant | t_settle_us |
 |---|---|---|---|
@@ -45,7 +45,7 @@ At the crossings of supply, process and passives the startup bench gave the figu
 | slow_cold_high_supply (3.6 V) | 0.218 V | FA over NWA, 109 ns after the second enable | 5.71 |
 | fast_hot_high_rc | 0.247 V | PWB over VOUT, 0.27 µs after the disable | 4.72 |
 
-The startup record splits into windows, whose worst junctions are given in the table below (same runs). The disable window holds the lone fall of the high plate after the hold, in which the new tie of the falling node joins its n-well to the other node. That node then sits near ground, because the discharge switch has lifted VOUT, and no n-well falls more than 0.184 V below the substrate in that window at any corner.
+The startup record splits into windows, whose worst junctions are given in the table below (same runs, attempt 5). At fast_hot with attempt 7 the four windows gave 0.029 V, 0.234 V, 0.221 V and 0.258 V. The disable window holds the lone fall of the high plate after the hold, in which the new tie of the falling node joins its n-well to the other node. That node then sits near ground, because the discharge switch has lifted VOUT, and no n-well falls more than 0.184 V below the substrate in that window at any corner.
 
 | Window | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -61,9 +61,10 @@ Before attempt 5 the startup bench gave 0.462 V at fast_hot (FB over NWB, `signo
 | startup | `signoff sim signoff/negrail.toml startup --corner C --samples 0 --out build/startup_C` for tt, slow_cold and fast_hot |
 | pump | `signoff run signoff/pump.toml -j 1` |
 | startup at crossings | `signoff sim crossings/crossings.toml startup --corner C --samples 0 -j 1` for the three crossings named |
-| clockloss | `signoff sim signoff/negrail.toml clockloss --corner fast_hot --samples 0 --at iload=20e-6 --at clkstop=C --out build/clockloss_fhC` for C = 0 and 1 |
+| clockloss before attempt 7 | `signoff sim signoff/negrail.toml clockloss --corner fast_hot --samples 0 --at iload=20e-6 --at clkstop=C --out build/clockloss_fhC` for C = 0 and 1, with the bench of that time |
+| clockloss with attempt 7 | `signoff sim signoff/negrail.toml clockloss --corner C --samples 0 --at iload=20e-6 --out build/cl_C` for tt, slow_cold and fast_hot |
 
-The worst junction and its instant were read from each run's startup.raw with the junction list of negrail/startup.py.
+The worst junction and its instant were read from each run's startup.raw or pump.raw with the junction list of negrail/startup.py, and the clockloss figures are the bench's own per-loss lines.
 
 ## 3 Other rows
 
@@ -82,12 +83,23 @@ The third n-well tie loads each flying node with one more gate. The rows that it
 | plate_disable_alone, plate_disable_hold | 0.004 V, 935 ns | fast_hot | `signoff sim signoff/negrail.toml clkgen_off` |
 | clock_loss_junction, clock_loss_off_time, clock_loss_detect | 0.247 and 0.250 V, 2.58 and 2.57 µs, 271 and 281 ns (CLK stopped low, high) | fast_hot, 20 µA | as in section 2 |
 
+Attempt 7 and the level shifter's hold capacitor XHOLD (see the note on the shifter's enable stress) were run together, and the rows in the table below were run again with them, with the same views. Ripple, idle_current, plate_transfer and the clkgen_off rows were not run again.
+
+| Row | Figure | Corner and load | Command |
+|---|---|---|---|
+| startup | 4.26 µs | fast_hot, 10 µA | `signoff sim signoff/negrail.toml startup --corner fast_hot --samples 0 --out build/startup_fast_hot` |
+| efficiency | 68.2 % | fast_hot, 20 µA | `signoff sim signoff/negrail.toml rail --corner fast_hot --samples 0 --at iload=20e-6 --out build/rail_fh20` |
+| gate_stress | 5.132 V, and 5.113 V at −40 °C; RAIL_TT | fast_hot, 20 µA; tt | as efficiency; RAIL_TT_CMD |
+| pump_charge | 6.97, 6.74, 6.96 pC | tt, slow_cold, fast_hot | `signoff run signoff/pump.toml -j 1` |
+| plate_dead | PLATE_DEAD | tt, slow_cold, fast_hot | `signoff run signoff/platedrv.toml -j 1` |
+| clock_loss_junction, clock_loss_off_time, clock_loss_detect | 0.256 V, 2.53 µs, 270 to 280 ns | fast_hot, 20 µA | as in section 2 |
+
 ## 4 Planted fault
 
 The patch tests/faults/pump_wells_vss.patch ties both p-wells of the pump to VSS and removes their ties from the schematic and the layout. It is a planted fault of the rail's configuration, aimed at the junction row. The layout keeps the transfer row's left end where it was with the ties, so that the ring's VSS riser stays clear of the clamp row.
 
-On a copy of the project with the patch applied by `patch -p1`, the startup bench at tt (`signoff sim signoff/negrail.toml startup --corner tt --samples 0`, pump and plate drivers extracted from the patched layout) gave 0.753 V (PWB over FB), and neither enable settled, with VOUT near −0.64 V. Only tt was run on the copy.
+On a copy of the project with the patch applied by `patch -p1`, the startup bench at tt (`signoff sim signoff/negrail.toml startup --corner tt --samples 0`, pump and plate drivers extracted from the patched layout) gave 0.753 V (PWB over FB), and neither enable settled, with VOUT near −0.64 V. Only tt was run on the copy. That run was made before attempt 7. The patch was refreshed for attempt 7, so that it also removes the spare p-well, and the left end is kept 9.56 µm out, which gives the same p-wells as before (80.3 µm² each). On a copy with the refreshed patch applied, `patch -p1 --dry-run` was clean and the patched pump passed DRC and LVS (`signoff run signoff/pump.toml -j 1 --only drc,lvs`). The startup bench was not run on that copy.
 
 ## 5 Open
 
-The restart after a lost clock at 20 µA gives 0.307 V and 0.308 V at fast_hot, 7 to 8 mV over the limit. It comes at the first lone plate edge after the rail is enabled again, which lifts the p-well through its node's n+ junctions, and a wider p-well tie to VOUT lowered the same junction on the pump bench (attempt 6). The startup bench has the same edge at 10 µA (0.261 V). The clockloss bench has no row on its restart figure, because a restart is an enable and the junction row covers it, but the row is judged at 10 µA only. Attempt 6 is the next step. The clockloss bench was run at fast_hot only. The startup bench was run at the three sign-off corners and at three of the four crossings (slow_cold_low_rc was not run).
+The restart after a short clock loss at 20 µA still gives 0.308 V and 0.312 V at fast_hot (CLK stopped low, high), 8 to 12 mV over the limit. The record of attempt 7 shows why the wider tie to VOUT does not reach it. The rail is disabled for 2.5 µs, so the discharge switch has lifted VOUT to +0.02 V before ENR rises. FA then rises to about 1.3 V through its n-well tie and the precharged n-well, while FB stays near VOUT. The first PB edge lifts FB only to 0.35 V, because the transfer switch XMNB, whose gate is FA, passes the charge into VOUT. XTPB1, also gated by FA, ties PWB to FB through that bump, so PWB reaches 0.31 V above the deep n-well (25.867 µs in the fast_hot run). The tie to VOUT is gated by FB and stays off below its threshold, and its wider gate couples a little more of the bump into PWB, which is why the restart moved up by 4 mV. A fix must act on XTPB1 and XTPA1 while the other node is high and VOUT is near ground, or keep the own node from rising above VOUT at the first edge. The startup bench has the same edge at 10 µA (0.258 V). The clockloss bench has no row on its restart figure, because a restart is an enable and the junction row covers it, but the row is judged at 10 µA only. The startup bench was run at fast_hot only after attempt 7, and at three of the four crossings (slow_cold_low_rc was not run) before it.
