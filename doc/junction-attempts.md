@@ -24,7 +24,7 @@ The attempts are listed in the table below. Each figure is the startup bench's j
 | 6 | p-well tie to VOUT widened from 4 to 12 µm, for the first edge after an enable | 0.265 V to 0.242 V (PWA over the deep n-well) at fast_hot; not kept, because the drawn row shifted so that the gate stubs of XTNB3 and XTPB1 crossed and shorted FA to FB, and no time was left to redraw and rerun | pump bench, schematic pump, plain ngspice on a copy of the run folder |
 | 7 | attempt 6 drawn: XTPA2 and XTPB2 as three fingers of 4 µm, with 0.8 µm of spare p-well before the right tap, so that the gate stubs of XTPA1 and XTPB1 clear those of XTNA3 and XTNB3 | pump bench 0.274 V to 0.256 V and startup bench 0.261 V to 0.258 V at fast_hot; the clockloss restart 0.307 V and 0.308 V to 0.308 V and 0.312 V (CLK stopped low, high), so it does not fix the restart | `signoff sim signoff/negrail.toml clockloss --corner fast_hot --samples 0 --at iload=20e-6`, `signoff run signoff/pump.toml -j 1`, startup bench, pump and plate drivers extracted |
 
-When attempt 7 was drawn, the first layout failed DRC, because the wider row moved the via cuts of the VOUT bus so that those of the two branches met at x = 0 less than 0.17 µm apart (via.2). The cuts now stop 0.1 µm short of the axis. The gate stub crossing of attempt 6 was found by listing every pair of narrow channel stubs of different nets that overlap, over a range of spare widths, and 0.5 to 1.45 µm left every pair clear.
+With attempt 7 each transfer p-well is 133.84 µm² with a perimeter of 59.0 µm, as printed by layout/pump.py, and pumpwell carries those figures. When attempt 7 was drawn, the first layout failed DRC, because the wider row moved the via cuts of the VOUT bus so that those of the two branches met at x = 0 less than 0.17 µm apart (via.2). The cuts now stop 0.1 µm short of the axis. The gate stub crossing of attempt 6 was found by listing every pair of narrow channel stubs of different nets that overlap, over a range of spare widths, and 0.5 to 1.45 µm left every pair clear.
 
 Before attempt 5 was drawn, it was tried on the schematic pump in the copy of the platedrv bench of attempt 4 (VOUT held at 0 V for 1 µs, then at −1.2 V, plate drivers extracted). With VOUT at 0 V the worst junction fell from 0.412 V to 0.199 V at fast_hot, and it was 0.179 V at tt and 0.195 V at slow_cold. The charge per cycle at −1.2 V stayed at 6.85 pC against 6.86 pC at fast_hot.
 
