@@ -36,8 +36,8 @@ The worst junction of each bench and corner with attempts 5 and 7 is given in th
 |---|---|---|---|---|---|
 | startup, 10 µA | 0.206 V (attempt 5) | 0.186 V (attempt 5) | 0.258 V | 0.261 V | PWB over the deep n-well, 13 ns after the second enable |
 | pump | 0.233 V | 0.214 V | 0.256 V | 0.274 V | the substrate over NWA at 1.65 µs; PWA over the deep n-well reaches 0.248 V |
-| clockloss, 20 µA, CLK lost (long low, high, low) | CL_TT_LOSS | CL_SC_LOSS | 0.250 V, 0.220 V, 0.256 V | 0.247 V (low), 0.250 V (high) | PWB over FB, PWB over VOUT, PWB over FB |
-| clockloss, 20 µA, restart (long low, high, low) | CL_TT_RE | CL_SC_RE | 0.219 V, 0.312 V, 0.308 V | 0.308 V (high), 0.307 V (low) | after the short pauses: PWB over the deep n-well at the first plate edge after ENR rises |
+| clockloss, 20 µA, CLK lost (long low, high, low) | 0.236 V, 0.238 V, 0.242 V | 0.212 V, 0.209 V, 0.214 V | 0.250 V, 0.220 V, 0.256 V | 0.247 V (low), 0.250 V (high) | PWB over FB, PWB over VOUT, PWB over FB |
+| clockloss, 20 µA, restart (long low, high, low) | 0.187 V, 0.189 V, 0.189 V | 0.191 V, 0.178 V, 0.181 V | 0.219 V, 0.312 V, 0.308 V | 0.308 V (high), 0.307 V (low) | after the short pauses: PWB over the deep n-well at the first plate edge after ENR rises |
 
 At the crossings of supply, process and passives the startup bench gave the figures below with attempt 5. They were not run again after attempt 7.
 
@@ -94,7 +94,7 @@ Attempt 7 and the level shifter's hold capacitor XHOLD (see the note on the shif
 | gate_stress | 5.132 V, and 5.113 V at −40 °C; RAIL_TT | fast_hot, 20 µA; tt | as efficiency; RAIL_TT_CMD |
 | pump_charge | 6.97, 6.74, 6.96 pC | tt, slow_cold, fast_hot | `signoff run signoff/pump.toml -j 1` |
 | plate_dead | PLATE_DEAD | tt, slow_cold, fast_hot | `signoff run signoff/platedrv.toml -j 1` |
-| clock_loss_junction, clock_loss_off_time, clock_loss_detect | 0.256 V, 2.53 µs, 270 to 280 ns | fast_hot, 20 µA | as in section 2 |
+| clock_loss_junction, clock_loss_off_time, clock_loss_detect | 0.242 V, 3.89 µs, 343 to 362 ns; 0.214 V, 6.19 µs, 457 to 468 ns; 0.256 V, 2.53 µs, 270 to 280 ns | tt, slow_cold, fast_hot, 20 µA | as in section 2 |
 
 ## 4 Planted fault
 
@@ -104,4 +104,4 @@ On a copy of the project with the patch applied by `patch -p1`, the startup benc
 
 ## 5 Open
 
-The restart after a short clock loss at 20 µA still gives 0.308 V and 0.312 V at fast_hot (CLK stopped low, high), 8 to 12 mV over the limit. The record of attempt 7 shows why the wider tie to VOUT does not reach it. The rail is disabled for 2.5 µs, so the discharge switch has lifted VOUT to +0.02 V before ENR rises. FA then rises to about 1.3 V through its n-well tie and the precharged n-well, while FB stays near VOUT. The first PB edge lifts FB only to 0.35 V, because the transfer switch XMNB, whose gate is FA, passes the charge into VOUT. XTPB1, also gated by FA, ties PWB to FB through that bump, so PWB reaches 0.31 V above the deep n-well (25.867 µs in the fast_hot run). The tie to VOUT is gated by FB and stays off below its threshold, and its wider gate couples a little more of the bump into PWB, which is why the restart moved up by 4 mV. A fix must act on XTPB1 and XTPA1 while the other node is high and VOUT is near ground, or keep the own node from rising above VOUT at the first edge. The startup bench has the same edge at 10 µA (0.258 V). The clockloss bench has no row on its restart figure, because a restart is an enable and the junction row covers it, but the row is judged at 10 µA only. The startup bench was run at fast_hot only after attempt 7, and at three of the four crossings (slow_cold_low_rc was not run) before it.
+The restart after a short clock loss at 20 µA still gives 0.308 V and 0.312 V at fast_hot (CLK stopped low, high), 8 to 12 mV over the limit, against at most 0.191 V at tt and slow_cold. The record of attempt 7 shows why the wider tie to VOUT does not reach it. The rail is disabled for 2.5 µs, so the discharge switch has lifted VOUT to +0.02 V before ENR rises. FA then rises to about 1.3 V through its n-well tie and the precharged n-well, while FB stays near VOUT. The first PB edge lifts FB only to 0.35 V, because the transfer switch XMNB, whose gate is FA, passes the charge into VOUT. XTPB1, also gated by FA, ties PWB to FB through that bump, so PWB reaches 0.31 V above the deep n-well (25.867 µs in the fast_hot run). The tie to VOUT is gated by FB and stays off below its threshold, and its wider gate couples a little more of the bump into PWB, which is why the restart moved up by 4 mV. A fix must act on XTPB1 and XTPA1 while the other node is high and VOUT is near ground, or keep the own node from rising above VOUT at the first edge. The startup bench has the same edge at 10 µA (0.258 V). The clockloss bench has no row on its restart figure, because a restart is an enable and the junction row covers it, but the row is judged at 10 µA only. The startup bench was run at fast_hot only after attempt 7, and at three of the four crossings (slow_cold_low_rc was not run) before it.
