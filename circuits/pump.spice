@@ -60,11 +60,8 @@ XTPA1   PWA   FB    FA    PWA   sky130_fd_pr__nfet_g5v0d10v5  w=4   l=0.5  ad=1.
 XTPB1   PWB   FA    FB    PWB   sky130_fd_pr__nfet_g5v0d10v5  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * to VOUT while the flying node is high
-* 12 um, because the first edges after an enable from VOUT near ground
-* lift the p-well through its node's n+ junctions until this tie pulls it
-* back to VOUT.
-XTPA2   PWA   FA    VOUT  PWA   sky130_fd_pr__nfet_g5v0d10v5  w=12  l=0.5  ad=3.48  as=3.48  pd=24.58  ps=24.58
-XTPB2   PWB   FB    VOUT  PWB   sky130_fd_pr__nfet_g5v0d10v5  w=12  l=0.5  ad=3.48  as=3.48  pd=24.58  ps=24.58
+XTPA2   PWA   FA    VOUT  PWA   sky130_fd_pr__nfet_g5v0d10v5  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
+XTPB2   PWB   FB    VOUT  PWB   sky130_fd_pr__nfet_g5v0d10v5  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * to the flying node while disabled and below VOUT
 * Off while enabled, since its gate is at VOUT. After a disable the high

@@ -16,8 +16,8 @@
 .subckt pumpwell PWA PWB NWA NWB VOUT VSS
 
 * p-well to deep n-well (VSS), pw2dn parameters
-DPA     PWA   VSS   pwell_dnwell  area=133.84  pj=59.0
-DPB     PWB   VSS   pwell_dnwell  area=133.84  pj=59.0
+DPA     PWA   VSS   pwell_dnwell  area=120.51  pj=54.24
+DPB     PWB   VSS   pwell_dnwell  area=120.51  pj=54.24
 DPO     VOUT  VSS   pwell_dnwell  area=135.07  pj=59.44
 
 * n-well to substrate (VSS)

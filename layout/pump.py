@@ -323,18 +323,15 @@ SHIFT_TRACKS = {"HIB": (-13.9, -13.5), "HI": (-13.2, -12.8), "ENB": (-12.5, -12.
                 "EN": (-11.8, -11.4), "DIS": (-11.1, -10.7), "VDD": (-10.4, -10.0),
                 "VOUT": (-9.7, -9.3), "VSS": (-9.0, -8.6)}
 
-# Rows, left to right: a tap, a space, or (name, w, fingers, l, gate net, net
-# of the side facing the channel, or None where the row joins it itself). OWN,
-# OTHER and WELL stand for the branch's nets.
+# Rows, left to right: a tap, or (name, w, fingers, l, gate net, net of the
+# side facing the channel, or None where the row joins it itself). OWN, OTHER
+# and WELL stand for the branch's nets.
 XFER_ROW = [("tap", W_XFER),
             ("release", 0.42, 1, 1.0, "DIS", "OWN"),
             ("tie3", W_XFER, 2, L_GATE, "DIS", "OWN"),
             ("tie1", W_XFER, 1, L_GATE, "OTHER", "OWN"),
             ("xfer", W_XFER, 10, L_GATE, "OTHER", "OWN"),
-            ("tie2", W_XFER, 3, L_GATE, "OWN", "WELL"),
-            # Spare p-well, so that tie1's gate stub clears ntie3's in branch B,
-            # where both cross the FA and FB tracks.
-            ("space", 0.8),
+            ("tie2", W_XFER, 1, L_GATE, "OWN", "WELL"),
             ("tap", W_XFER)]
 CLAMP_ROW = [("tap", W_CLAMP),
              ("ntie3", 2.0, 1, L_GATE, "OWN", None),
@@ -362,11 +359,8 @@ SUBSTRATE_ROW = [("tap", 1.0),
 def row_width(items):
     width = 0.0
     for item in items:
-        if item[0] == "space":
-            width += item[1]
-            continue
         width += TAP_W if item[0] == "tap" else item[2] * item[3] + (item[2] + 1) * SD
-    return width + GAP * (sum(1 for item in items if item[0] != "space") - 1)
+    return width + GAP * (len(items) - 1)
 
 
 def row(canvas, channel, kind, x, y_top, items, flip, nets=None):
@@ -374,9 +368,6 @@ def row(canvas, channel, kind, x, y_top, items, flip, nets=None):
     nets = nets or {}
     taps, devices = [], {}
     for item in items:
-        if item[0] == "space":
-            x += item[1]
-            continue
         if item[0] == "tap":
             height = item[1]
             y0 = y_top - height if flip else y_top
@@ -416,8 +407,7 @@ def branch(canvas, main, shift, own, other, pwell, nwell):
     xfer = pdev["xfer"]
     canvas.box(M1, xfer["x0"], far0 - FAR_W, 0.0, far1)
     canvas.box(M2, xfer["x0"], far0 - FAR_W, 0.0, far1)
-    # cuts stop short of x = 0 to clear the mirrored branch's array
-    via1(canvas, xfer["x0"], far0 - FAR_W, -0.1, far1)
+    via1(canvas, xfer["x0"], far0 - FAR_W, 0.0, far1)
 
     # clamp row in its n-well
     top0, top1 = Y_CLAMP + W_CLAMP + FAR, Y_CLAMP + W_CLAMP + FAR + FAR_W
