@@ -22,15 +22,15 @@ The attempts are listed in the table below. Each figure is the startup bench's j
 | 4 | slower plate edges: a narrower share switch with a longer share, or a slow rise of the share switch's gate | 0.309 to 0.387 V at fast_hot with VOUT at 0 V, and 8 to 18 points less delivered over drawn charge | copy of the platedrv bench, pump extracted, plate drivers and clkgen schematic (see the note on slower plate edges) |
 | 5 | n-well tie to the other flying node, gated by its own node (2 µm) | 0.206 V at tt, 0.186 V at slow_cold, 0.261 V at fast_hot | `signoff sim signoff/negrail.toml startup`, pump and plate drivers extracted |
 | 6 | p-well tie to VOUT widened from 4 to 12 µm, for the first edge after an enable | 0.265 V to 0.242 V (PWA over the deep n-well) at fast_hot; not kept, because the drawn row shifted so that the gate stubs of XTNB3 and XTPB1 crossed and shorted FA to FB, and no time was left to redraw and rerun | pump bench, schematic pump, plain ngspice on a copy of the run folder |
-| 7 | attempt 6 drawn: XTPA2 and XTPB2 as three fingers of 4 µm, with 0.8 µm of spare p-well before the right tap, so that the gate stubs of XTPA1 and XTPB1 clear those of XTNA3 and XTNB3 | pump bench 0.274 V to 0.256 V and startup bench 0.261 V to 0.258 V at fast_hot; the clockloss restart 0.307 V and 0.308 V to 0.308 V and 0.312 V (CLK stopped low, high), so it does not fix the restart | `signoff sim signoff/negrail.toml clockloss --corner fast_hot --samples 0 --at iload=20e-6`, `signoff run signoff/pump.toml -j 1`, startup bench, pump and plate drivers extracted |
+| 7 | attempt 6 drawn: XTPA2 and XTPB2 as three fingers of 4 µm, with 0.8 µm of spare p-well before the right tap, so that the gate stubs of XTPA1 and XTPB1 clear those of XTNA3 and XTNB3 | pump bench 0.274 V to 0.256 V and startup bench 0.261 V to 0.258 V at fast_hot; the clockloss restart 0.307 V and 0.308 V to 0.308 V and 0.312 V (CLK stopped low, high), so it does not fix the restart; not kept, because it also lifted plate_dead at slow_cold from 0.300 ns to 0.315 ns | `signoff sim signoff/negrail.toml clockloss --corner fast_hot --samples 0 --at iload=20e-6`, `signoff run signoff/pump.toml -j 1`, startup bench, pump and plate drivers extracted |
 
-With attempt 7 each transfer p-well is 133.84 µm² with a perimeter of 59.0 µm, as printed by layout/pump.py, and pumpwell carries those figures. When attempt 7 was drawn, the first layout failed DRC, because the wider row moved the via cuts of the VOUT bus so that those of the two branches met at x = 0 less than 0.17 µm apart (via.2). The cuts now stop 0.1 µm short of the axis. The gate stub crossing of attempt 6 was found by listing every pair of narrow channel stubs of different nets that overlap, over a range of spare widths, and 0.5 to 1.45 µm left every pair clear.
+With attempt 7 each transfer p-well was 133.84 µm² with a perimeter of 59.0 µm, as printed by layout/pump.py. The pump is drawn again as in attempt 5, with 4 µm ties and 120.51 µm² p-wells. When attempt 7 was drawn, the first layout failed DRC, because the wider row moved the via cuts of the VOUT bus so that those of the two branches met at x = 0 less than 0.17 µm apart (via.2). Stopping the cuts 0.1 µm short of the axis cleared it. The gate stub crossing of attempt 6 was found by listing every pair of narrow channel stubs of different nets that overlap, over a range of spare widths, and 0.5 to 1.45 µm left every pair clear.
 
 Before attempt 5 was drawn, it was tried on the schematic pump in the copy of the platedrv bench of attempt 4 (VOUT held at 0 V for 1 µs, then at −1.2 V, plate drivers extracted). With VOUT at 0 V the worst junction fell from 0.412 V to 0.199 V at fast_hot, and it was 0.179 V at tt and 0.195 V at slow_cold. The charge per cycle at −1.2 V stayed at 6.85 pC against 6.86 pC at fast_hot.
 
 ## 2 Results
 
-The worst junction of each bench and corner with attempts 5 and 7 is given in the table below. Every figure is from the pump as drawn in layout/pump.py, extracted, and for the rail benches the plate drivers are extracted as well. The startup bench at tt and slow_cold was not run again after attempt 7, so those two figures are from attempt 5. The clockloss bench runs three losses in one record: CLK stopped low for 8 µs, then high and low for 1.2 µs each.
+The worst junction of each bench and corner with attempts 5 and 7 is given in the table below, attempt 7 being the run that was not kept. Every figure is from the pump as drawn in layout/pump.py, extracted, and for the rail benches the plate drivers are extracted as well. The startup bench at tt and slow_cold was not run again after attempt 7, so those two figures are from attempt 5. The clockloss bench runs three losses in one record: CLK stopped low for 8 µs, then high and low for 1.2 µs each.
 
 | Bench | tt | slow_cold | fast_hot | fast_hot before attempt 7 | Junction and instant at fast_hot |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ The third n-well tie loads each flying node with one more gate. The rows that it
 | plate_disable_alone, plate_disable_hold | 0.004 V, 935 ns | fast_hot | `signoff sim signoff/negrail.toml clkgen_off` |
 | clock_loss_junction, clock_loss_off_time, clock_loss_detect | 0.247 and 0.250 V, 2.58 and 2.57 µs, 271 and 281 ns (CLK stopped low, high) | fast_hot, 20 µA | as in section 2 |
 
-Attempt 7 and the level shifter's hold capacitor XHOLD (see the note on the shifter's enable stress) were run together, and the rows in the table below were run again with them, with the same views. Ripple, idle_current, plate_transfer and the clkgen_off rows were not run again.
+Attempt 7 and the level shifter's hold capacitor XHOLD (see the note on the shifter's enable stress) were run together, and the rows in the table below were run again with them, with the same views. Only XHOLD is kept, and the pump as now drawn was run again only at tt on the rail bench (gate_stress) and for DRC and LVS. Ripple, idle_current, plate_transfer and the clkgen_off rows were not run again.
 
 | Row | Figure | Corner and load | Command |
 |---|---|---|---|
@@ -93,7 +93,7 @@ Attempt 7 and the level shifter's hold capacitor XHOLD (see the note on the shif
 | efficiency | 68.2 % | fast_hot, 20 µA | `signoff sim signoff/negrail.toml rail --corner fast_hot --samples 0 --at iload=20e-6 --out build/rail_fh20` |
 | gate_stress | 5.132 V, and 5.113 V at −40 °C; RAIL_TT | fast_hot, 20 µA; tt | as efficiency; RAIL_TT_CMD |
 | pump_charge | 6.97, 6.74, 6.96 pC | tt, slow_cold, fast_hot | `signoff run signoff/pump.toml -j 1` |
-| plate_dead | PLATE_DEAD | tt, slow_cold, fast_hot | `signoff run signoff/platedrv.toml -j 1` |
+| plate_dead | 0.158 to 0.203, 0.263 to 0.315, 0.098 to 0.120 ns | tt, slow_cold, fast_hot | `signoff run signoff/platedrv.toml -j 1` |
 | clock_loss_junction, clock_loss_off_time, clock_loss_detect | 0.242 V, 3.89 µs, 343 to 362 ns; 0.214 V, 6.19 µs, 457 to 468 ns; 0.256 V, 2.53 µs, 270 to 280 ns | tt, slow_cold, fast_hot, 20 µA | as in section 2 |
 
 ## 4 Planted fault
