@@ -10,7 +10,7 @@ A capacitor to VOUT was preferred to one to VSS because it holds the very voltag
 
 ## 2 Results
 
-The stress with and without XHOLD is given in the table below. Both runs are `signoff sim signoff/negrail.toml rail --corner fast_hot --samples 0 --at iload=20e-6`, whose fast_hot row also runs at −40 °C, with the pump and plate drivers extracted. The run with XHOLD also holds the 12 µm p-well ties to VOUT (attempt 7 of the junction attempts).
+The stress with and without XHOLD is given in the table below. Both runs are `signoff sim signoff/negrail.toml rail --corner fast_hot --samples 0 --at iload=20e-6`, whose fast_hot row also runs at −40 °C, with the pump and plate drivers extracted. The run with XHOLD also holds the 12 µm p-well ties to VOUT of attempt 7 in the junction attempts, which were not kept. Those ties load only the flying nodes and the p-wells, not the shifter. The pump as now drawn, with XHOLD and 4 µm ties, was run on the rail bench at tt (`signoff sim signoff/negrail.toml rail --corner tt --samples 0 --at iload=20e-6 --out build/rail_tt20`), which gave a gate_stress of 4.800 V, and 4.789 V at −40 °C.
 
 | Figure | Without XHOLD | With XHOLD |
 |---|---|---|

@@ -91,7 +91,7 @@ Attempt 7 and the level shifter's hold capacitor XHOLD (see the note on the shif
 |---|---|---|---|
 | startup | 4.26 µs | fast_hot, 10 µA | `signoff sim signoff/negrail.toml startup --corner fast_hot --samples 0 --out build/startup_fast_hot` |
 | efficiency | 68.2 % | fast_hot, 20 µA | `signoff sim signoff/negrail.toml rail --corner fast_hot --samples 0 --at iload=20e-6 --out build/rail_fh20` |
-| gate_stress | 5.132 V, and 5.113 V at −40 °C; RAIL_TT | fast_hot, 20 µA; tt | as efficiency; RAIL_TT_CMD |
+| gate_stress | 5.132 V, and 5.113 V at −40 °C; 4.800 V with the pump as now drawn | fast_hot, 20 µA; tt | as efficiency; the same with `--corner tt --out build/rail_tt20` |
 | pump_charge | 6.97, 6.74, 6.96 pC | tt, slow_cold, fast_hot | `signoff run signoff/pump.toml -j 1` |
 | plate_dead | 0.158 to 0.203, 0.263 to 0.315, 0.098 to 0.120 ns | tt, slow_cold, fast_hot | `signoff run signoff/platedrv.toml -j 1` |
 | clock_loss_junction, clock_loss_off_time, clock_loss_detect | 0.242 V, 3.89 µs, 343 to 362 ns; 0.214 V, 6.19 µs, 457 to 468 ns; 0.256 V, 2.53 µs, 270 to 280 ns | tt, slow_cold, fast_hot, 20 µA | as in section 2 |
