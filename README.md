@@ -82,11 +82,11 @@ The drawn cells pass DRC (KLayout and Magic) and LVS in their own configurations
 
 ## 3 Use
 
-The rail is run at tt with 10 µA of load, printing its figures and the rows that they meet or miss, by
+The rail is run at tt, printing its figures and the rows that they meet or miss, by
 
     make rail
 
-The load given by LOAD (`make rail LOAD=20e-6`) replaces the load of every row that the rail bench feeds, so each row is judged at that load, and the exit status is non-zero while any of them is missed. At 10 µA that includes idle_current, which the specification binds at 0 µA (14.9 µA at 10 µA against 12 µA), so `make rail` exits with status 2 at its default load.
+Each row that the rail bench feeds is judged at its own loads and conditions (0, 10 and 20 µA, and −40 °C for ripple_cold), so the command makes four rail runs, and its exit status is non-zero while any of those rows is missed. Today it exits with status 2, because single_cycle_bursts at 20 µA is open (see signoff/pending). The load given by LOAD (`make rail LOAD=20e-6`) replaces the load of every row, and each row is then judged at that load.
 
 The tests of the measurement scripts and of the layout's well areas, which CI runs, are run by
 
