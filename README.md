@@ -31,54 +31,54 @@ The table below gives every binding row and project row of signoff/negrail.toml 
 
 | Row | Limit | Worst | At | Bench | Status |
 |---|---|---|---|---|---|
-| Mean output at 10 µA, tt | −1.24 to −1.16 V | −1.2000 V | tt | rail | met |
+| Mean output at 10 µA, tt | −1.24 to −1.16 V | −1.2001 V | tt | rail | met |
 | Mean output at 10 µA, every corner | −1.24 to −1.16 V | −1.1990 V | slow_cold | rail | met |
-| Mean output, 0 to 20 µA | −1.24 to −1.16 V | −1.2086 V (−1.1965 V at the other end) | fast_hot, 0 µA | rail | met |
-| Mean output under mismatch, 10 seeds | −1.24 to −1.16 V | −1.1571 V (to −1.2390 V) | tt, 10 µA, seed 8 | rail | open |
-| Ripple at 10 µA | ≤ 50 mV | 28.2 mV | fast_hot | rail | met |
-| Start-up from enable | ≤ 10 µs | 6.46 µs | slow_cold | startup | met |
-| Step excursion | ≤ 150 mV | 44.6 mV | fast_hot, 20 µA | step | met |
-| Step recovery | ≤ 2 µs | 0.68 µs | slow_cold, 20 µA | step | met |
-| Junction forward bias | ≤ 0.3 V | 0.462 V | fast_hot | startup | open |
-| Current efficiency at 20 µA | ≥ 60 % | 69.6 % | fast_hot | rail | met |
-| Idle supply current | ≤ 12 µA | 2.86 µA | tt, 0 µA | rail | met |
-| Model against transistors, mean output | ≤ 15 mV | 3.10 mV | slow_cold, 20 µA | model | met |
+| Mean output, 0 to 20 µA | −1.24 to −1.16 V | −1.2085 V (−1.1967 V at the other end) | fast_hot, 0 µA | rail | met |
+| Mean output under mismatch, 10 seeds | −1.24 to −1.16 V | −1.2506 V (to −1.1791 V) | tt, 10 µA, seed 8 | rail | open |
+| Ripple at 10 µA | ≤ 50 mV | 27.7 mV | fast_hot | rail | met |
+| Start-up from enable | ≤ 10 µs | 6.51 µs | slow_cold | startup | met |
+| Step excursion | ≤ 150 mV | 47.0 mV | fast_hot, 20 µA | step | met |
+| Step recovery | ≤ 2 µs | 0.72 µs | slow_cold, 20 µA | step | met |
+| Junction forward bias | ≤ 0.3 V | 0.260 V | fast_hot | startup | met |
+| Current efficiency at 20 µA | ≥ 60 % | 68.2 % | fast_hot | rail | met |
+| Idle supply current | ≤ 12 µA | 2.87 µA | tt, 0 µA | rail | met |
+| Model against transistors, mean output | ≤ 15 mV | 3.74 mV | fast_hot, 20 µA | model | met |
 | Logic bench failures, reset unknowns | 0 | 0 and 0 | RTL | logic | met |
 | Flow routing violations | 0 | 0 | sky130hd | flow | met |
 | Setup slack, slow and fast, 5 % derate | ≥ 0 ns | 48.32 and 49.41 ns | sky130hd | flow | met |
 | Hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.546 and 0.127 ns | sky130hd | flow | met |
-| Gate stress | ≤ 5.5 V | 2.26 V | fast_hot | rail | met |
-| Bursts longer than one pumped cycle | 0 | 23 (0 at 0 and 10 µA) | slow_cold, 20 µA | rail | open |
+| Gate stress, every gate of the pump | ≤ 5.5 V | 5.13 V | fast_hot | rail | met |
+| Bursts longer than one pumped cycle | 0 | 13 (0 at 0 and 10 µA) | tt, 20 µA | rail | open |
 | Plate dead time | 0 to 0.3 ns | 0.083 to 0.300 ns | fast_hot, slow_cold | platedrv | met |
-| Plate charge transfer | ≥ 90 % | 82.4 % | fast_hot | clockpump | open |
+| Plate charge transfer | ≥ 90 % | 81.9 % | fast_hot | clockpump | open |
 | Comparator delay, 3 mV overdrive | ≤ 65 ns | 191 ns | slow_cold | comparator | open |
 | Comparator delay at 3.0 V | ≤ 65 ns | 119 ns | fast_hot, 3.0 V | comparator | open |
 | Comparator hysteresis | ≤ 1.5 mV | 0.95 mV | slow_cold | comparator | met |
 | Comparator offset, σ over 10 seeds | ≤ 3 mV | 6.18 mV | tt | comparator | open |
 | Comparator supply in the loop | ≤ 2 µA | 3.01 µA | fast_hot | comparator_loop | open |
-| Pump charge per cycle at −1.2 V | ≥ 4.3 pC | 6.79 pC | slow_cold | pump | met |
-| Pump well bias through enable and disable | ≤ 0.3 V | 0.423 V | fast_hot | pump | open |
-| Low plate at the lone disable fall | ≤ 100 mV | 3.6 mV | fast_hot | clkgen_off | met |
+| Pump charge per cycle at −1.2 V | ≥ 4.3 pC | 6.77 pC | slow_cold | pump | met |
+| Pump well bias through enable and disable | ≤ 0.3 V | 0.274 V | fast_hot | pump | met |
+| Low plate at the lone disable fall | ≤ 100 mV | 3.4 mV | fast_hot | clkgen_off | met |
 | Hold of the high plate after EN falls | 700 to 1500 ns | 935 to 1398 ns | fast_hot, slow_cold | clkgen_off | met |
 | Clock gate runts and pattern errors | 0 | 0 and 0 | every corner | clkgate | met |
-| Clock gate supply current | ≤ 1 µA | 1.315 µA | fast_hot | clkgate | open |
+| Clock gate supply current | ≤ 1 µA | 1.320 µA | fast_hot | clkgate | open |
 | Output with EN low and 20 µA in | ≤ 50 mV | 11.6 mV | fast_hot | divider | met |
-| Well bias with CLK lost, stopped high and low | ≤ 0.3 V | 0.247 V | fast_hot, CLK high | clockloss | met |
+| Well bias with CLK lost, stopped high and low | ≤ 0.3 V | 0.248 V | fast_hot | clockloss | met |
 | Rail enable low after a 1.2 µs clock pause | ≥ 2 µs | 2.53 µs | fast_hot | clockloss | met |
-| Clock loss detection | 150 to 600 ns | 269 to 466 ns | fast_hot, slow_cold | clockloss | met |
+| Clock loss detection | 150 to 600 ns | 269 to 464 ns | fast_hot, slow_cold | clockloss | met |
 
-The mean output under mismatch was met at −1.1647 V before the missing-clock detector was added. With the detector's devices in the clock gate every seed gave a new figure, and seed 8 now lies 2.9 mV outside the limit. The spread is set by the comparator's offset, whose own row is open. The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.3 to 28.4 mV, and the mean output under mismatch within 20 mV spans −1.2390 to −1.1571 V. Both are missed. The planted faults are caught: the divider with one segment too many fails function_tt and moves the model's mean output by −149.5 mV (test of the model), and the clock gate's request latch open on the wrong phase gives 5 failures on the logic bench.
+The mean output under mismatch is open at seed 8, 10.6 mV beyond the limit. Every added device redraws every seed, and the spread (σ 22.9 mV over the 10 seeds) is set by the comparator's offset, whose own row is open (note on the comparator offset by device). The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.3 to 27.9 mV, and the mean output under mismatch within 20 mV spans −1.2506 to −1.1791 V. Both are missed, and the attempts on the ripple are given in the note on ripple at −40 °C against start-up. The restart after a 1.2 µs clock pause, which no row reads, reaches 0.310 V of junction bias at fast_hot (clockloss-restart-junction in signoff/pending).
 
-The supply current splits by block as given in the table below, from the supply bench (`make supply-split`), which wires the blocks as the top level does with each block on its own 0 V source, averaged from 6 µs to the end of the record.
+The supply current split by block from the previous tree is given in the table below, from the supply bench (`make supply-split`) at the former 10 ns step limit, which wires the blocks as the top level does with each block on its own 0 V source, averaged from 6 µs to the end of the record.
 
 | Case | Comparator | Clock gate | clkgen | Plate drivers | Pump, divider | Total |
 |---|---|---|---|---|---|---|
 | fast_hot, 20 µA | 2.45 µA | 1.21 µA | 1.90 µA | 23.26 µA | under 0.001 µA | 28.83 µA |
 | tt, 0 µA | 1.36 µA | 0.33 µA | 0.08 µA | 1.09 µA | under 0.001 µA | 2.86 µA |
 
-The idle current at tt rose from 2.74 to 2.86 µA with the missing-clock detector, and the clock gate's share at no load from 0.21 µA (the split of the previous tree) to 0.33 µA. The efficiency at fast_hot and 20 µA moved from 69.7 to 69.6 %.
+The split was not run again on this tree. The efficiency at fast_hot and 20 µA moved from 69.6 to 68.2 % since, of which about 0.7 point comes from the 2 ns step limit, which reads the supply current higher than the 10 ns limit did (Time-step convergence of the rail, section 2), and 0.4 point came with the level shifter's hold capacitor in the run that added it (note on the shifter's enable stress). The idle current at tt moved from 2.86 to 2.87 µA.
 
-The drawn cells pass DRC (KLayout and Magic) and LVS in their own configurations: the pump (4062 µm²) in signoff/pump.toml, which signs off with its charge row and its ring-gap fault, and the plate drivers (824 µm²) in signoff/platedrv.toml, whose dead-time row is open at slow_cold because its bench drives the pump's schematic. doc/pump.png and doc/platedrv.png show the cells, made by layout/render.py from the GDS.
+The drawn cells pass DRC (KLayout and Magic) and LVS in their own configurations: the pump (4409 µm²) in signoff/pump.toml, which signs off with its charge row and its ring-gap fault, and the plate drivers (824 µm²) in signoff/platedrv.toml, whose bench drives the extracted pump and whose dead-time rows are met. doc/pump.png and doc/platedrv.png show the cells, made by layout/render.py from the GDS.
 
 ## 3 Use
 
@@ -106,7 +106,7 @@ The project needs these tools:
 
 ## 4 Continuous integration
 
-.ci/run installs make, patch, git, python3-venv and iverilog from Debian's packages and the Python packages into build/venv, builds the GDS of the drawn cells from layout/, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. The last CI run, from a clean clone with an empty HOME on 8 cores, took 1277 s. Of that, the rail's configuration took 1089 s for its rows and 92 s for its two planted faults, and the plate drivers' configuration about 56 s. The longest bench run is the clockloss bench at slow_cold, 253 s on one thread (the model command takes up to 216 s). It gave the same figures as the run in section 2, and its verdicts were SIGNOFF OPEN for the rail and the plate drivers, with every failed item on the open list, and SIGNOFF PASS for the pump.
+.ci/run installs make, patch, git, python3-venv and iverilog from Debian's packages and the Python packages into build/venv, builds the GDS of the drawn cells from layout/, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. CI must end within 12 minutes on 8 cores, and this tree misses that by far (ci-time in signoff/pending). The last full `signoff run signoff/negrail.toml -j 8` on the 8 cores of the development machine took 3070 s for the 77 bench runs of its rows, with `make crossings` running beside it for its first 15 minutes, and its three planted faults came on top of that. The longest bench run was the clockloss record at fast_hot, 890 s among eight runs at once. The cuts made and the ones left are given in CI run time of the rail, and the convergence check that set the 2 ns step limit in Time-step convergence of the rail.
 
 ## 5 Documents
 

@@ -88,3 +88,7 @@ The cuts in the table below would also keep every row read, and none of them has
 | The ripple_cold run at slow_cold, a second run of the slow_cold rail at 10 µA | about 230 s | `signoff` alone can merge it |
 
 The 2-core budget still needs fewer long runs than the locked rows now make. The rail's 10 mismatch seeds and the model's six rail runs, which repeat the rail rows' own runs at the same corner and load, are the largest of them.
+
+## 5 Measured run of every row
+
+The full `signoff run signoff/negrail.toml -j 8` of the merged tree, on the 8 cores of this machine, took 3070 s for the 77 bench runs of its rows, with `make crossings` running beside it for its first 15 minutes. Eight runs at once take about twice as long each as one run alone (the rail at tt and 10 µA took 288 s against about 150 s), so the spread of section 3 over the cores is optimistic by about that factor. The clockloss records were queued after every other bench and ran alone at the end, 836 to 890 s each, so the rail configuration now lists its clock-loss rows first. The budget of 720 s is missed by more than four times, and the cuts of section 4.4 together would not close it. Meeting it needs fewer long transients than the locked rows now make, for example the model's rail runs taken from the rail rows' own runs and one record for the mismatch seeds, which `signoff` cannot share today.

@@ -55,16 +55,16 @@ The table below gives every binding row of the specification and every project r
 |---|---|---|---|---|---|---|---|
 | function_tt | ≥ -1.24, ≤ -1.16 | -1.2 | -1.2 | -1.2 | V | schematic, platedrv and pump extracted | met |
 | function | ≥ -1.24, ≤ -1.16 | -1.2 | -1.2 | -1.199 | V | schematic, platedrv and pump extracted | met |
-| vout_mean | ≥ -1.24, ≤ -1.16 | -1.209 | -1.208 to -1.198 | -1.196 | V | schematic, platedrv and pump extracted | met |
-| vout_mean_mismatch | ≥ -1.24, ≤ -1.16 | -1.239 | -1.239 to -1.157 | -1.157 | V | schematic, platedrv and pump extracted | missed |
-| ripple | ≤ 50 | 21.29 | 24.7 | 28.16 | mV | schematic, platedrv and pump extracted | met |
-| startup | ≤ 10 | 4.21 | 5.012 | 6.459 | us | schematic, platedrv and pump extracted | met |
-| step_excursion | ≤ 150 | 33.21 | 36.17 to 41.18 | 44.58 | mV | schematic, platedrv and pump extracted | met |
-| step_recovery | ≤ 2 | 0 | 0 to 0.5474 | 0.683 | us | schematic, platedrv and pump extracted | met |
-| junction | ≤ 0.3 | 0.2798 | 0.3851 | 0.4623 | V | schematic, platedrv and pump extracted | missed |
-| efficiency | ≥ 60 | 69.55 | 74.64 | 77.45 | % | schematic, platedrv and pump extracted | met |
-| idle_current | ≤ 12 | 2.862 | 2.862 | 2.862 | uA | schematic, platedrv and pump extracted | met |
-| model_agreement | ≤ 15 | 0.1141 | 0.1141 to 2.965 | 3.095 | mV | model against the rail, platedrv and pump extracted | met |
+| vout_mean | ≥ -1.24, ≤ -1.16 | -1.209 | -1.208 to -1.198 | -1.197 | V | schematic, platedrv and pump extracted | met |
+| vout_mean_mismatch | ≥ -1.24, ≤ -1.16 | -1.251 | -1.251 to -1.179 | -1.179 | V | schematic, platedrv and pump extracted | missed |
+| ripple | ≤ 50 | 21.3 | 24.34 | 27.65 | mV | schematic, platedrv and pump extracted | met |
+| startup | ≤ 10 | 4.256 | 5.058 | 6.513 | us | schematic, platedrv and pump extracted | met |
+| step_excursion | ≤ 150 | 29.08 | 29.08 to 38.72 | 46.98 | mV | schematic, platedrv and pump extracted | met |
+| step_recovery | ≤ 2 | 0 | 0 to 0.6439 | 0.7172 | us | schematic, platedrv and pump extracted | met |
+| junction | ≤ 0.3 | 0.1905 | 0.2124 | 0.2598 | V | schematic, platedrv and pump extracted | met |
+| efficiency | ≥ 60 | 68.16 | 73.21 | 77.22 | % | schematic, platedrv and pump extracted | met |
+| idle_current | ≤ 12 | 2.873 | 2.873 | 2.873 | uA | schematic, platedrv and pump extracted | met |
+| model_agreement | ≤ 15 | 0.09067 | 0.09067 to 2.751 | 3.739 | mV | model against the rail, platedrv and pump extracted | met |
 | logic_bench | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus | met |
 | logic_reset | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus | met |
 | flow_violations | ≤ 0 | 0 | 0 | 0 |  | routed netlist | met |
@@ -72,29 +72,29 @@ The table below gives every binding row of the specification and every project r
 | hold_slack_slow | ≥ 0 | 0.5459 | 0.5459 | 0.5459 | ns | routed netlist | met |
 | setup_slack_fast | ≥ 0 | 49.41 | 49.41 | 49.41 | ns | routed netlist | met |
 | hold_slack_fast | ≥ 0 | 0.1271 | 0.1271 | 0.1271 | ns | routed netlist | met |
-| ripple_cold | ≤ 20 | 21.29 | 24.85 | 28.4 | mV | schematic, platedrv and pump extracted | missed (stretch) |
-| vout_mean_mismatch_tight | ≥ -1.22, ≤ -1.18 | -1.239 | -1.239 to -1.157 | -1.157 | V | schematic, platedrv and pump extracted | missed (stretch) |
-| gate_stress | ≤ 5.5 | 1.925 | 1.962 | 2.258 | V | schematic, platedrv and pump extracted | met |
-| single_cycle_bursts | ≤ 0 | 0 | 0 to 21 | 23 |  | schematic, platedrv and pump extracted | missed |
-| plate_dead_min | ≥ 0 | 0.0825 | 0.135 | 0.24 | ns | schematic, platedrv and pump extracted | met |
-| plate_dead_max | ≤ 0.3 | 0.0975 | 0.18 | 0.3 | ns | schematic, platedrv and pump extracted | met |
-| plate_transfer | ≥ 90 | 82.35 | 84.28 | 85.13 | % | schematic, platedrv and pump extracted | missed |
-| comparator_delay | ≤ 65 | 114 | 141.5 | 191.3 | ns | schematic | missed |
-| comparator_delay_low_supply | ≤ 65 | 119.2 |  | 119.2 | ns | schematic | missed |
+| ripple_cold | ≤ 20 | 21.3 | 24.61 | 27.85 | mV | schematic, platedrv and pump extracted | missed (stretch) |
+| vout_mean_mismatch_tight | ≥ -1.22, ≤ -1.18 | -1.251 | -1.251 to -1.179 | -1.179 | V | schematic, platedrv and pump extracted | missed (stretch) |
+| clock_loss_junction | ≤ 0.3 | 0.21 | 0.2416 | 0.2476 | V | schematic, platedrv and pump extracted | met |
+| clock_loss_off_time | ≥ 2 | 2.534 | 3.891 | 6.189 | us | schematic, platedrv and pump extracted | met |
+| clock_loss_detect | ≥ 150, ≤ 600 | 268.6 | 343.6 to 362.3 | 464 | ns | schematic, platedrv and pump extracted | met |
+| gate_stress | ≤ 5.5 | 4.463 | 4.8 | 5.132 | V | schematic, platedrv and pump extracted | met |
+| single_cycle_bursts | ≤ 0 | 0 | 0 to 13 | 13 |  | schematic, platedrv and pump extracted | missed |
+| plate_dead_min | ≥ 0 | 0.0825 | 0.135 | 0.2625 | ns | schematic, platedrv and pump extracted | met |
+| plate_dead_max | ≤ 0.3 | 0.12 | 0.18 | 0.3 | ns | schematic, platedrv and pump extracted | met |
+| plate_transfer | ≥ 90 | 81.89 | 83.89 | 84.82 | % | schematic, platedrv and pump extracted | missed |
+| comparator_delay | ≤ 65 | 113.7 | 141.2 | 191.2 | ns | schematic | missed |
+| comparator_delay_low_supply | ≤ 65 | 119.1 |  | 119.1 | ns | schematic | missed |
 | comparator_hysteresis | ≤ 1.5 | 0.6184 | 0.6825 | 0.9473 | mV | schematic | met |
 | comparator_offset | ≤ 3 | 6.179 | 6.179 | 6.179 | mV | schematic | missed |
 | comparator_loop_current | ≤ 2 | 1.153 | 1.798 | 3.01 | uA | schematic | missed |
-| pump_charge | ≥ 4.3 | 6.787 | 7.022 | 7.022 | pC | schematic, pump extracted | met |
-| pump_enable_junction | ≤ 0.3 | 0.2854 | 0.3632 | 0.4228 | V | schematic, pump extracted | missed |
-| plate_disable_alone | ≤ 0.1 | 0.002402 | 0.002978 | 0.003562 | V | schematic, platedrv extracted | met |
-| plate_disable_hold | ≥ 700, ≤ 1500 | 934.6 | 1160 | 1398 | ns | schematic, platedrv extracted | met |
+| pump_charge | ≥ 4.3 | 6.772 | 7.001 | 7.001 | pC | schematic, pump extracted | met |
+| pump_enable_junction | ≤ 0.3 | 0.2153 | 0.2339 | 0.2737 | V | schematic, pump extracted | met |
+| plate_disable_alone | ≤ 0.1 | 0.002343 | 0.002719 | 0.003421 | V | schematic, platedrv extracted | met |
+| plate_disable_hold | ≥ 700, ≤ 1500 | 934.6 | 1161 | 1398 | ns | schematic, platedrv extracted | met |
 | clock_gate_runts | ≤ 0 | 0 | 0 | 0 |  | schematic | met |
 | clock_gate_pattern | ≤ 0 | 0 | 0 | 0 |  | schematic | met |
-| clock_gate_current | ≤ 1 | 0.9141 | 1.093 | 1.315 | uA | schematic | missed |
+| clock_gate_current | ≤ 1 | 0.915 | 1.096 | 1.32 | uA | schematic | missed |
 | disabled_output | ≤ 50 | 9.512 | 10.74 | 11.62 | mV | schematic | met |
-| clock_loss_junction | ≤ 0.3 | 0.1926 | 0.2336 to 0.2401 | 0.2475 | V | schematic, platedrv and pump extracted | met |
-| clock_loss_off_time | ≥ 2 | 2.534 | 3.894 to 3.904 | 6.195 | us | schematic, platedrv and pump extracted | met |
-| clock_loss_detect | ≥ 150, ≤ 600 | 268.6 | 347.4 to 359 | 465.8 | ns | schematic, platedrv and pump extracted | met |
 <!-- end of characteristics -->
 
 A missed row is on the open list of section 8 with its reason. Stretch rows are printed and gate nothing.
@@ -121,7 +121,7 @@ Mean output and current efficiency against load (rail bench at 0, 10 and 20 µA,
 
 ## 6 Supply current by block
 
-The supply current of each block in the settled rail is given in the table below. It comes from the supply bench (`make supply-split`, which runs `signoff sim signoff/negrail.toml supply` at every corner at 0 and 20 µA). That bench wires the blocks as the top level does, with each block on its own 0 V source, and averages each current from 6 µs to the end of the record, as the rail bench does. The pump and the plate drivers are extracted and the other blocks are schematics.
+The supply current of each block in the settled rail is given in the table below. It comes from the supply bench (`make supply-split`, which runs `signoff sim signoff/negrail.toml supply` at every corner at 0 and 20 µA). That bench wires the blocks as the top level does, with each block on its own 0 V source, and averages each current from 6 µs to the end of the record, as the rail bench does. The pump and the plate drivers are extracted and the other blocks are schematics. The table is from the previous tree at the former 10 ns step limit and was not run again on this one, whose efficiency at fast_hot and 20 µA reads 68.2 % against 69.6 % there (section 4).
 
 | Corner | Load | clkgate | clkgen | platedrv | comparator | pump and divider | total |
 |---|---|---|---|---|---|---|---|
@@ -140,7 +140,7 @@ The pump and the plate drivers are drawn, each by one klayout.db script in layou
 
 | Cell | Area | Content |
 |---|---|---|
-| pump | 4062 µm² | two mirrored branches, each transfer NMOS in its p-well inside a deep n-well with its n-well ring on VSS, each clamp in its own n-well, flying MIMs over the switches |
+| pump | 4409 µm² | two mirrored branches, each transfer NMOS in its p-well inside a deep n-well with its n-well ring on VSS, each clamp in its own n-well, flying MIMs over the switches |
 | platedrv | 824 µm² | plate drivers with the charge-sharing switches between the plates |
 
 ![pump](pump.png)
@@ -154,29 +154,27 @@ The items below are on the open list, signoff/pending, which CI prints. Each is 
 <!-- open items: generated by negrail/datasheet.py from signoff/pending -->
 | Item | Reason |
 |---|---|
-| negrail:spec:junction | 0.462 V at fast_hot, 0.385 V at tt, 0.280 V at slow_cold (startup bench, pump and plate drivers extracted); set by the enables, where VOUT is near ground, so the clamp's gate reaches only VOUT and the p+ to n-well junction of the rising flying node conducts before the clamp turns on; the disable now stays within 0.24 V; three attempts (series PMOS in the n-well tie, 12 um ties, disable hold in clkgen) are recorded in the junction attempts |
-| negrail:spec:vout_mean_mismatch | -1.157 V at seed 8 against -1.16 V (10 seeds at tt and 10 uA, -1.239 to -1.157 V); every seed's figure changed when the clock gate gained the missing-clock detector's devices (seed 8 was -1.190 V before), which was not traced further, and the spread (sigma about 19 mV at VOUT) is set by the comparator's offset of 6.18 mV sigma, which is open; the loop model puts 3 of 1000 draws from the block sigmas outside the limit |
-| negrail:spec:single_cycle_bursts | 23 at slow_cold, 21 at tt, 16 at fast_hot, all at 20 uA (0 at 0 and 10 uA); the comparator's rising delay of 114 to 191 ns plus the wait for CLK lets MID overshoot by about one pumped cycle; see the note on long bursts and the comparator delay attempts |
-| negrail:spec:plate_transfer | 82.4 % at fast_hot, 84.3 % at tt, 85.1 % at slow_cold; a complete share leaves both plates above half the supply and breaks the dead-time rows, so the share stops short of the midpoint; three attempts are recorded in the note on the share and the dead time |
+| negrail:spec:vout_mean_mismatch | -1.2506 V at seed 8 against -1.24 V (10 seeds at tt and 10 uA, -1.2506 to -1.1791 V, sigma 22.9 mV at VOUT); every seed's figure changed when the pump gained its third n-well ties and the shifter's hold capacitor (seed 8 was -1.157 V before); the spread is set by the comparator's offset, 9.66 mV sigma by its device breakdown, of which the input pair carries 39 % and the first stage's loads 58 %; three sizings are recorded in the note on the comparator offset by device and the preamplifiers in attempt 9 of the comparator delay attempts, and within the 2 uA loop supply none meets 3 mV at the present speed, so the next step is a comparator auto-zeroed on the clock |
+| negrail:spec:single_cycle_bursts | 13 at tt, 11 at slow_cold, 10 at fast_hot, all at 20 uA (0 at 0 and 10 uA), counted over the 16 us record; the comparator's rising delay of 114 to 191 ns plus the wait for CLK lets MID overshoot by about one pumped cycle; see the note on long bursts and the comparator delay attempts |
+| negrail:spec:plate_transfer | 81.9 % at fast_hot, 83.9 % at tt, 84.8 % at slow_cold; a complete share leaves both plates above half the supply and breaks the dead-time rows, so the share stops short of the midpoint; three attempts are recorded in the note on the share and the dead time |
 | negrail:spec:comparator_delay | 191 ns at slow_cold, 141 ns at tt, 114 ns at fast_hot against 65 ns, set by the rising edge; ten attempts are recorded in the comparator delay attempts |
 | negrail:spec:comparator_delay_low_supply | 119 ns at fast_hot with a 3.0 V supply; same cause as comparator_delay |
-| negrail:spec:comparator_offset | 6.18 mV sigma over 10 seeds at tt; the input pair of 8 um2 alone gives about 6 mV, and a preamplifier that met 3 mV (attempts 5 and 9) slowed the falling edge past 138 ns |
+| negrail:spec:comparator_offset | 6.18 mV sigma over 10 seeds at tt on the comparator_offset bench, 9.66 mV from the breakdown by device; three sizings are recorded in the note on the comparator offset by device (longer loads 5.16 mV at twice the delay; more pair current against a bleed 6.14 mV, with an X node held low at one seed); a preamplifier that met 3 mV (comparator delay attempt 9) slowed the falling edge past 138 ns |
 | negrail:spec:comparator_loop_current | 3.01 uA at fast_hot (1.80 uA at tt, 1.15 uA at slow_cold); the static bias alone is 1.97 uA there, because the peaking bias rises by half from tt to fast_hot; attempts 4, 8 and 10 are recorded in the comparator delay attempts |
-| negrail:spec:clock_gate_current | 1.315 uA at fast_hot, 1.093 uA at tt, 0.914 uA at slow_cold; the request latch's clock inverter switches on every blocked cycle (0.96 uA at tt before the missing-clock detector), and the detector's bias mirror and timers add 0.10 to 0.18 uA; one attempt (a longer REQ inverter, 1.121 uA) is recorded in the clock path description |
-| negrail:spec:pump_enable_junction | 0.423 V at fast_hot, 0.363 V at tt (pump bench, pump extracted); set by the start phase with VOUT held at 0 V while the pump runs, where the clamp cannot turn on before the p+ to n-well junction; the running and disable windows stay within 0.27 V; see the note on the n-well tie ratio |
-| platedrv:spec:plate_dead | -0.217 to -0.135 ns at slow_cold on the plate drivers' own configuration, whose bench drives the pump as a schematic; the plates meet slightly higher than with the extracted pump, and both sit above half the supply at the end of the share (0.098 to 0.142 ns at tt) |
-| crossings:spec:comparator_hysteresis | the window reads -0.021 mV at slow_cold_high_supply and -0.033 mV at fast_hot_high_rc, so the output chatters at 3.6 V there (make crossings, not in CI); see the note on the crossings |
+| negrail:spec:clock_gate_current | 1.320 uA at fast_hot, 1.096 uA at tt, 0.915 uA at slow_cold; the request latch's clock inverter switches on every blocked cycle (0.96 uA at tt before the missing-clock detector), and the detector's bias mirror and timers add 0.10 to 0.18 uA; one attempt (a longer REQ inverter, 1.121 uA) is recorded in the clock path description |
 | crossings:spec:plate_dead_min | -0.060 ns at slow_cold_high_supply (make crossings, not in CI) |
 | crossings:spec:plate_dead_max | 0.360 ns at fast_hot_low_supply and slow_cold_low_rc (make crossings, not in CI) |
 | crossings:spec:plate_disable_hold | 1615 ns at fast_hot_high_rc against 1500 ns (make crossings, not in CI); the hold still ends within the minimum EN-low time of 2 us |
-| crossings:spec:plate_transfer | 77.7 % at fast_hot_low_supply (make crossings, not in CI); same cause as in the rail's configuration |
-| crossings:spec:clock_gate_current | 1.136 uA at fast_hot_high_rc (make crossings, not in CI), from before the missing-clock detector, which adds 0.10 to 0.18 uA at the sign-off corners; the crossings were not run again |
+| crossings:spec:plate_transfer | 77.2 % at fast_hot_low_supply (make crossings, not in CI); same cause as in the rail's configuration |
+| crossings:spec:clock_gate_current | 1.282 uA at fast_hot_high_rc (make crossings, not in CI); same cause as in the rail's configuration |
 | crossings:spec:comparator_delay | 186 ns at slow_cold_high_supply (make crossings, not in CI) |
 | crossings:spec:comparator_delay_low_supply | 191 ns at slow_cold_high_supply with 3.0 V (make crossings, not in CI) |
 | crossings:spec:comparator_loop_current | 2.72 uA at fast_hot_high_rc (make crossings, not in CI) |
-| crossings:spec:pump_enable_junction | 0.500 V at fast_hot_high_rc (make crossings, not in CI); same cause as in the rail's configuration |
-| fault-wells-vss | the patch tests/faults/pump_wells_vss.patch is written and gives 0.758 V on the startup bench at tt, but it is not yet a planted fault of the rail's configuration, because the junction row does not pass on the design itself |
 | kit-well-diodes | the kit's pw2dn and ps2dn diode models do not conserve charge in an ngspice transient, so pumpwell uses standard diode cards with the kit's junction parameters in their place |
 | step-phases | the step bench aims its four steps at quarter periods of an estimated ripple period; they met phases 0.01, 0.40, 0.37 and 0.33 at fast_hot and 20 uA and 0.01, 0.91, 0.89 and 0.01 at tt and 20 uA, so part of the period is not covered at 20 uA |
-| sim-latch-flip | in the rail bench at fast_hot and 20 uA, one ngspice time step cleared the clock gate's skip flag at 17.59 us with no input moving, so two cycles passed in a row and the rail's ripple at 20 uA reads 49.1 mV; a plain ngspice rerun of that run folder with the latch nodes saved shows the flip, and the same deck at a 2 ns step limit or reltol=1e-4 gives none (ripple 36.3 mV, efficiency 68.8 %); the clockloss bench has its 2 ns limit for the same fault, and the rail, step and startup benches still run at 10 ns |
+| comparator-window-high-supply | the comparator's window reads -0.021 mV at slow_cold_high_supply and -0.033 mV at fast_hot_high_rc (make crossings, not in CI), so the output chatters at 3.6 V there; the hysteresis row bounds the window from above only, so it counts as met; see the note on the crossings |
+| clockloss-restart-junction | 0.310 V at fast_hot and 20 uA (clockloss bench in the last signoff run, pump and plate drivers extracted) on PWB over the deep n-well at the first edge after a 1.2 us pause, against the 0.3 V that every junction must keep through a clock loss; no row reads the restart (clock_loss_junction ends when ENR returns, 0.256 V); a 12 um p-well tie to VOUT gave 0.312 V and lifted the plate dead time, so it was not kept (junction attempt 7); 0.181 V at slow_cold and 0.194 V at tt |
+| mismatch-long-bursts | under the rail's 10 mismatch seeds at tt and 10 uA, 0 to 12 bursts run longer than one pumped cycle, while single_cycle_bursts judges the rail without mismatch; same cause as single_cycle_bursts |
+| ci-time | CI on a clean clone with an empty HOME on 8 cores takes far longer than 12 minutes (README section 4 has the wall time, the bench runs and the longest); the cuts made and the ones left are in CI run time of the rail |
+| setpoint-mode | the programmable setpoint (SET0 and SET1, four settings) of the architecture's section 8 is not built, and with it the review findings N2 to N5 on its divider fault, its delivery at -1.60 V, its CI runs and its start-up |
 <!-- end of open items -->
