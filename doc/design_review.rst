@@ -234,7 +234,7 @@ The rail with its pump and plate drivers drawn and extracted was reviewed by run
      - At each enable VOUT is at ground, so the clamp and the n-well tie to the flying node, both gated by the other node, turn on only a threshold above ground. The rising node led its n-well by up to 0.462 V at fast_hot for about 2 µs after each enable.
      - A third tie on each clamp n-well, from the well to the other flying node and gated by its own node, holds the well near the other node's high level while its own node is low (junction attempt 5). Slower plate edges were tried first and did not reach 0.3 V (note on slower plate edges). The p-well ties to VOUT are 12 µm, for the first edge after a restart, and a gate capacitance on the level shifter's HIB node keeps the enable edge within the gate limit (junction attempt 7 and the note on the shifter's enable stress).
      - junction row at every corner; pump bench (row pump_enable_junction); clockloss bench (row clock_loss_junction); rail bench (row gate_stress, now over every gate of the pump); the wells-to-VSS patch as a planted fault
-     - Junction 0.190 to 0.260 V on the startup bench (slow_cold, fast_hot), met. Pump bench 0.215 to 0.274 V, met, and 0.215 to 0.261 V at the crossings. Clock loss 0.210 to 0.248 V until ENR returns, met. The restart after a 1.2 µs pause reaches 0.310 V at fast_hot, open (clockloss-restart-junction). Gate stress 5.13 V at fast_hot, met. The fault result is given in the README, section 2.
+     - Junction 0.190 to 0.260 V on the startup bench (slow_cold, fast_hot), met. Pump bench 0.215 to 0.274 V, met, and 0.215 to 0.261 V at the crossings. Clock loss 0.210 to 0.248 V until ENR returns, met. The restart after a 1.2 µs pause reaches 0.310 V at fast_hot, open (clockloss-restart-junction). Gate stress 5.13 V at fast_hot, met. The wells-to-VSS fault gives 0.753 V at tt and 0.850 V at slow_cold on the startup bench and is caught.
    * - C2
      - The mean output under mismatch spans −1.2390 to −1.1571 V over its 10 seeds, set by a comparator offset of 6.18 mV σ.
      - None kept. The offset was broken down by device (note on the comparator offset by device): 9.66 mV σ, 39 % of the variance in the input pair and 58 % in the first stage's loads. Three sizings were tried. Longer loads halve the offset and double the delay, and more pair current against a bleed keeps the speed but collapses an X node at one seed and reaches the loop supply limit once that is mended.

@@ -67,7 +67,7 @@ The table below gives every binding row and project row of signoff/negrail.toml 
 | Rail enable low after a 1.2 µs clock pause | ≥ 2 µs | 2.53 µs | fast_hot | clockloss | met |
 | Clock loss detection | 150 to 600 ns | 269 to 464 ns | fast_hot, slow_cold | clockloss | met |
 
-The mean output under mismatch is open at seed 8, 10.6 mV beyond the limit. Every added device redraws every seed, and the spread (σ 22.9 mV over the 10 seeds) is set by the comparator's offset, whose own row is open (note on the comparator offset by device). The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.3 to 27.9 mV, and the mean output under mismatch within 20 mV spans −1.2506 to −1.1791 V. Both are missed, and the attempts on the ripple are given in the note on ripple at −40 °C against start-up. The restart after a 1.2 µs clock pause, which no row reads, reaches 0.310 V of junction bias at fast_hot (clockloss-restart-junction in signoff/pending).
+The mean output under mismatch is open at seed 8, 10.6 mV beyond the limit. Every added device redraws every seed, and the spread (σ 22.9 mV over the 10 seeds) is set by the comparator's offset, whose own row is open (note on the comparator offset by device). The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.3 to 27.9 mV, and the mean output under mismatch within 20 mV spans −1.2506 to −1.1791 V. Both are missed, and the attempts on the ripple are given in the note on ripple at −40 °C against start-up. The restart after a 1.2 µs clock pause, which no row reads, reaches 0.310 V of junction bias at fast_hot (clockloss-restart-junction in signoff/pending). The planted faults are caught in that run. The divider with one segment too many gives −1.3487 V and fails function_tt (and moves the model's mean output by −149.5 mV in the test of the model), the clock gate's request latch open on the wrong phase gives 5 failures on the logic bench, and the pump with its p-wells tied to VSS gives 0.753 V at tt and 0.850 V at slow_cold on the startup bench and fails the junction row.
 
 The supply current split by block from the previous tree is given in the table below, from the supply bench (`make supply-split`) at the former 10 ns step limit, which wires the blocks as the top level does with each block on its own 0 V source, averaged from 6 µs to the end of the record.
 
@@ -110,4 +110,4 @@ The project needs these tools:
 
 ## 5 Documents
 
-doc/datasheet.md is the product datasheet. doc/design_review.rst holds the review tables with the run that covers each finding. doc/clock.md describes the clock path, doc/clock-loss.md the missing-clock detector, doc/model.md the loop model with its sweeps, and doc/logic.md the clock gate's RTL, its benches and its run through the stock flow, and doc/crossings.md gives the block figures at the crossings of the operating ranges (`make crossings`, outside CI). The doc/failure-*.md notes record each design failure met while building, with its cause and fix. doc/comparator-delay-attempts.md and doc/junction-attempts.md record the attempts on the comparator and on the junction row.
+doc/datasheet.md is the product datasheet. doc/design_review.rst holds the review tables with the run that covers each finding. doc/clock.md describes the clock path, doc/clock-loss.md the missing-clock detector, doc/model.md the loop model with its sweeps, and doc/logic.md the clock gate's RTL, its benches and its run through the stock flow, and doc/crossings.md gives the block figures at the crossings of the operating ranges (`make crossings`, outside CI). The doc/failure-*.md notes record each design failure met while building, with its cause and fix. doc/comparator-delay-attempts.md, doc/comparator-offset.md and doc/junction-attempts.md record the attempts on the comparator's delay and offset and on the junction row, and doc/ripple-cold.md the analysis of ripple against start-up with its attempts. doc/convergence.md gives the convergence check that set the step limits (`make convergence` and `make block-convergence`, outside CI), and doc/ci-time.md the run times of CI and the cuts made.
