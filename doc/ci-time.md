@@ -91,4 +91,4 @@ The 2-core budget still needs fewer long runs than the locked rows now make. The
 
 ## 5 Measured run of every row
 
-The full `signoff run signoff/negrail.toml -j 8` of the merged tree, on the 8 cores of this machine, took 3070 s for the 77 bench runs of its rows, with `make crossings` running beside it for its first 15 minutes. Eight runs at once take about twice as long each as one run alone (the rail at tt and 10 µA took 288 s against about 150 s), so the spread of section 3 over the cores is optimistic by about that factor. The clockloss records were queued after every other bench and ran alone at the end, 836 to 890 s each, so the rail configuration now lists its clock-loss rows first. The budget of 720 s is missed by more than four times, and the cuts of section 4.4 together would not close it. Meeting it needs fewer long transients than the locked rows now make, for example the model's rail runs taken from the rail rows' own runs and one record for the mismatch seeds, which `signoff` cannot share today.
+The full `signoff run signoff/negrail.toml -j 8` of the merged tree, on the 8 cores of this machine, took 3070 s for the 77 bench runs of its rows, with `make crossings` running beside it for its first 15 minutes. Eight runs at once take about twice as long each as one run alone (the rail at tt and 10 µA took 288 s against about 150 s), so the spread of section 3 over the cores is optimistic by about that factor. The clockloss records were queued after every other bench and ran alone at the end, 836 to 890 s each, so the rail configuration now lists its clock-loss rows first. The three planted faults took another 2414 s, because the wells-to-VSS fault runs the startup bench at every corner with its wells forward-biased (1142 to 1296 s a run), so the whole run took 5485 s. The budget of 720 s is missed by more than seven times, and the cuts of section 4.4 together would not close it. Meeting it needs fewer long transients than the locked rows now make, for example the model's rail runs taken from the rail rows' own runs and one record for the mismatch seeds, which `signoff` cannot share today.
