@@ -254,7 +254,7 @@ The rail with its pump and plate drivers drawn and extracted was reviewed by run
      - ``make rail`` exited with status 2 at its default load, because idle_current was judged at 10 µA.
      - Each row is judged at its own load, and LOAD replaces it only when it is given.
      - ``make rail`` on a fresh clone
-     - ``make rail`` judges each row at its own loads. It exits with status 2 while single_cycle_bursts at 20 µA is open, which the README states.
+     - ``make rail`` on a fresh clone judges each row at its own loads in four rail runs. It exits with status 2 while single_cycle_bursts at 20 µA is open, which the README states.
    * - C6
      - ripple_cold reads 21.3 to 28.4 mV against 20 mV, set by one pass of two transfers into 300 pF.
      - Analysis of ripple against start-up, and three attempts (Ripple at −40 °C against start-up).

@@ -106,7 +106,7 @@ The project needs these tools:
 
 ## 4 Continuous integration
 
-.ci/run installs make, patch, git, python3-venv and iverilog from Debian's packages and the Python packages into build/venv, builds the GDS of the drawn cells from layout/, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. CI must end within 12 minutes on 8 cores, and this tree misses that by far (ci-time in signoff/pending). The last full `signoff run signoff/negrail.toml -j 8` on the 8 cores of the development machine took 5485 s, with `make crossings` running beside it for 15 minutes. Of that, the 77 bench runs of its rows took 3070 s and the three planted faults 2414 s, because the wells-to-VSS fault runs the startup bench at every corner with its wells forward-biased, 1142 to 1296 s a run, the longest runs of CI. The longest run of a row was the clockloss record at fast_hot, 890 s among eight runs at once. Its verdict was SIGNOFF OPEN, with every failed item on the open list. The clean-clone CI run of this tree with an empty HOME has no recorded wall time. The cuts made and the ones left are given in CI run time of the rail, and the convergence check that set the 2 ns step limit in Time-step convergence of the rail.
+.ci/run installs make, patch, git, python3-venv and iverilog from Debian's packages and the Python packages into build/venv, builds the GDS of the drawn cells from layout/, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. CI must end within 12 minutes on 8 cores, and this tree misses that by far (ci-time in signoff/pending). The last full `signoff run signoff/negrail.toml -j 8` on the 8 cores of the development machine took 5485 s, with `make crossings` running beside it for 15 minutes. Of that, the 77 bench runs of its rows took 3070 s and the three planted faults 2414 s, because the wells-to-VSS fault runs the startup bench at every corner with its wells forward-biased, 1142 to 1296 s a run, the longest runs of CI. The longest run of a row was the clockloss record at fast_hot, 890 s among eight runs at once. Its verdict was SIGNOFF OPEN, with every failed item on the open list. A CI run of this tree on a clean clone with an empty HOME installed its packages, built the GDS and passed its 152 tests, and was stopped after 36 minutes while the rail's rows ran, so it has no verdict and no wall time. The cuts made and the ones left are given in CI run time of the rail, and the convergence check that set the 2 ns step limit in Time-step convergence of the rail.
 
 ## 5 Documents
 
