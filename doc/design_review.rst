@@ -269,7 +269,7 @@ The rail with its pump and plate drivers drawn and extracted was reviewed by run
      - The plate drivers' own configuration drove the pump's schematic, so its dead-time row judged a load that the rail never has.
      - The configuration takes the drawn pump as a cell, so its bench drives the extracted pump.
      - ``signoff run signoff/platedrv.toml`` (rows plate_dead_min and plate_dead_max)
-     - Dead time 0.083 to 0.300 ns in the plate drivers' own configuration, met.
+     - Dead time 0.083 to 0.300 ns in the plate drivers' own configuration, met, and the configuration signs off.
 
 6 Review of the setpoint plan and the enable fix
 ================================================

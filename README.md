@@ -78,7 +78,7 @@ The supply current split by block from the previous tree is given in the table b
 
 The split was not run again on this tree. The efficiency at fast_hot and 20 µA moved from 69.6 to 68.2 % since, of which about 0.7 point comes from the 2 ns step limit, which reads the supply current higher than the 10 ns limit did (Time-step convergence of the rail, section 2), and 0.4 point came with the level shifter's hold capacitor in the run that added it (note on the shifter's enable stress). The idle current at tt moved from 2.86 to 2.87 µA.
 
-The drawn cells pass DRC (KLayout and Magic) and LVS in their own configurations: the pump (4409 µm²) in signoff/pump.toml, which signs off with its charge row and its ring-gap fault, and the plate drivers (824 µm²) in signoff/platedrv.toml, whose bench drives the extracted pump and whose dead-time rows are met. doc/pump.png and doc/platedrv.png show the cells, made by layout/render.py from the GDS.
+The drawn cells pass DRC (KLayout and Magic) and LVS in their own configurations: the pump (4409 µm²) in signoff/pump.toml, which signs off with its charge row and its ring-gap fault, and the plate drivers (824 µm²) in signoff/platedrv.toml, whose bench drives the extracted pump and which signs off with its dead-time rows met (SIGNOFF PASS for both in their last runs on this tree). doc/pump.png and doc/platedrv.png show the cells, made by layout/render.py from the GDS.
 
 ## 3 Use
 
