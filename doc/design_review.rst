@@ -249,7 +249,7 @@ The rail with its pump and plate drivers drawn and extracted was reviewed by run
      - CI took 4078 s on a second 8-core machine, and a 2-core machine would pass the 120 minute limit.
      - The clock-loss cases in one record per corner, the comparator's offset samples on a bench of their own, shorter records and step limits for the block benches (CI run time of the rail).
      - CI on a clean clone, README section 4
-     - Open. The README, section 4, gives the wall time, the bench runs and the longest of the last CI run (ci-time in signoff/pending).
+     - Open. The last full run of the rail's configuration took 5485 s on 8 cores, 3070 s of it for 77 bench runs and 2414 s for the planted faults, the longest run of a row 890 s (README section 4). No clean-clone CI run of this tree has finished (ci-time in signoff/pending).
    * - C5
      - ``make rail`` exited with status 2 at its default load, because idle_current was judged at 10 µA.
      - Each row is judged at its own load, and LOAD replaces it only when it is given.

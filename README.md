@@ -69,14 +69,14 @@ The table below gives every binding row and project row of signoff/negrail.toml 
 
 The mean output under mismatch is open at seed 8, 10.6 mV beyond the limit. Every added device redraws every seed, and the spread (σ 22.9 mV over the 10 seeds) is set by the comparator's offset, whose own row is open (note on the comparator offset by device). The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.3 to 27.9 mV, and the mean output under mismatch within 20 mV spans −1.2506 to −1.1791 V. Both are missed, and the attempts on the ripple are given in the note on ripple at −40 °C against start-up. The restart after a 1.2 µs clock pause, which no row reads, reaches 0.310 V of junction bias at fast_hot (clockloss-restart-junction in signoff/pending). The planted faults are caught in that run. The divider with one segment too many gives −1.3487 V and fails function_tt (and moves the model's mean output by −149.5 mV in the test of the model), the clock gate's request latch open on the wrong phase gives 5 failures on the logic bench, and the pump with its p-wells tied to VSS gives 0.753 V at tt and 0.850 V at slow_cold on the startup bench and fails the junction row.
 
-The supply current split by block from the previous tree is given in the table below, from the supply bench (`make supply-split`) at the former 10 ns step limit, which wires the blocks as the top level does with each block on its own 0 V source, averaged from 6 µs to the end of the record.
+The supply current splits by block as given in the table below, from the supply bench (`make supply-split`) on this tree, which wires the blocks as the top level does with each block on its own 0 V source, averaged from 6 µs to the end of the record.
 
 | Case | Comparator | Clock gate | clkgen | Plate drivers | Pump, divider | Total |
 |---|---|---|---|---|---|---|
-| fast_hot, 20 µA | 2.45 µA | 1.21 µA | 1.90 µA | 23.26 µA | under 0.001 µA | 28.83 µA |
-| tt, 0 µA | 1.36 µA | 0.33 µA | 0.08 µA | 1.09 µA | under 0.001 µA | 2.86 µA |
+| fast_hot, 20 µA | 2.46 µA | 1.24 µA | 1.97 µA | 24.26 µA | under 0.001 µA | 29.93 µA |
+| tt, 0 µA | 1.37 µA | 0.33 µA | 0.08 µA | 1.09 µA | under 0.001 µA | 2.87 µA |
 
-The split was not run again on this tree. The efficiency at fast_hot and 20 µA moved from 69.6 to 68.2 % since, of which about 0.7 point comes from the 2 ns step limit, which reads the supply current higher than the 10 ns limit did (Time-step convergence of the rail, section 2), and 0.4 point came with the level shifter's hold capacitor in the run that added it (note on the shifter's enable stress). The idle current at tt moved from 2.86 to 2.87 µA.
+The efficiency at fast_hot and 20 µA fell from 69.6 to 68.2 % since the previous tree. The split puts it in the plate drivers, which draw 24.26 µA against 23.26 µA, while every other block moved by at most 0.07 µA. About 0.7 point of it is the 2 ns step limit, which reads the supply current higher than the 10 ns limit did (Time-step convergence of the rail, section 2), and the rest came with the pump's added devices (third n-well ties and the level shifter's hold capacitor). The idle current at tt moved from 2.86 to 2.87 µA.
 
 The drawn cells pass DRC (KLayout and Magic) and LVS in their own configurations: the pump (4409 µm²) in signoff/pump.toml, which signs off with its charge row and its ring-gap fault, and the plate drivers (824 µm²) in signoff/platedrv.toml, whose bench drives the extracted pump and which signs off with its dead-time rows met (SIGNOFF PASS for both in their last runs on this tree). doc/pump.png and doc/platedrv.png show the cells, made by layout/render.py from the GDS.
 

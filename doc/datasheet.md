@@ -121,16 +121,16 @@ Mean output and current efficiency against load (rail bench at 0, 10 and 20 µA,
 
 ## 6 Supply current by block
 
-The supply current of each block in the settled rail is given in the table below. It comes from the supply bench (`make supply-split`, which runs `signoff sim signoff/negrail.toml supply` at every corner at 0 and 20 µA). That bench wires the blocks as the top level does, with each block on its own 0 V source, and averages each current from 6 µs to the end of the record, as the rail bench does. The pump and the plate drivers are extracted and the other blocks are schematics. The table is from the previous tree at the former 10 ns step limit and was not run again on this one, whose efficiency at fast_hot and 20 µA reads 68.2 % against 69.6 % there (section 4).
+The supply current of each block in the settled rail is given in the table below. It comes from the supply bench (`make supply-split`, which runs `signoff sim signoff/negrail.toml supply` at every corner at 0 and 20 µA). That bench wires the blocks as the top level does, with each block on its own 0 V source, and averages each current from 6 µs to the end of the record, as the rail bench does. The pump and the plate drivers are extracted and the other blocks are schematics. The table is from `make supply-split` on this tree at the 2 ns step limit. Against the previous tree the plate drivers draw 1.0 µA more at fast_hot and 20 µA (24.26 against 23.26 µA) and every other block within 0.07 µA, which is where the efficiency fell from 69.6 to 68.2 %. Each supply bench run averages over its own window, so its total differs from the rail bench's supply current by up to 2 %.
 
 | Corner | Load | clkgate | clkgen | platedrv | comparator | pump and divider | total |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0.33 µA | 0.08 µA | 1.09 µA | 1.36 µA | under 0.001 µA | 2.86 µA |
-| tt | 20 µA | 1.01 µA | 1.65 µA | 22.74 µA | 1.51 µA | under 0.001 µA | 26.90 µA |
-| slow_cold | 0 | 0.26 µA | 0.05 µA | 0.78 µA | 0.89 µA | under 0.001 µA | 1.97 µA |
-| slow_cold | 20 µA | 0.92 µA | 1.45 µA | 22.24 µA | 0.98 µA | under 0.001 µA | 25.58 µA |
-| fast_hot | 0 | 0.42 µA | 0.12 µA | 1.38 µA | 2.06 µA | under 0.001 µA | 3.99 µA |
-| fast_hot | 20 µA | 1.21 µA | 1.90 µA | 23.26 µA | 2.45 µA | under 0.001 µA | 28.83 µA |
+| tt | 0 | 0.33 µA | 0.08 µA | 1.09 µA | 1.37 µA | under 0.001 µA | 2.87 µA |
+| tt | 20 µA | 1.04 µA | 1.65 µA | 23.02 µA | 1.54 µA | under 0.001 µA | 27.25 µA |
+| slow_cold | 0 | 0.26 µA | 0.05 µA | 0.78 µA | 0.89 µA | under 0.001 µA | 1.99 µA |
+| slow_cold | 20 µA | 0.86 µA | 1.42 µA | 22.10 µA | 0.97 µA | under 0.001 µA | 25.36 µA |
+| fast_hot | 0 | 0.42 µA | 0.12 µA | 1.40 µA | 2.07 µA | under 0.001 µA | 4.01 µA |
+| fast_hot | 20 µA | 1.24 µA | 1.97 µA | 24.26 µA | 2.46 µA | under 0.001 µA | 29.93 µA |
 
 The plate drivers take most of the current under load, because each pumped cycle swings the bottom plates of both 1.8 pF flying capacitors. With no load the comparator's bias and the pumped cycles that carry the divider's own current of about 1 µA set the idle current. The clock gate includes the missing-clock detector's bias of about 0.1 µA.
 
