@@ -11,7 +11,7 @@ RUN           := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 CROSSING_CORNERS := slow_cold_high_supply,fast_hot_low_supply,slow_cold_low_rc,fast_hot_high_rc
 CROSSING_BENCHES ?= clkgate clkgen clkgen_off platedrv clockpump pump comparator comparator_loop divider
 
-.PHONY: venv gds rail test signoff crossings cases datasheet model-sweeps supply-split convergence block-convergence ci
+.PHONY: venv gds rail test signoff crossings cases datasheet model-sweeps supply-split powerup convergence block-convergence ci
 
 # ----------------------------------------------------------------------
 # Python environment
@@ -77,6 +77,12 @@ model-sweeps: venv gds
 supply-split: venv gds
 	$(RUN) signoff sim signoff/negrail.toml supply --corner tt,slow_cold,fast_hot --at iload=0,20e-6 \
 	    --samples 0 --out build/supply -j 6
+
+# Well junctions through a 0.1 us supply ramp with EN tied to the supply,
+# outside CI
+powerup: venv gds
+	$(RUN) signoff sim signoff/negrail.toml powerup --corner tt,slow_cold,fast_hot --at iload=10e-6 \
+	    --samples 0 --out build/powerup -j 3
 
 # Convergence of the rail at fast_hot and 20 uA, outside CI. Each setting
 # is a copy of the rail bench with its step limit and relative tolerance

@@ -63,6 +63,7 @@ Xrow   rowsup row vout rowsup 0 rowgate
 .control
 set num_threads=1
 save v(vout) v(vdd) v(clk) v(xrail.enr) v(xrail.fa) v(xrail.fb) v(xrail.pwa) v(xrail.pwb) v(xrail.nwa) v(xrail.nwb)
+save v(xrail.xpump.hi) v(xrail.xpump.hib) v(xrail.xpump.dis) v(xrail.xpump.enb) v(xrail.xsense.shift) v(xrail.xsense.shiftb)
 tran 1n $&tend 0 2n
 
 let enr = v(xrail.enr)
@@ -72,6 +73,12 @@ let pwa = v(xrail.pwa)
 let pwb = v(xrail.pwb)
 let nwa = v(xrail.nwa)
 let nwb = v(xrail.nwb)
-write clockloss.raw vout vdd clk enr fa fb pwa pwb nwa nwb
+let hi = v(xrail.xpump.hi)
+let hib = v(xrail.xpump.hib)
+let dis = v(xrail.xpump.dis)
+let enb = v(xrail.xpump.enb)
+let shift = v(xrail.xsense.shift)
+let shiftb = v(xrail.xsense.shiftb)
+write clockloss.raw vout vdd clk enr fa fb pwa pwb nwa nwb hi hib dis enb shift shiftb
 .endc
 .end

@@ -72,9 +72,16 @@ XTANK   vout 0  tank
 
 .control
 set num_threads=1
-save v(vdd) v(vout) v(fa) v(fb) v(pwa) v(pwb) v(nwa) v(nwb) v(en) v(pa) v(pb) v(xpump.dis) i(vhold)
+save v(vdd) v(vout) v(fa) v(fb) v(pwa) v(pwb) v(nwa) v(nwb) v(en) v(pa) v(pb) i(vhold)
+save v(xpump.hi) v(xpump.hib) v(xpump.dis) v(xpump.enb)
 tran 0.05n 3000n 0 0.05n
-write pump.raw v(vdd) v(vout) v(fa) v(fb) v(pwa) v(pwb) v(nwa) v(nwb) v(en) v(pa) v(pb) v(xpump.dis)
+
+* well junctions, measured from the record
+let hi = v(xpump.hi)
+let hib = v(xpump.hib)
+let dis = v(xpump.dis)
+let enb = v(xpump.enb)
+write pump.raw vdd vout fa fb pwa pwb nwa nwb en pa pb hi hib dis enb
 
 * charge over six whole cycles at each output level
 meas tran q0 integ i(vhold) from=275n to=875n
@@ -83,40 +90,6 @@ let charge_0v = -q0/6*1e12
 let charge_1v2 = -q12/6*1e12
 echo "charge_0v_pc = $&charge_0v"
 echo "charge_1v2_pc = $&charge_1v2"
-
-* forward bias of every isolated-well junction
-let jpwa = vecmax(v(pwa) - min(v(fa), v(vout)))
-let jpwb = vecmax(v(pwb) - min(v(fb), v(vout)))
-let jdna = vecmax(v(pwa))
-let jdnb = vecmax(v(pwb))
-let jnwa = vecmax(max(v(fa), 0) - v(nwa))
-let jnwb = vecmax(max(v(fb), 0) - v(nwb))
-let jvda = vecmax(v(nwa) - v(vdd))
-let jvdb = vecmax(v(nwb) - v(vdd))
-echo "junction detail: pwa $&jpwa pwb $&jpwb dnw $&jdna $&jdnb nwa $&jnwa nwb $&jnwb vdd-well $&jvda $&jvdb"
-let jf = jpwa
-if jpwb > jf
-  let jf = jpwb
-end
-if jdna > jf
-  let jf = jdna
-end
-if jdnb > jf
-  let jf = jdnb
-end
-if jnwa > jf
-  let jf = jnwa
-end
-if jnwb > jf
-  let jf = jnwb
-end
-if jvda > jf
-  let jf = jvda
-end
-if jvdb > jf
-  let jf = jvdb
-end
-echo "junction_fwd_v = $&jf"
 
 * gate stress of the transfer switches and clamps
 let sab = vecmax(abs(v(fa) - v(fb)))

@@ -5,9 +5,10 @@ import sys
 
 import numpy as np
 
+from negrail.junctions import RAIL, junction_bias
 from negrail.rawfile import signal
 from negrail.report import run
-from negrail.startup import BAND, SETPOINT, junction_bias
+from negrail.startup import BAND, SETPOINT
 from negrail.waveform import MeasurementError, crossings, first_crossing, settle_time
 
 # A pause in CLK longer than this is a lost clock; a running 10 MHz clock
@@ -57,8 +58,8 @@ def loss(record, stop, back, end):
     if rise > end:
         raise MeasurementError(f"ENR rises only at {rise * 1e6:.3f} us, after the next loss at {end * 1e6:.3f} us")
 
-    lost, lost_at = junction_bias(span(record, stop, rise))
-    again, again_at = junction_bias(span(record, rise, end))
+    lost, lost_at = junction_bias(span(record, stop, rise), RAIL)
+    again, again_at = junction_bias(span(record, rise, end), RAIL)
     try:
         settle = settle_time(time, signal(record, "v(vout)"), SETPOINT - BAND, SETPOINT + BAND, back, end) * 1e6
     except MeasurementError:

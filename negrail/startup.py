@@ -5,34 +5,13 @@ import sys
 
 import numpy as np
 
+from negrail.junctions import RAIL, SHIFTER, junction_bias
 from negrail.rawfile import signal
 from negrail.report import run
 from negrail.waveform import MeasurementError, pulses, settle_time
 
 SETPOINT = -1.20
 BAND = 0.05 * 1.20
-
-# Junctions as (anode, cathode); "0" is VSS, which also biases the deep n-well and the substrate
-JUNCTIONS = (
-    ("pwa", "fa"), ("pwa", "vout"), ("pwa", "0"),
-    ("pwb", "fb"), ("pwb", "vout"), ("pwb", "0"),
-    ("fa", "nwa"), ("0", "nwa"), ("nwa", "vdd"),
-    ("fb", "nwb"), ("0", "nwb"), ("nwb", "vdd"),
-    ("vout", "0"),
-)
-
-
-def junction_bias(record, junctions=JUNCTIONS):
-    """Largest forward bias over every junction and instant, and the junction that set it."""
-    worst, where = -np.inf, None
-    zero = np.zeros_like(signal(record, "time"))
-    for anode, cathode in junctions:
-        high = zero if anode == "0" else signal(record, f"v({anode})")
-        low = zero if cathode == "0" else signal(record, f"v({cathode})")
-        bias = np.max(high - low)
-        if bias > worst:
-            worst, where = bias, (anode, cathode)
-    return worst, where
 
 
 def enable_windows(time, enable, vdd):
@@ -59,9 +38,10 @@ def measure(record):
         except MeasurementError as error:
             settles.append(None)
             unsettled.append(f"enable {number} does not settle: {error}")
-    bias, (anode, cathode) = junction_bias(record)
+    bias, (anode, cathode) = junction_bias(record, RAIL)
+    shifter, _ = junction_bias(record, SHIFTER)
 
-    figures = {"junction_fwd_v": bias}
+    figures = {"junction_fwd_v": bias, "shifter_well_fwd_v": shifter}
     if not unsettled:
         figures["t_settle_us"] = max(settles) * 1e6
     for number, settle in enumerate(settles, start=1):

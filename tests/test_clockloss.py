@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from negrail import clockloss
-from waveforms import VDD, blip, clock_bursts
+from waveforms import VDD, blip, clock_bursts, shifter_nodes
 
 STOP = 3e-6
 BACK = 10e-6
@@ -64,6 +64,7 @@ def losses_record(losses, end=20e-6):
         "v(pwb)": vout - 0.2,
         "v(nwa)": np.full_like(time, VDD),
         "v(nwb)": np.full_like(time, VDD),
+        **shifter_nodes(vout),
     }, edges
 
 

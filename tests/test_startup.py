@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from negrail import startup
-from waveforms import blip, startup_record
+from waveforms import blip, shifter_nodes, startup_record
 
 
 @pytest.mark.parametrize("first, second", [(1e-6, 0.5e-6), (0.5e-6, 1e-6)])
@@ -44,6 +44,7 @@ def test_output_above_ground_counts():
     record["v(vout)"] = record["v(vout)"] + blip(record["time"], 16.5e-6, 0.35, 100e-9)
     record["v(pwa)"] = record["v(vout)"] - 1.0
     record["v(pwb)"] = record["v(vout)"] - 1.0
+    record.update(shifter_nodes(record["v(vout)"]))
     figures, junction, _ = startup.measure(record)
     assert figures["junction_fwd_v"] == pytest.approx(0.35, abs=0.01)
     assert junction == "vout over 0"

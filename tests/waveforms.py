@@ -43,6 +43,12 @@ def rail_record(stress_pair="fa_fb", slope=0.0, seconds=()):
     }
 
 
+def shifter_nodes(vout):
+    """Level shifter and divider nodes at rest: at VOUT, and ENB at ground."""
+    return {**{f"v({name})": np.copy(vout) for name in ("hi", "hib", "dis", "shift", "shiftb")},
+            "v(enb)": np.zeros_like(vout)}
+
+
 def startup_record(first_tau=1e-6, second_tau=0.5e-6):
     time = np.arange(0, 30e-6, 5e-9)
     vdd = VDD * np.clip(time / 2e-6, 0, 1)
@@ -66,6 +72,7 @@ def startup_record(first_tau=1e-6, second_tau=0.5e-6):
         "v(pwb)": vout - 0.2,
         "v(nwa)": vdd.copy(),
         "v(nwb)": vdd.copy(),
+        **shifter_nodes(vout),
     }
 
 
