@@ -97,17 +97,20 @@ XTNB2   NWB   FB    VSS   NWB   sky130_fd_pr__pfet_g5v0d10v5  w=24  l=0.5  ad=6.
 * With VOUT near ground the tie to VSS leaves the n-well only a threshold
 * above ground, and the next rise forward-biases the clamp's drain before
 * the tie to the flying node turns on. This tie holds the well near the
-* other node's high level instead. Narrow, so that the tie to VSS wins
-* whenever both conduct and the well never follows a falling node.
-XTNA3   NWA   FA    FB    NWA   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=0.5  ad=0.58  as=0.58  pd=4.58   ps=4.58
-XTNB3   NWB   FB    FA    NWB   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=0.5  ad=0.58  as=0.58  pd=4.58   ps=4.58
+* other node's high level instead. Both sit in the precharge switches'
+* n-well on VDD, because in a clamp n-well the other node's p+ is forward
+* biased each time that node rises while the tie to VSS holds the well.
+* 12 um against the 24 um tie to VSS, since on VDD its threshold rises most
+* just when it is needed, with the other node resting near ground.
+XTNA3   NWA   FA    FB    VDD   sky130_fd_pr__pfet_g5v0d10v5  w=12  l=0.5  ad=3.48  as=3.48  pd=24.58  ps=24.58
+XTNB3   NWB   FB    FA    VDD   sky130_fd_pr__pfet_g5v0d10v5  w=12  l=0.5  ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 * ----------------------------------------------------------------------
 * N-well precharge
 * ----------------------------------------------------------------------
 * Both clamp n-wells are held at VDD while PREB is low, so the first lone
 * PB edge after enable cannot forward-bias the FB junction of a floating
-* n-well. These sit in a separate n-well on VDD.
+* n-well. These sit in a separate n-well on VDD with the third n-well ties.
 XPRA    NWA   PREB  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=0.5  ad=0.58  as=0.58  pd=4.58   ps=4.58
 XPRB    NWB   PREB  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=0.5  ad=0.58  as=0.58  pd=4.58   ps=4.58
 

@@ -3,9 +3,10 @@
 * ----------------------------------------------------------------------
 * Well areas and perimeters come from the drawn wells of layout/pump.py,
 * which prints them. Each p-well is the inside of its deep n-well's ring,
-* and each clamp n-well holds the clamp with its three ties. The disable level
-* shifter's NMOS sit in a third p-well at VOUT. The precharge switches sit in
-* a separate n-well at VDD.
+* and each clamp n-well holds the clamp with its ties to its own node and to
+* VSS. The disable level shifter's NMOS sit in a third p-well at VOUT. The
+* precharge switches and the ties to the other node sit in a separate n-well
+* at VDD.
 *
 * The kit's pw2dn and ps2dn diode models (level 3) do not conserve charge
 * in an ngspice transient: a reverse-biased p-well fed through 1 MOhm and
@@ -24,8 +25,8 @@ DPO     VOUT  VSS   pwell_dnwell  area=135.07  pj=59.44
 * The kit has no n-well to p-substrate junction. Substrate to deep n-well
 * (ps2dn) is the nearest, both being lightly doped substrate against an
 * n-type well.
-DNA     VSS   NWA   substrate_nwell  area=123.97  pj=49.42
-DNB     VSS   NWB   substrate_nwell  area=123.97  pj=49.42
+DNA     VSS   NWA   substrate_nwell  area=109.06  pj=45.16
+DNB     VSS   NWB   substrate_nwell  area=109.06  pj=45.16
 
 * The deep n-well to substrate diode has both ends on VSS, so it is left out.
 

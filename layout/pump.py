@@ -306,9 +306,10 @@ def isolated_pwell(canvas, x0, y0, x1, y1, metal_sides=("left",)):
 # Floorplan (um): branch A left of x = 0, branch B its mirror
 # ----------------------------------------------------------------------
 X_DNWELL = -3.2     # right edge of branch A's deep n-well
-X_NWELL  = -4.65    # right edge of branch A's clamp n-well
+X_NWELL  = -5.6     # right edge of branch A's clamp n-well
 W_XFER   = 4.0      # finger width in the p-well row
 W_CLAMP  = 6.0      # finger width in the n-well row
+W_NTIE3  = 12.0     # tie of a clamp n-well to the other node, on VDD
 Y_CLAMP  = 7.5      # bottom of the clamp row diffusion
 Y_SHIFT  = -15.0    # top of the level shifter row diffusion
 X_SHIFT  = -26.7    # left p-tap of the level shifter p-well
@@ -334,7 +335,6 @@ XFER_ROW = [("tap", W_XFER),
             ("tie2", W_XFER, 1, L_GATE, "OWN", "WELL"),
             ("tap", W_XFER)]
 CLAMP_ROW = [("tap", W_CLAMP),
-             ("ntie3", 2.0, 1, L_GATE, "OWN", None),
              ("ntie1", W_CLAMP, 2, L_GATE, "OTHER", "OWN"),
              ("clamp", W_CLAMP, 5, L_GATE, "OTHER", "OWN"),
              ("ntie2", W_CLAMP, 4, L_GATE, "OWN", "WELL"),
@@ -413,26 +413,17 @@ def branch(canvas, main, shift, own, other, pwell, nwell):
     top0, top1 = Y_CLAMP + W_CLAMP + FAR, Y_CLAMP + W_CLAMP + FAR + FAR_W
     x = X_NWELL - WELL_ENC - row_width(CLAMP_ROW)
     (tap_n, tap_e), ndev = row(canvas, main, "p", x, Y_CLAMP, CLAMP_ROW, False, dict(nets, WELL=nwell))
-    ntie3, ntie1, clamp, ntie2 = ndev["ntie3"], ndev["ntie1"], ndev["clamp"], ndev["ntie2"]
+    ntie1, clamp, ntie2 = ndev["ntie1"], ndev["clamp"], ndev["ntie2"]
     nw = (x - WELL_ENC, Y_CLAMP - WELL_ENC, X_NWELL, Y_CLAMP + W_CLAMP + WELL_ENC)
     canvas.box(NWELL, *nw)
     main.stub(canvas, nwell, tap_n[0], tap_n[1], top1)
-    for device in (ntie3, ntie1, clamp, ntie2):
+    for device in (ntie1, clamp, ntie2):
         to_far(canvas, device, top0, top1)
     canvas.box(M1, tap_n[0], top0, ntie1["x1"], top1)
     canvas.box(M1, clamp["x0"], top0, ntie2["x1"], top1)
 
-    # ntie3 reaches the other node through ntie1's gate, because a wide stub
-    # of its own would cross the transfer row's stubs on the own node's track
-    bus = Y_CLAMP - BUS
-    gate_x0, _, gate_x1, gate_y1 = ntie1["gate"]
-    for j, (sx0, sx1, span) in enumerate(ntie3["regions"]):
-        if j % 2 == 0:
-            canvas.box(M1, sx0, bus - 0.5, sx1, span[1])
-    canvas.box(M1, ntie3["x0"], bus - 0.5, gate_x1, bus)
-    canvas.box(M1, gate_x0, bus - 0.5, gate_x1, gate_y1)
-
     # second n-tap at the row's end, joined through ntie2's well side
+    bus = Y_CLAMP - BUS
     canvas.box(M1, ntie2["x0"], bus - 0.5, tap_e[1], bus)
     canvas.box(M1, tap_e[0], bus - 0.5, tap_e[1], tap_e[3])
 
@@ -473,9 +464,18 @@ def flying_cap(canvas, main, own, plate):
 
 
 def precharge(canvas, main, shift):
-    """Both clamp n-wells to VDD while PREB is low, in an n-well of their own."""
+    """Both clamp n-wells to VDD while PREB is low, in an n-well on VDD that
+    also holds each clamp n-well's tie to the other flying node."""
     device = mos(canvas, "p", -0.935, Y_CLAMP, 2.0, 2)
-    canvas.box(NWELL, -1.6, Y_CLAMP - WELL_ENC, 1.6, Y_CLAMP + 3.5)
+
+    # third n-well ties, one each side, from the other node to the well
+    tie_x0 = -0.935 - GAP - (L_GATE + 2 * SD)
+    for side, own, other, well in ((canvas, "FA", "FB", "NWA"), (canvas.mirrored(), "FB", "FA", "NWB")):
+        tie = mos(side, "p", tie_x0, Y_CLAMP, W_NTIE3, 1)
+        to_track(main, side, tie, "gate", own)
+        for (r0, r1, span), net in zip(tie["regions"], (other, well)):
+            main.stub(side, net, r0 - 0.05, r1 + 0.05, span[1])
+    canvas.box(NWELL, tie_x0 - WELL_ENC, Y_CLAMP - WELL_ENC, -tie_x0 + WELL_ENC, Y_CLAMP + max(W_NTIE3 + WELL_ENC, 3.5))
     ntap = htap(canvas, "n", -0.935, 0.935, Y_CLAMP + 2.6)
     (a0, a1, a_span), (b0, b1, b_span), (c0, c1, c_span) = device["regions"]
     main.stub(canvas, "NWA", a0 - 0.05, a1 + 0.05, a_span[1])

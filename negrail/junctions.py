@@ -8,16 +8,16 @@ from negrail.rawfile import signal
 # Wells as (type, well node, nodes of the diffusions placed in it)
 # Every isolated p-well and clamp n-well is listed with each diffusion that
 # the netlist puts in it, and so is the pump's n-well on VDD that holds the
-# precharge switches.
+# precharge switches and the ties of the clamp n-wells to the other node.
 # "0" is VSS, which also biases the deep n-wells and the substrate, so it
 # stands for the p-well to deep n-well and n-well to substrate junctions.
 PUMP_WELLS = (
     ("p", "pwa", ("fa", "vout", "0")),
     ("p", "pwb", ("fb", "vout", "0")),
     ("p", "vout", ("hi", "hib", "dis", "0")),
-    ("n", "nwa", ("fa", "fb", "0")),
-    ("n", "nwb", ("fb", "fa", "0")),
-    ("n", "vdd", ("nwa", "nwb")),
+    ("n", "nwa", ("fa", "0")),
+    ("n", "nwb", ("fb", "0")),
+    ("n", "vdd", ("nwa", "nwb", "fa", "fb")),
 )
 DIVIDER_WELLS = (
     ("p", "vout", ("shift", "shiftb", "0")),

@@ -45,8 +45,8 @@ def settled(time, vout, starts, name):
 
 # Gate of every pump device against its source, drain and body; "0" is VSS
 GATES = {
-    "fa":   ("fb", "vout", "pwa", "pwb", "nwa", "nwb", "0"),
-    "fb":   ("fa", "vout", "pwa", "pwb", "nwa", "nwb", "0"),
+    "fa":   ("fb", "vout", "pwa", "pwb", "nwa", "nwb", "vdd", "0"),
+    "fb":   ("fa", "vout", "pwa", "pwb", "nwa", "nwb", "vdd", "0"),
     "dis":  ("fa", "fb", "pwa", "pwb", "vout", "0"),
     "en":   ("enb", "hib", "vdd", "0"),
     "enb":  ("hi", "vdd"),

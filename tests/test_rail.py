@@ -25,7 +25,7 @@ def test_mean_keeps_its_sign():
     assert rail.measure(record)["vout_mean"] == pytest.approx(1.200, abs=2e-4)
 
 
-@pytest.mark.parametrize("pair, expected", [("fa_fb", 4.0), ("fa_vout", 3.0 + 1.21)])
+@pytest.mark.parametrize("pair, expected", [("fa_fb", 6.0), ("fa_vout", 3.0 + 1.21)])
 def test_gate_stress_takes_the_worst_pair(pair, expected):
     assert rail.measure(rail_record(pair))["gate_stress_v"] == pytest.approx(expected, abs=0.01)
 
@@ -33,16 +33,20 @@ def test_gate_stress_takes_the_worst_pair(pair, expected):
 def test_gate_stress_in_both_orders():
     record = rail_record("fa_fb")
     record["v(fa)"], record["v(fb)"] = 1.5 * record["v(fb)"], record["v(fa)"]
-    assert rail.measure(record)["gate_stress_v"] == pytest.approx(5.0, abs=0.01)
+    assert rail.measure(record)["gate_stress_v"] == pytest.approx(8.0, abs=0.01)
 
 
 @pytest.mark.parametrize("gate, other, expected", [
-    ("fb", "nwb", 4.7), ("nwb", "fb", 4.7), ("dis", "fa", 4.9), ("hi", "vout", 4.6), ("preb", "nwa", 4.8)])
+    ("fb", "nwb", 4.7), ("nwb", "fb", 4.7), ("dis", "fa", 4.9), ("hi", "vout", 4.6), ("preb", "nwa", 4.8),
+    ("fa", "vdd", 5.2)])
 def test_gate_stress_covers_every_pump_gate(gate, other, expected):
     record = rail_record()
-    record[f"v({gate})"] = np.full_like(record["time"], 2.4)
-    record[f"v({other})"] = np.full_like(record["time"], 2.4 - expected)
-    assert rail.measure(record)["gate_stress_v"] == pytest.approx(expected, abs=0.01)
+    middle = np.full_like(record["time"], 1.65)
+    for name in rail.GATES.keys() | {node for others in rail.GATES.values() for node in others} - {"0"}:
+        record[f"v({name})"] = middle
+    record[f"v({gate})"] = middle + expected / 2
+    record[f"v({other})"] = middle - expected / 2
+    assert rail.gate_stress(record) == pytest.approx(expected, abs=0.01)
 
 
 def test_gate_stress_needs_every_pump_node():

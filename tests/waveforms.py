@@ -26,7 +26,7 @@ def rail_record(stress_pair="fa_fb", slope=0.0, seconds=()):
     pulses = list(starts) + [starts[index] + later for index, later in seconds]
     swing = np.where((time // 100e-9) % 2 == 0, 1.0, -1.0)
     if stress_pair == "fa_fb":
-        fa, fb = 2.0 * swing, -2.0 * swing
+        fa, fb = 1.0 + 3.0 * swing, 1.0 - 3.0 * swing
     else:
         fa, fb = np.full_like(time, 3.0), np.full_like(time, 2.5)
     return {

@@ -67,16 +67,16 @@ The table below gives every binding row and project row of signoff/negrail.toml 
 | Rail enable low after a 1.2 µs clock pause | ≥ 2 µs | 2.53 µs | fast_hot | clockloss | met |
 | Clock loss detection | 150 to 600 ns | 269 to 464 ns | fast_hot, slow_cold | clockloss | met |
 
-The mean output under mismatch is open at seed 8, 10.6 mV beyond the limit. Every added device redraws every seed, and the spread (σ 22.9 mV over the 10 seeds) is set by the comparator's offset, whose own row is open (note on the comparator offset by device). The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.3 to 27.9 mV, and the mean output under mismatch within 20 mV spans −1.2506 to −1.1791 V. Both are missed, and the attempts on the ripple are given in the note on ripple at −40 °C against start-up. The restart after a 1.2 µs clock pause, which no row reads, reaches 0.310 V of junction bias at fast_hot (clockloss-restart-junction in signoff/pending). The planted faults are caught in that run. The divider with one segment too many gives −1.3487 V and fails function_tt (and moves the model's mean output by −149.5 mV in the test of the model), the clock gate's request latch open on the wrong phase gives 5 failures on the logic bench, and the pump with its p-wells tied to VSS gives 0.753 V at tt and 0.850 V at slow_cold on the startup bench and fails the junction row.
+The mean output under mismatch is open at seed 8, 10.6 mV beyond the limit. Every added device redraws every seed, and the spread (σ 22.9 mV over the 10 seeds) is set by the comparator's offset, whose own row is open (note on the comparator offset by device). The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.3 to 27.9 mV, and the mean output under mismatch within 20 mV spans −1.2506 to −1.1791 V. Both are missed, and the attempts on the ripple are given in the note on ripple at −40 °C against start-up. The restart after a 1.2 µs clock pause, which no row reads, reaches 0.375 V of junction bias at fast_hot (clockloss-restart-junction in signoff/pending). Two further junction cases stand in signoff/pending with figures from their own runs: a 0.1 µs supply ramp with EN tied to VDD, in which a pulse of the rail enable during the ramp lets PB fall alone with VOUT at ground (0.425 V at tt, powerup-enable-pulse), and the disable level shifter's n-well on VDD, which is neither isolated nor a clamp well and reaches 0.546 V at fast_hot (shifter-nwell-junction). The planted faults are caught in that run. The divider with one segment too many gives −1.3487 V and fails function_tt (and moves the model's mean output by −149.5 mV in the test of the model), the clock gate's request latch open on the wrong phase gives 5 failures on the logic bench, and the pump with its p-wells tied to VSS gives 0.753 V at tt and 0.850 V at slow_cold on the startup bench and fails the junction row.
 
 The supply current splits by block as given in the table below, from the supply bench (`make supply-split`) on this tree, which wires the blocks as the top level does with each block on its own 0 V source, averaged from 6 µs to the end of the record.
 
 | Case | Comparator | Clock gate | clkgen | Plate drivers | Pump, divider | Total |
 |---|---|---|---|---|---|---|
-| fast_hot, 20 µA | 2.46 µA | 1.24 µA | 1.97 µA | 24.26 µA | under 0.001 µA | 29.93 µA |
-| tt, 0 µA | 1.37 µA | 0.33 µA | 0.08 µA | 1.09 µA | under 0.001 µA | 2.87 µA |
+| fast_hot, 20 µA | 2.50 µA | 1.24 µA | 1.91 µA | 23.38 µA | under 0.002 µA | 29.03 µA |
+| tt, 0 µA | 1.37 µA | 0.33 µA | 0.08 µA | 1.09 µA | under 0.001 µA | 2.86 µA |
 
-The efficiency at fast_hot and 20 µA fell from 69.6 to 68.2 % since the previous tree. The split puts it in the plate drivers, which draw 24.26 µA against 23.26 µA, while every other block moved by at most 0.07 µA. About 0.7 point of it is the 2 ns step limit, which reads the supply current higher than the 10 ns limit did (Time-step convergence of the rail, section 2), and the rest came with the pump's added devices (third n-well ties and the level shifter's hold capacitor). The idle current at tt moved from 2.86 to 2.87 µA.
+The plate drivers at fast_hot and 20 µA draw 23.38 µA, against 24.26 µA before the third n-well ties moved into the n-well on VDD, while every other block moved by at most 0.06 µA. The likely path of the difference is the other node's p+ in each clamp n-well, which was forward-biased at every pumped cycle into a well that the tie to VSS held near ground. The rail's efficiency there rose from 68.2 to 68.6 %, and the idle current at tt is 2.86 µA on the supply bench.
 
 The drawn cells pass DRC (KLayout and Magic) and LVS in their own configurations: the pump (4409 µm²) in signoff/pump.toml, which signs off with its charge row and its ring-gap fault, and the plate drivers (824 µm²) in signoff/platedrv.toml, whose bench drives the extracted pump and which signs off with its dead-time rows met (SIGNOFF PASS for both in their last runs on this tree). doc/pump.png and doc/platedrv.png show the cells, made by layout/render.py from the GDS.
 
@@ -94,7 +94,7 @@ The tests of the measurement scripts and of the layout's well areas, which CI ru
 
 Both commands first create build/venv from requirements.txt when it is missing, and `make rail` builds the GDS of the drawn cells from their scripts, because the rail simulates them extracted.
 
-Three more targets run outside CI. `make supply-split` runs the supply bench at every corner at 0 and 20 µA. `make model-sweeps` runs the model bench at the three corners and at 10 mismatch seeds and writes the model's sweeps of load, temperature and mismatch into build/model/sweeps.md. `make datasheet` draws the curves of doc/datasheet.md and writes its tables of characteristics and open rows, from the runs that the last `signoff run signoff/negrail.toml` left in build/signoff/negrail. It installs matplotlib from requirements-datasheet.txt, which nothing else needs.
+Four more targets run outside CI. `make supply-split` runs the supply bench at every corner at 0 and 20 µA. `make powerup` runs the rail at every corner through a 0.1 µs supply ramp with EN tied to VDD, for its well junctions. `make model-sweeps` runs the model bench at the three corners and at 10 mismatch seeds and writes the model's sweeps of load, temperature and mismatch into build/model/sweeps.md. `make datasheet` draws the curves of doc/datasheet.md and writes its tables of characteristics and open rows, from the runs that the last `signoff run signoff/negrail.toml` left in build/signoff/negrail. It installs matplotlib from requirements-datasheet.txt, which nothing else needs.
 
 The project needs these tools:
 - `signoff`, the project's sign-off. It judges every row of signoff/negrail.toml at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.

@@ -15,4 +15,4 @@ Two ways of slowing that part were tried: a narrower share switch with a longer 
 
 The slowest edge, about 0.35 V/ns over the first volt, still gave 0.309 V from FB to NWB, and it moved the worst junction to the p-well of the same branch and cost 18 points of transfer. In the baseline record the junction peaks during the share and stays below 0.1 V once the output devices take over, because the clamp then holds the node, so weaker output devices alone were not tried.
 
-The plate drivers were therefore left as they were. The fix is on the well side: a narrow tie from each clamp n-well to the other flying node, gated by its own node, keeps the well near the other node's high level while its own node is low, so each rise starts with the well a threshold higher. The note on the junction attempts gives its figures.
+The plate drivers were therefore left as they were. The fix is on the well side: a tie from each clamp n-well to the other flying node, gated by its own node, keeps the well near the other node's high level while its own node is low, so each rise starts with the well a threshold higher. The note on the junction attempts gives its figures.
