@@ -215,6 +215,11 @@ The missing-clock detector changes the architecture, because the clock gate gain
      - None. The cell's own timing is judged at transistor level by the clkgate bench at every corner.
      - logic and flow benches; clkgate bench
      - Logic bench 0 failures and 0 unknowns after reset. Flow 0 violations, slack 48.3 ns setup and 0.127 ns hold at worst. clkgate runts and pattern errors 0 at every corner.
+   * - L7
+     - On some mismatch samples at fast_hot a 260 ns CLK phase is taken as a lost clock.
+     - The datasheet specifies the 50 ns phase alone.
+     - datasheet, section 3
+     - No longer phase is specified.
 
 5 Review of the drawn rail
 ==========================

@@ -105,7 +105,7 @@ The junctions are those of the startup bench. At a pause of 1.2 µs, enr_low_us 
 
 ## 4 Results
 
-Every figure below is from the schematics of `clkgate`, `clkgen`, the divider, the comparator, the well diodes and the tank, with the pump and the plate drivers extracted where the rail is simulated. No mismatch sample has been run.
+Every figure below is from the schematics of `clkgate`, `clkgen`, the divider, the comparator, the well diodes and the tank, with the pump and the plate drivers extracted where the rail is simulated. None of them comes from a mismatch sample.
 
 The clockloss figures in the first table below are from `signoff run signoff/negrail.toml -j 8` on the earlier form of the bench, one loss in each run, which ran the bench at 20 µA with CLK stopped low (clkstop = 0) and high (clkstop = 1), for the default pause of 29.95 µs and for a pause of 1.2 µs, with the bench's 2 ns step limit. They are given in the table below as clkstop = 0 / clkstop = 1.
 
@@ -179,7 +179,7 @@ The rail and startup figures at tt before and after the detector (`signoff sim s
 - The clock gate's supply current rises by 0.10 to 0.18 µA. At tt the reference takes about 62 nA, the two timing currents about 42 nA and the added gate on CLKB most of the rest. The clock_gate_current row now misses at tt as well as at fast_hot. Fifteen resistor units with a mirror of two to one would save about 20 nA at tt, at the cost of 2500 µm more res_xhigh_po.
 - The reference resistor is 5000 µm of 0.35 µm res_xhigh_po, about as long as the comparator's feed string.
 - The detection time follows the res_xhigh_po sheet resistance, whose temperature coefficient is lost in ngspice, as for the disable hold of `clkgen`.
-- A clock whose high or low phase lasts longer than about 270 ns is taken as lost at fast_hot, and the rail is then off for at least the minimum off time.
+- A clock whose high or low phase lasts longer than about 270 ns is taken as lost at fast_hot, and the rail is then off for at least the minimum off time. On some mismatch samples at fast_hot a 260 ns phase is already taken as lost.
 - The minimum off time spreads from 2.53 µs at fast_hot to 6.19 µs at slow_cold with the mirror current, the trip point and the MIM corner, so a short pause at slow_cold delays the restart by about 6 µs (restart_us 13.16 µs for a 1.2 µs pause).
 - With the rail bench's former 10 ns step limit, the clockloss bench at slow_cold with CLK stopped low and the default pause failed, because one time step set both skip latches of the clock gate with no input moving. The run of signoff sets its own compatibility mode (ngspice's hsa), and a plain ngspice rerun without it restarted normally. The latches were not changed. The rail bench at fast_hot and 20 µA later showed the same kind of flip at 10 ns, and every running-rail bench now limits the step to 2 ns (Time-step convergence of the rail, sections 4 and 5).
 - In ngspice the divider's MID node can run away to kilovolts at fast_hot through the voltage coefficient of the res_xhigh_po model, after which VOUT is held near +0.55 V. It was seen with a restart placed between CLK edges, where the time steps are long (see the note on the short clock pause), and not in any run listed here.

@@ -88,7 +88,7 @@ The dead time of an edge is the time with both plates below 50 % of VDD. Time wi
 
 ## 4 Results
 
-Every figure below is from `signoff sim signoff/negrail.toml BENCH --corner CORNER` at the corner named, unless the text says otherwise. `clkgate` and `clkgen` are simulated from their schematics with estimated wire loads. `platedrv` and the pump are simulated from their extracted layouts. No mismatch sample has been run.
+Every figure below is from `signoff sim signoff/negrail.toml BENCH --corner CORNER` at the corner named, unless the text says otherwise. `clkgate` and `clkgen` are simulated from their schematics with estimated wire loads. `platedrv` and the pump are simulated from their extracted layouts. None of them comes from a mismatch sample.
 
 The clkgate results (clkgate bench, schematic, missing-clock detector included) are given in the table below. The supply currents of the cell before the detector are given in brackets, from the same bench. The tt and fast_hot columns were rerun with the minimum off time and gave the same figures to the digits shown, except timer_max_v. The slow_cold column is from the cell before the minimum off time.
 

@@ -44,7 +44,9 @@ The rail is specified over the conditions in the table below. The sign-off corne
 | DC load current | 0 | | 20 | µA |
 | Row-gate load, switched between VDD and VOUT with 20 ns edges | | 2 | | pF |
 | EN low time before the next enable | 2 | | | µs |
-| CLK high or low phase, below the missing-clock detection time | | 50 | 260 | ns |
+| CLK high or low phase, below the missing-clock detection time | | 50 | | ns |
+
+Longer CLK phases are not specified, because on some mismatch samples at fast_hot the missing-clock detector takes a 260 ns phase as a lost clock.
 
 ## 4 Electrical characteristics
 
