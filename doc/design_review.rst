@@ -22,13 +22,13 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Blocks efficiency
      - The plates switch together, never both high and both low for at most 0.3 ns at the 50 % points. A fast transfer switch bounds the gate stress instead.
      - clkgen bench (rows plate_dead_min, plate_dead_max); rail gate_stress row; efficiency row
-     - Dead time 0.083 to 0.300 ns (platedrv bench), met. Gate stress 5.13 V at worst over every gate of the pump, set by the level shifter at the enable (C1), met. Efficiency 68.2 to 77.2 %, met.
+     - Dead time 0.098 to 0.300 ns (platedrv bench), met. Gate stress 5.13 V at worst over every gate of the pump, set by the level shifter at the enable (C1), met. Efficiency 68.6 to 76.3 %, met.
    * - DR2
      - Start-up at slow_cold and 10 µA takes 9.8 to 12.2 µs, because a transfer stops a threshold short while VOUT is near ground and a load running before EN starts VOUT above ground.
      - Blocks start-up
      - C_F 1.8 pF and 300 pF tank, wells tied to the transferring node, 0.25 µs to the first cycle.
      - startup row at every corner; pump bench charge per cycle (pump_charge row)
-     - Start-up 4.3 to 6.5 µs, met. Charge 6.77 to 7.00 pC at every corner, met.
+     - Start-up 4.3 to 6.6 µs, met. Charge 6.72 to 6.96 pC at every corner, met.
    * - DR3
      - Well ties gated by the fixed terminal conduct only a threshold late, so the p-well reaches 0.55 to 0.8 V forward on every falling edge.
      - Blocks junction
@@ -46,7 +46,7 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Blocks ripple and recovery
      - REQ falls at least 5 ns before the next CLK rise at an overdrive of S/4 − h, with h at most 1.5 mV. Steps at four phases. clkgen keeps its timing on a runt GCLK pulse.
      - comparator bench (rows comparator_delay, comparator_delay_low_supply, comparator_hysteresis); ripple, step_excursion and step_recovery rows at 0 and 20 µA
-     - Delay 114 to 191 ns, open. Hysteresis 0.62 to 0.95 mV, met. Ripple 21.3 to 27.7 mV, met. Excursion 29.1 to 38.7 mV, met at every corner and load, and recovery met.
+     - Delay 114 to 191 ns, open. Hysteresis 0.62 to 0.95 mV, met. Ripple 21.2 to 27.3 mV, met. Excursion 27.5 to 41.5 mV, met at every corner and load, and recovery met.
    * - DR6
      - With the enable switch at the VREF end and EN low, the top leg falls towards VOUT and forward-biases the switch's n+ by 0.57 V.
      - Substrate injection
@@ -58,7 +58,7 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Margin
      - Comparator bias at most 2 µA at fast_hot. Clock path at most 0.11·C_F switched per phase.
      - efficiency row at every corner; comparator supply current
-     - Comparator 1.97 µA at fast_hot on its bench. Efficiency 68.2 % at fast_hot and 20 µA, met.
+     - Comparator 1.97 µA at fast_hot on its bench. Efficiency 68.6 % at fast_hot and 20 µA, met.
    * - DR8
      - About 61 long transients and 20 block benches take 17 minutes on 8 cores, 26 minutes extracted.
      - Margin
@@ -129,7 +129,7 @@ The first whole rail was reviewed from its waveforms, with each block on its own
      - clkgen drew about 2 pC per cycle beyond the plate charge, so the clock path transferred about 78 % of its charge into VOUT.
      - The plate drivers move into the drawn leaf platedrv, which shares charge between the plates at each edge. clkgen keeps only the logic, which draws 0.48 to 0.63 pC per cycle.
      - clockpump bench (row plate_transfer)
-     - 83.9 % at tt, 84.8 % at slow_cold and 81.9 % at fast_hot, open. A complete share reached 88.6 % but broke the dead-time rows (note on the share and the dead time).
+     - 83.7 % at tt, 84.6 % at slow_cold and 81.7 % at fast_hot, open. A complete share reached 88.6 % but broke the dead-time rows (note on the share and the dead time).
    * - B3
      - The clock gate drew 2.6 µA at fast_hot because every edge toggled its buffers and latches.
      - Clock devices at the ground end of every stack, GCLK passed from CLK by a transmission gate, and one weak CLKB inverter as the only gate that switches on a blocked cycle.
@@ -144,12 +144,12 @@ The first whole rail was reviewed from its waveforms, with each block on its own
      - Pass-skip-pass bursts set the ripple near its limit.
      - Count of bursts longer than one pumped cycle in the settled rail. The falling delay is now 82 to 97 ns.
      - rail bench (row single_cycle_bursts)
-     - 0 at 0 and 10 µA at every corner, met. 10 to 13 at 20 µA over the 16 µs record, open, set by the rising delay (note on long bursts). Ripple at 10 µA 21.3 to 27.7 mV, met.
+     - 0 at 0 and 10 µA at every corner, met. 8 to 14 at 20 µA over the 16 µs record, open, set by the rising delay (note on long bursts). Ripple at 10 µA 21.2 to 27.3 mV, met.
    * - B6
      - The mean output under mismatch spread with σ ≈ 23 mV at VOUT.
      - None beyond the comparator of B1. A preamplifier that met 3 mV slowed the falling edge past 138 ns (attempts 5 and 9).
      - vout_mean_mismatch row; comparator_offset bench over the same 10 seeds (row comparator_offset)
-     - Mean output −1.2506 to −1.1791 V over the 10 seeds, open, with seed 8 outside the limit. Every seed's figure changed again with the pump's third n-well ties and the shifter's hold capacitor (C1). Offset σ 6.18 mV at tt, open (C2).
+     - Mean output −1.2509 to −1.1791 V over the 10 seeds, open, with seed 8 outside the limit. Every seed's figure changed again with the pump's third n-well ties and the shifter's hold capacitor (C1). Offset σ 6.18 mV at tt, open (C2).
    * - B7
      - The clamp n-well dips on normal edges, and the p-well floats at disable when the high plate falls alone.
      - A tie gated by DIS for the disable, release switches on the flying nodes, wider n-well ties, and a hold of the high plate in clkgen until VOUT has reached ground.
@@ -199,7 +199,7 @@ The missing-clock detector changes the architecture, because the clock gate gain
      - The detector's bias and timers add to the clock gate's supply current.
      - None beyond the mirror. Fifteen resistor units with a mirror of two to one would save about 20 nA at tt for 2500 µm more res_xhigh_po.
      - clkgate bench (row clock_gate_current); supply bench
-     - 1.096 µA at tt and 1.320 µA at fast_hot, open, from 0.961 and 1.136 µA. Idle current 2.87 µA, met.
+     - 1.096 µA at tt and 1.320 µA at fast_hot, open, from 0.961 and 1.136 µA. Idle current 2.88 µA, met.
    * - L4
      - With the rail bench's 10 ns step limit, one 1.3 ns step at slow_cold, 26 ns after a restart, set both skip latches of the clock gate with no input moving, so the restart ran at one cycle in two and did not settle within the record.
      - The clockloss bench limits the step to 2 ns. A 2 ns limit, or reltol=1e-4, on a copy of that run folder kept the latches clear.
@@ -239,12 +239,12 @@ The rail with its pump and plate drivers drawn and extracted was reviewed by run
      - At each enable VOUT is at ground, so the clamp and the n-well tie to the flying node, both gated by the other node, turn on only a threshold above ground. The rising node led its n-well by up to 0.462 V at fast_hot for about 2 µs after each enable.
      - A third tie on each clamp n-well, from the well to the other flying node and gated by its own node, holds the well near the other node's high level while its own node is low (junction attempt 5). Slower plate edges were tried first and did not reach 0.3 V (note on slower plate edges). The p-well ties to VOUT stay at 4 µm, since 12 µm did not mend the first edge after a restart (junction attempt 7), and a gate capacitance on the level shifter's HIB node keeps the enable edge within the gate limit (junction attempt 7 and the note on the shifter's enable stress).
      - junction row at every corner; pump bench (row pump_enable_junction); clockloss bench (row clock_loss_junction); rail bench (row gate_stress, now over every gate of the pump); the wells-to-VSS patch as a planted fault
-     - Junction 0.224 to 0.290 V on the startup bench (tt, fast_hot), met, with the ties of C9. Pump bench 0.222 to 0.265 V, met, and 0.221 to 0.263 V at the crossings. Clock loss 0.209 to 0.248 V until ENR returns, met. The restart after a 1.2 µs pause reaches 0.375 V at fast_hot, open (clockloss-restart-junction). Gate stress 5.13 V at fast_hot, met. The wells-to-VSS fault gives 0.753 V at tt and 0.850 V at slow_cold on the startup bench and is caught.
+     - Junction 0.224 to 0.290 V on the startup bench (tt, fast_hot), met, with the ties of C9. Pump bench 0.222 to 0.265 V, met, and 0.221 to 0.263 V at the crossings. Clock loss 0.209 to 0.248 V until ENR returns, met. The restart after a 1.2 µs pause reaches 0.375 V at fast_hot, open (clockloss-restart-junction). Gate stress 5.13 V at fast_hot, met. The wells-to-VSS fault gives 0.754 V at tt, 0.850 V at slow_cold and 0.669 V at fast_hot on the startup bench and is caught.
    * - C2
      - The mean output under mismatch spans −1.2390 to −1.1571 V over its 10 seeds, set by a comparator offset of 6.18 mV σ.
      - None kept. The offset was broken down by device (note on the comparator offset by device): 9.66 mV σ, 39 % of the variance in the input pair and 58 % in the first stage's loads. Three sizings were tried. Longer loads halve the offset and double the delay, and more pair current against a bleed keeps the speed but collapses an X node at one seed and reaches the loop supply limit once that is mended.
      - comparator_offset bench (row comparator_offset); vout_mean_mismatch and vout_mean_mismatch_tight rows
-     - Offset σ 6.18 mV over the 10 seeds at tt, open. Mean output −1.2506 to −1.1791 V over the 10 seeds, open, and the tight row missed at two seeds. Under mismatch 0 to 12 bursts per seed run longer than one pumped cycle at 10 µA (mismatch-long-bursts).
+     - Offset σ 6.18 mV over the 10 seeds at tt, open. Mean output −1.2509 to −1.1791 V over the 10 seeds, open, and the tight row missed at two seeds. Under mismatch 0 to 6 bursts per seed run longer than one pumped cycle at 10 µA (mismatch-long-bursts).
    * - C3
      - In the rail at fast_hot and 20 µA the skip flag cleared at 17.59 µs with no input moving, and two cycles passed.
      - The flip was traced to a solver step in which the latch took its other stable state while neither input moved, so the clock gate is unchanged. The running-rail benches limit the step to 2 ns at reltol 1e-3, chosen from a convergence check at three step limits and two tolerances (Time-step convergence of the rail).
@@ -254,7 +254,7 @@ The rail with its pump and plate drivers drawn and extracted was reviewed by run
      - CI took 4078 s on a second 8-core machine, and a 2-core machine would pass the 120 minute limit.
      - The clock-loss cases in one record per corner, the comparator's offset samples on a bench of their own, shorter records and step limits for the block benches (CI run time of the rail).
      - CI on a clean clone, README section 4
-     - Open. The last full run of the rail's configuration took 5485 s on 8 cores, 3070 s of it for 77 bench runs and 2414 s for the planted faults, the longest run of a row 890 s (README section 4). No clean-clone CI run of this tree has finished (ci-time in signoff/pending).
+     - Open. CI on a clean clone took 3485 s on 8 cores, 2269 s of it for the rail's 77 bench runs and 1018 s for its planted faults, the longest run of a row 697 s (README section 4, ci-time in signoff/pending).
    * - C5
      - ``make rail`` exited with status 2 at its default load, because idle_current was judged at 10 µA.
      - Each row is judged at its own load, and LOAD replaces it only when it is given.
@@ -264,17 +264,17 @@ The rail with its pump and plate drivers drawn and extracted was reviewed by run
      - ripple_cold reads 21.3 to 28.4 mV against 20 mV, set by one pass of two transfers into 300 pF.
      - Analysis of ripple against start-up, and three attempts (Ripple at −40 °C against start-up).
      - ripple_cold row; startup row
-     - 21.3 to 27.9 mV at 300 pF, missed (stretch). Best attempt 22.2 mV at slow_cold with 460 pF (attempt 3), set there by bursts of two cycles.
+     - 21.2 to 28.1 mV at 300 pF, missed (stretch). Best attempt 22.2 mV at slow_cold with 460 pF (attempt 3), set there by bursts of two cycles.
    * - C7
      - 16 to 23 bursts longer than one pumped cycle at 20 µA, from the comparator's rising delay.
      - None beyond C2. The comparator's rising delay stays at 114 to 191 ns.
      - rail bench (row single_cycle_bursts)
-     - 10 to 13 at 20 µA, open. 0 at 0 and 10 µA, met.
+     - 8 to 14 at 20 µA, open. 0 at 0 and 10 µA, met.
    * - C8
      - The plate drivers' own configuration drove the pump's schematic, so its dead-time row judged a load that the rail never has.
      - The configuration takes the drawn pump as a cell, so its bench drives the extracted pump.
      - ``signoff run signoff/platedrv.toml`` (rows plate_dead_min and plate_dead_max)
-     - Dead time 0.083 to 0.300 ns in the plate drivers' own configuration, met, and the configuration signs off.
+     - Dead time 0.098 to 0.300 ns in the plate drivers' own configuration, met, and the configuration signs off.
    * - C9
      - Each clamp n-well held the other node's p+, forward-biased to 0.72 V, which no bench read.
      - Third ties moved into the n-well on VDD. One junction list, tested against the netlists.

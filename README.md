@@ -27,37 +27,37 @@ The top level `negrail` (CLK EN VREF VOUT VDD VSS) is in circuits/negrail.spice 
 
 ## 2 Results
 
-The table below gives every binding row and project row of signoff/negrail.toml with its worst figure over the three sign-off corners (tt, slow_cold, fast_hot) and the loads that the row names. Every figure is from one run of `signoff run signoff/negrail.toml -j 8` on this tree, with the pump and the plate drivers simulated from their extracted layouts (capacitance only) and every other block from its schematic with estimated wire loads. The model row compares the Python model with that rail, and the logic and flow rows come from the RTL in Icarus and the stock OpenROAD flow. Rows marked open are in signoff/pending with their reasons. doc/datasheet.md gives the least, typical and greatest figure of every row.
+The table below gives every binding row and project row of signoff/negrail.toml with its worst figure over the three sign-off corners (tt, slow_cold, fast_hot) and the loads that the row names. Every figure is from the `signoff run signoff/negrail.toml` of the CI run that section 4 names, on this tree's design, with the pump and the plate drivers simulated from their extracted layouts (capacitance only) and every other block from its schematic with estimated wire loads. The model row compares the Python model with that rail, and the logic and flow rows come from the RTL in Icarus and the stock OpenROAD flow. Rows marked open are in signoff/pending with their reasons. doc/datasheet.md gives the least, typical and greatest figure of every row.
 
 | Row | Limit | Worst | At | Bench | Status |
 |---|---|---|---|---|---|
-| Mean output at 10 µA, tt | −1.24 to −1.16 V | −1.2001 V | tt | rail | met |
-| Mean output at 10 µA, every corner | −1.24 to −1.16 V | −1.1990 V | slow_cold | rail | met |
-| Mean output, 0 to 20 µA | −1.24 to −1.16 V | −1.2085 V (−1.1967 V at the other end) | fast_hot, 0 µA | rail | met |
-| Mean output under mismatch, 10 seeds | −1.24 to −1.16 V | −1.2506 V (to −1.1791 V) | tt, 10 µA, seed 8 | rail | open |
-| Ripple at 10 µA | ≤ 50 mV | 27.7 mV | fast_hot | rail | met |
-| Start-up from enable | ≤ 10 µs | 6.51 µs | slow_cold | startup | met |
-| Step excursion | ≤ 150 mV | 47.0 mV | fast_hot, 20 µA | step | met |
-| Step recovery | ≤ 2 µs | 0.72 µs | slow_cold, 20 µA | step | met |
-| Junction forward bias | ≤ 0.3 V | 0.260 V | fast_hot | startup | met |
-| Current efficiency at 20 µA | ≥ 60 % | 68.2 % | fast_hot | rail | met |
-| Idle supply current | ≤ 12 µA | 2.87 µA | tt, 0 µA | rail | met |
-| Model against transistors, mean output | ≤ 15 mV | 3.74 mV | fast_hot, 20 µA | model | met |
+| Mean output at 10 µA, tt | −1.24 to −1.16 V | −1.2000 V | tt | rail | met |
+| Mean output at 10 µA, every corner | −1.24 to −1.16 V | −1.1985 V | slow_cold | rail | met |
+| Mean output, 0 to 20 µA | −1.24 to −1.16 V | −1.2084 V (−1.1968 V at the other end) | fast_hot, 0 µA | rail | met |
+| Mean output under mismatch, 10 seeds | −1.24 to −1.16 V | −1.2509 V (to −1.1791 V) | tt, 10 µA, seed 8 | rail | open |
+| Ripple at 10 µA | ≤ 50 mV | 27.3 mV | fast_hot | rail | met |
+| Start-up from enable | ≤ 10 µs | 6.56 µs | slow_cold | startup | met |
+| Step excursion | ≤ 150 mV | 41.5 mV | tt, 20 µA | step | met |
+| Step recovery | ≤ 2 µs | 0.59 µs | fast_hot, 20 µA | step | met |
+| Junction forward bias | ≤ 0.3 V | 0.290 V | fast_hot | startup | met |
+| Current efficiency at 20 µA | ≥ 60 % | 68.6 % | fast_hot | rail | met |
+| Idle supply current | ≤ 12 µA | 2.88 µA | tt, 0 µA | rail | met |
+| Model against transistors, mean output | ≤ 15 mV | 3.89 mV | fast_hot, 20 µA | model | met |
 | Logic bench failures, reset unknowns | 0 | 0 and 0 | RTL | logic | met |
 | Flow routing violations | 0 | 0 | sky130hd | flow | met |
 | Setup slack, slow and fast, 5 % derate | ≥ 0 ns | 48.32 and 49.41 ns | sky130hd | flow | met |
 | Hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.546 and 0.127 ns | sky130hd | flow | met |
 | Gate stress, every gate of the pump | ≤ 5.5 V | 5.13 V | fast_hot | rail | met |
-| Bursts longer than one pumped cycle | 0 | 13 (0 at 0 and 10 µA) | tt, 20 µA | rail | open |
-| Plate dead time | 0 to 0.3 ns | 0.083 to 0.300 ns | fast_hot, slow_cold | platedrv | met |
-| Plate charge transfer | ≥ 90 % | 81.9 % | fast_hot | clockpump | open |
+| Bursts longer than one pumped cycle | 0 | 14 (0 at 0 and 10 µA) | tt, 20 µA | rail | open |
+| Plate dead time | 0 to 0.3 ns | 0.098 to 0.300 ns | fast_hot, slow_cold | platedrv | met |
+| Plate charge transfer | ≥ 90 % | 81.7 % | fast_hot | clockpump | open |
 | Comparator delay, 3 mV overdrive | ≤ 65 ns | 191 ns | slow_cold | comparator | open |
 | Comparator delay at 3.0 V | ≤ 65 ns | 119 ns | fast_hot, 3.0 V | comparator | open |
 | Comparator hysteresis | ≤ 1.5 mV | 0.95 mV | slow_cold | comparator | met |
 | Comparator offset, σ over 10 seeds | ≤ 3 mV | 6.18 mV | tt | comparator | open |
 | Comparator supply in the loop | ≤ 2 µA | 3.01 µA | fast_hot | comparator_loop | open |
-| Pump charge per cycle at −1.2 V | ≥ 4.3 pC | 6.77 pC | slow_cold | pump | met |
-| Pump well bias through enable and disable | ≤ 0.3 V | 0.274 V | fast_hot | pump | met |
+| Pump charge per cycle at −1.2 V | ≥ 4.3 pC | 6.72 pC | slow_cold | pump | met |
+| Pump well bias through enable and disable | ≤ 0.3 V | 0.265 V | fast_hot | pump | met |
 | Low plate at the lone disable fall | ≤ 100 mV | 3.4 mV | fast_hot | clkgen_off | met |
 | Hold of the high plate after EN falls | 700 to 1500 ns | 935 to 1398 ns | fast_hot, slow_cold | clkgen_off | met |
 | Clock gate runts and pattern errors | 0 | 0 and 0 | every corner | clkgate | met |
@@ -67,7 +67,7 @@ The table below gives every binding row and project row of signoff/negrail.toml 
 | Rail enable low after a 1.2 µs clock pause | ≥ 2 µs | 2.53 µs | fast_hot | clockloss | met |
 | Clock loss detection | 150 to 600 ns | 269 to 464 ns | fast_hot, slow_cold | clockloss | met |
 
-The mean output under mismatch is open at seed 8, 10.6 mV beyond the limit. Every added device redraws every seed, and the spread (σ 22.9 mV over the 10 seeds) is set by the comparator's offset, whose own row is open (note on the comparator offset by device). The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.3 to 27.9 mV, and the mean output under mismatch within 20 mV spans −1.2506 to −1.1791 V. Both are missed, and the attempts on the ripple are given in the note on ripple at −40 °C against start-up. The restart after a 1.2 µs clock pause, which no row reads, reaches 0.375 V of junction bias at fast_hot (clockloss-restart-junction in signoff/pending). Two further junction cases stand in signoff/pending with figures from their own runs: a 0.1 µs supply ramp with EN tied to VDD, in which a pulse of the rail enable during the ramp lets PB fall alone with VOUT at ground (0.425 V at tt, powerup-enable-pulse), and the disable level shifter's n-well on VDD, which is neither isolated nor a clamp well and reaches 0.546 V at fast_hot (shifter-nwell-junction). The planted faults are caught in that run. The divider with one segment too many gives −1.3487 V and fails function_tt (and moves the model's mean output by −149.5 mV in the test of the model), the clock gate's request latch open on the wrong phase gives 5 failures on the logic bench, and the pump with its p-wells tied to VSS gives 0.753 V at tt and 0.850 V at slow_cold on the startup bench and fails the junction row.
+The mean output under mismatch is open at seed 8, 10.9 mV beyond the limit. Every added device redraws every seed, and the spread (σ 23.0 mV over the 10 seeds) is set by the comparator's offset, whose own row is open (note on the comparator offset by device). The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.2 to 28.1 mV, and the mean output under mismatch within 20 mV spans −1.2509 to −1.1791 V. Both are missed, and the attempts on the ripple are given in the note on ripple at −40 °C against start-up. The restart after a 1.2 µs clock pause, which no row reads, reaches 0.375 V of junction bias at fast_hot (clockloss-restart-junction in signoff/pending). Two further junction cases stand in signoff/pending with figures from their own runs: a 0.1 µs supply ramp with EN tied to VDD, in which a pulse of the rail enable during the ramp lets PB fall alone with VOUT at ground (0.425 V at tt, powerup-enable-pulse), and the disable level shifter's n-well on VDD, which is neither isolated nor a clamp well and reaches 0.546 V at fast_hot (shifter-nwell-junction). The planted faults are caught in that run. The divider with one segment too many gives −1.3484 V and fails function_tt (and moves the model's mean output by −149.5 mV in the test of the model), the clock gate's request latch open on the wrong phase gives 5 failures on the logic bench, and the pump with its p-wells tied to VSS gives 0.754 V at tt, 0.850 V at slow_cold and 0.669 V at fast_hot on the startup bench and fails the junction row.
 
 The supply current splits by block as given in the table below, from the supply bench (`make supply-split`) on this tree, which wires the blocks as the top level does with each block on its own 0 V source, averaged from 6 µs to the end of the record.
 
@@ -106,7 +106,7 @@ The project needs these tools:
 
 ## 4 Continuous integration
 
-.ci/run installs make, patch, git, python3-venv and iverilog from Debian's packages and the Python packages into build/venv, builds the GDS of the drawn cells from layout/, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. CI must end within 12 minutes on 8 cores, and this tree misses that by far (ci-time in signoff/pending). The last full `signoff run signoff/negrail.toml -j 8` on the 8 cores of the development machine took 5485 s, with `make crossings` running beside it for 15 minutes. Of that, the 77 bench runs of its rows took 3070 s and the three planted faults 2414 s, because the wells-to-VSS fault runs the startup bench at every corner with its wells forward-biased, 1142 to 1296 s a run, the longest runs of CI. The longest run of a row was the clockloss record at fast_hot, 890 s among eight runs at once. Its verdict was SIGNOFF OPEN, with every failed item on the open list. A CI run of this tree on a clean clone with an empty HOME installed its packages, built the GDS and passed its 152 tests, and was stopped after 36 minutes while the rail's rows ran, so it has no verdict and no wall time. The cuts made and the ones left are given in CI run time of the rail, and the convergence check that set the 2 ns step limit in Time-step convergence of the rail.
+.ci/run installs make, patch, git, python3-venv and iverilog from Debian's packages and the Python packages into build/venv, builds the GDS of the drawn cells from layout/, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. CI must end within 12 minutes on 8 cores, and this tree misses that by far (ci-time in signoff/pending). The last CI run, `.ci/run` on a clean clone of this tree with an empty HOME on the 8 cores of the development machine, made before its figures were copied into the documents and signoff/pending, took 3485 s and passed. It passed its 165 tests. `signoff run signoff/negrail.toml` took 2269 s for the 77 bench runs of its rows and 1018 s for the three planted faults, of which the wells-to-VSS fault runs the startup bench at every corner (482 to 546 s a run). The longest run of a row was the clockloss record at fast_hot, 697 s among eight runs at once. Its verdict was SIGNOFF OPEN, with every failed item on the open list, and the pump's and the plate drivers' configurations gave SIGNOFF PASS in 40 and 130 s. The cuts made and the ones left are given in CI run time of the rail, and the convergence check that set the 2 ns step limit in Time-step convergence of the rail.
 
 ## 5 Documents
 

@@ -32,7 +32,7 @@ XTNA3 and XTNB3 now sit in the n-well on VDD that holds the precharge switches, 
 | 10 µm drawn, tie to VSS 0.6 or 0.7 µm long | 0.313 and 0.261 V | 0.300 and 0.300 ns | as above |
 | 12 µm drawn, kept | 0.290 V | 0.300 ns | as above |
 
-A longer tie to VSS moves the p-well's figure at the first edge after an enable between 0.18 and 0.31 V without a clear trend, so it was not taken. The 12 µm ties are kept. They cost 0.6 % of the charge per cycle at −1.2 V and give no change to the plate dead time at the resolution of its bench.
+A longer tie to VSS moves the p-well's figure at the first edge after an enable between 0.18 and 0.31 V without a clear trend, so it was not taken. The 12 µm ties are kept. They cost 0.6 to 0.7 % of the charge per cycle at −1.2 V and give no change to the plate dead time at the resolution of its bench.
 
 ## 3 Result
 
@@ -48,6 +48,6 @@ The rows and figures that the fix touches were run again with the 12 µm ties dr
 | plate dead time | 0.158 to 0.203 ns | 0.263 to 0.300 ns | 0.098 to 0.120 ns |
 | startup t_settle_us, 10 µA | 5.11 µs | 6.56 µs | 4.26 µs |
 
-The rail at fast_hot and 20 µA gives 68.6 % efficiency and 5.132 V of gate stress, now read over the gate of each tie against VDD as well (`signoff sim signoff/negrail.toml rail --corner fast_hot --samples 0 --at iload=20e-6`). The pump's configuration signs off with DRC, LVS, its charge row and its ring-gap fault.
+The rail at fast_hot and 20 µA gives 68.6 % efficiency and 5.132 V of gate stress, now read over the gate of each tie against VDD as well (`signoff sim signoff/negrail.toml rail --corner fast_hot --samples 0 --at iload=20e-6`). The pump's configuration signs off with DRC, LVS, its charge row and its ring-gap fault. The startup bench at fast_hot with its step limit halved to 1 ns (a copy of the deck with `tran 0.5n 29u 0 1n`, run through a small configuration that includes the rail's) gives 0.288 V against 0.290 V at the bench's 2 ns limit.
 
 Two cases remain open and are listed in signoff/pending. The restart after a 1.2 µs clock pause reaches 0.375 V at fast_hot on PWB over the deep n-well, against 0.310 V before, because the wider ties pass more of the precharged n-wells' charge into the flying nodes at the enable. The 0.1 µs supply ramp with EN tied to VDD gives 0.425, 0.372 and 0.348 V on PWB over FB, set by a pulse of the rail enable during the ramp that starts the plate hold with VOUT at ground. That case read 0.436, 0.367 and 0.372 V on the same junction before the fix, so it is a fault of its own.

@@ -70,7 +70,7 @@ The rows that attempt 9 could move were run again with the same views, as given 
 
 ## 4 Planted fault
 
-The patch tests/faults/pump_wells_vss.patch ties both p-wells of the pump to VSS and removes their ties from the schematic and the layout. It is a planted fault of the rail's configuration, aimed at the junction row. The layout keeps the transfer row's left end where it was with the ties, so that the ring's VSS riser stays clear of the clamp row. The patch was refreshed for attempt 9, whose clamp row no longer holds the third tie, and `patch -p1 --dry-run` applies it without fuzz.
+The patch tests/faults/pump_wells_vss.patch ties both p-wells of the pump to VSS and removes their ties from the schematic and the layout. It is a planted fault of the rail's configuration, aimed at the junction row. The layout keeps the transfer row's left end where it was with the ties, so that the ring's VSS riser stays clear of the clamp row. The patch was refreshed for attempt 9, whose clamp row no longer holds the third tie, and `patch -p1 --dry-run` applies it without fuzz. In the CI run that the README names in its section 4 the patched pump gave 0.754, 0.850 and 0.669 V on the startup bench (tt, slow_cold, fast_hot) and failed the junction row.
 
 ## 5 Open
 
