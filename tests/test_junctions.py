@@ -24,6 +24,7 @@ def netlist_junctions(cell):
     for line in (ROOT / "circuits" / f"{cell}.spice").read_text().splitlines():
         device = MOS.match(line)
         if not device:
+            assert not (line.startswith("X") and "fet_" in line), f"MOS line not read: {line}"
             continue
         drain, source, body, kind = (name.lower() for name in device.groups())
         if kind == "n" and body == "vss":

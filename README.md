@@ -76,7 +76,7 @@ The supply current splits by block as given in the table below, from the supply 
 | fast_hot, 20 µA | 2.50 µA | 1.24 µA | 1.91 µA | 23.38 µA | under 0.002 µA | 29.03 µA |
 | tt, 0 µA | 1.37 µA | 0.33 µA | 0.08 µA | 1.09 µA | under 0.001 µA | 2.86 µA |
 
-The plate drivers at fast_hot and 20 µA draw 23.38 µA, against 24.26 µA before the third n-well ties moved into the n-well on VDD, while every other block moved by at most 0.06 µA. The likely path of the difference is the other node's p+ in each clamp n-well, which was forward-biased at every pumped cycle into a well that the tie to VSS held near ground. The rail's efficiency there rose from 68.2 to 68.6 %, and the idle current at tt is 2.86 µA on the supply bench.
+The plate drivers at fast_hot and 20 µA draw 23.38 µA, against 24.26 µA before the third n-well ties moved into the n-well on VDD, while every other block moved by at most 0.06 µA. The likely path of the difference is the other node's p+ in each clamp n-well, which was forward-biased at every pumped cycle into a well that the tie to VSS held near ground. The rail's efficiency there rose from 68.2 to 68.6 %, and the idle current at tt is 2.86 µA on the supply bench. At slow_cold and 20 µA the plate drivers draw 0.64 µA more than before (22.74 against 22.10 µA) and the efficiency there fell from 77.2 to 76.3 %, for a cause that was not traced, while fast_hot stays the worst corner.
 
 The drawn cells pass DRC (KLayout and Magic) and LVS in their own configurations: the pump (4409 µm²) in signoff/pump.toml, which signs off with its charge row and its ring-gap fault, and the plate drivers (824 µm²) in signoff/platedrv.toml, whose bench drives the extracted pump and which signs off with its dead-time rows met (SIGNOFF PASS for both in their last runs on this tree). doc/pump.png and doc/platedrv.png show the cells, made by layout/render.py from the GDS.
 

@@ -123,7 +123,7 @@ Mean output and current efficiency against load (rail bench at 0, 10 and 20 µA,
 
 ## 6 Supply current by block
 
-The supply current of each block in the settled rail is given in the table below. It comes from the supply bench (`make supply-split`, which runs `signoff sim signoff/negrail.toml supply` at every corner at 0 and 20 µA). That bench wires the blocks as the top level does, with each block on its own 0 V source, and averages each current from 6 µs to the end of the record, as the rail bench does. The pump and the plate drivers are extracted and the other blocks are schematics. The table is from `make supply-split` on this tree at the 2 ns step limit. With the third n-well ties in the n-well on VDD the plate drivers draw 0.88 µA less at fast_hot and 20 µA (23.38 against 24.26 µA) and every other block moved by at most 0.06 µA there. At slow_cold the plate drivers draw 0.26 µA more at no load and 0.64 µA more at 20 µA than before. Each supply bench run averages over its own window, so its total differs from the rail bench's supply current by up to 2 %.
+The supply current of each block in the settled rail is given in the table below. It comes from the supply bench (`make supply-split`, which runs `signoff sim signoff/negrail.toml supply` at every corner at 0 and 20 µA). That bench wires the blocks as the top level does, with each block on its own 0 V source, and averages each current from 6 µs to the end of the record, as the rail bench does. The pump and the plate drivers are extracted and the other blocks are schematics. The table is from `make supply-split` on this tree at the 2 ns step limit. With the third n-well ties in the n-well on VDD the plate drivers draw 0.88 µA less at fast_hot and 20 µA (23.38 against 24.26 µA) and every other block moved by at most 0.06 µA there. At slow_cold the plate drivers draw 0.26 µA more at no load and 0.64 µA more at 20 µA than before. The cause of that rise was not traced. It moved the efficiency at slow_cold and 20 µA from 77.2 to 76.3 % in the CI run, while the worst corner of the efficiency row stays fast_hot. Each supply bench run averages over its own window, so its total differs from the rail bench's supply current by up to 2 %.
 
 | Corner | Load | clkgate | clkgen | platedrv | comparator | pump and divider | total |
 |---|---|---|---|---|---|---|---|
