@@ -90,8 +90,14 @@ XTNA1   NWA   FB    FA    NWA   sky130_fd_pr__pfet_g5v0d10v5  w=12  l=0.5  ad=3.
 XTNB1   NWB   FA    FB    NWB   sky130_fd_pr__pfet_g5v0d10v5  w=12  l=0.5  ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 * to VSS while the flying node is low
-XTNA2   NWA   FA    VSS   NWA   sky130_fd_pr__pfet_g5v0d10v5  w=24  l=0.5  ad=6.96  as=6.96  pd=48.58  ps=48.58
-XTNB2   NWB   FB    VSS   NWB   sky130_fd_pr__pfet_g5v0d10v5  w=24  l=0.5  ad=6.96  as=6.96  pd=48.58  ps=48.58
+* 0.6 um long for a higher threshold, so that while the node rests near
+* VOUT in start-up this tie leaks less than the third tie and the well
+* rests near the other node's high level. Not longer, because its gate
+* overlap couples the node's fall into the well and a longer channel turns
+* it on later, so the well dips further below the substrate; not narrower,
+* because at 18 um the plate dead time at slow_cold rose to 0.315 ns.
+XTNA2   NWA   FA    VSS   NWA   sky130_fd_pr__pfet_g5v0d10v5  w=24  l=0.6  ad=6.96  as=6.96  pd=48.58  ps=48.58
+XTNB2   NWB   FB    VSS   NWB   sky130_fd_pr__pfet_g5v0d10v5  w=24  l=0.6  ad=6.96  as=6.96  pd=48.58  ps=48.58
 
 * to the other flying node while this one is low
 * With VOUT near ground the tie to VSS leaves the n-well only a threshold
@@ -108,10 +114,15 @@ XTNB3   NWB   FB    FA    VDD   sky130_fd_pr__pfet_g5v0d10v5  w=12  l=0.5  ad=3.
 * ----------------------------------------------------------------------
 * N-well precharge
 * ----------------------------------------------------------------------
-* Both clamp n-wells are held at VDD while PREB is low, so the first lone
-* PB edge after enable cannot forward-bias the FB junction of a floating
-* n-well. These sit in a separate n-well on VDD with the third n-well ties.
-XPRA    NWA   PREB  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=0.5  ad=0.58  as=0.58  pd=4.58   ps=4.58
-XPRB    NWB   PREB  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5  w=2   l=0.5  ad=0.58  as=0.58  pd=4.58   ps=4.58
+* Both clamp n-wells are lifted from VDD while PREB is low, so the first
+* lone PB edge after enable cannot forward-bias the FB junction of a
+* floating n-well. Narrow and long, so that the n-wells rise to about a
+* threshold above the flying nodes and the ties pass little of VDD into
+* FA and FB. At 2 um by 0.5 um the precharge lifted both nodes towards
+* 1.4 V, and whichever led turned on the other branch's transfer switch
+* and p-well tie before the first PB edge. These sit in a separate n-well
+* on VDD with the third n-well ties.
+XPRA    NWA   PREB  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1  ad=0.122  as=0.122  pd=1.42  ps=1.42
+XPRB    NWB   PREB  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 .ends pump

@@ -25,8 +25,8 @@ DPO     VOUT  VSS   pwell_dnwell  area=135.07  pj=59.44
 * The kit has no n-well to p-substrate junction. Substrate to deep n-well
 * (ps2dn) is the nearest, both being lightly doped substrate against an
 * n-type well.
-DNA     VSS   NWA   substrate_nwell  area=109.06  pj=45.16
-DNB     VSS   NWB   substrate_nwell  area=109.06  pj=45.16
+DNA     VSS   NWA   substrate_nwell  area=111.86  pj=45.96
+DNB     VSS   NWB   substrate_nwell  area=111.86  pj=45.96
 
 * The deep n-well to substrate diode has both ends on VSS, so it is left out.
 

@@ -34,7 +34,7 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Blocks junction
      - Tie to the flying node gated by the other flying node, like the main switch, and k below 0.2.
      - junction row at every corner; fault with the wells tied to VSS
-     - Junction 0.224 to 0.290 V, met, with the third n-well ties of C1 and C9. The wells-to-VSS fault is planted and caught (section 5, C1).
+     - Junction 0.207 to 0.247 V, met, with the third n-well ties of C1 and C9 and the precharge of C10. The wells-to-VSS fault is planted and caught (section 5, C1).
    * - DR4
      - A 2 µs supply ramp with EN low lifts a floating p-well through a deep n-well at VDD, 0.44 to 0.61 V forward.
      - Blocks junction
@@ -154,12 +154,12 @@ The first whole rail was reviewed from its waveforms, with each block on its own
      - The clamp n-well dips on normal edges, and the p-well floats at disable when the high plate falls alone.
      - A tie gated by DIS for the disable, release switches on the flying nodes, wider n-well ties, and a hold of the high plate in clkgen until VOUT has reached ground.
      - junction row; pump bench (row pump_enable_junction); clkgen_off bench (rows plate_disable_hold and plate_disable_alone); fault with the wells tied to VSS
-     - Disable window within 0.24 V on the startup bench. The junction row is met at 0.224 to 0.290 V and the pump bench row at 0.222 to 0.265 V, with the third n-well ties of C1 and C9. The wells-to-VSS fault is planted (section 5, C1).
+     - Disable window within 0.24 V on the startup bench. The junction row is met at 0.207 to 0.247 V and the pump bench row at 0.241 to 0.277 V, with the third n-well ties of C1 and C9 and the precharge of C10. The wells-to-VSS fault is planted (section 5, C1).
    * - B8
      - With CLK lost and EN high, VOUT rises through ground and forward-biases the p-wells at VOUT.
      - A missing-clock detector in the clock gate. Two timing nodes, each cleared by one clock level and charged by about 21 nA from a res_xhigh_po mirror, trip Schmitt triggers after about 300 ns, and the clock gate's EN-low state then drives the rail enable ENR that the other blocks take in place of EN (see section 4).
      - clockloss bench with CLK stopped low for 8 µs and high and low for 1.2 µs at 20 µA (rows clock_loss_junction and clock_loss_detect)
-     - Well bias 0.209 to 0.248 V while the clock is lost, met. Detection 269 to 464 ns, met. Without the detector VOUT reaches +0.61 V and the bias 0.608 V (tt, copy of the deck). The restart is an enable, 0.176 to 0.375 V, and 0.375 V at fast_hot is open (clockloss-restart-junction in signoff/pending).
+     - Well bias 0.193 to 0.247 V while the clock is lost, met. Detection 269 to 464 ns, met. Without the detector VOUT reaches +0.61 V and the bias 0.608 V (tt, copy of the deck). The restart is an enable, 0.113 to 0.247 V, met (C10).
    * - B9
      - The divider's discharge-switch p-well junction was left out.
      - It is back in the divider's netlist with the same diode card as pumpwell.
@@ -194,7 +194,7 @@ The missing-clock detector changes the architecture, because the clock gate gain
      - A clock pause just longer than the detection time and shorter than 2 µs gives an ENR pulse shorter than the disable hold. The divider and the pump disable while clkgen does not, so the restart runs without the n-well precharge, and FB over NWB reached 0.609 V at tt for a 1.2 µs pause.
      - A minimum off time. The first loss edge empties a 50 fF hold node, whose Schmitt trigger keeps the timers tripped until the mirror has charged it, so ENR stays low for 2.5 to 6.2 µs (note on the short clock pause).
      - clockloss bench with a 1.2 µs pause (row clock_loss_off_time)
-     - ENR low for 2.53 to 6.19 µs, met. The restart after that pause is an enable, 0.176 to 0.375 V, and 0.375 V at fast_hot is open in signoff/pending (clockloss-restart-junction).
+     - ENR low for 2.53 to 6.19 µs, met. The restart after that pause is an enable, 0.113 to 0.247 V, met (C10).
    * - L3
      - The detector's bias and timers add to the clock gate's supply current.
      - None beyond the mirror. Fifteen resistor units with a mirror of two to one would save about 20 nA at tt for 2500 µm more res_xhigh_po.
@@ -239,7 +239,7 @@ The rail with its pump and plate drivers drawn and extracted was reviewed by run
      - At each enable VOUT is at ground, so the clamp and the n-well tie to the flying node, both gated by the other node, turn on only a threshold above ground. The rising node led its n-well by up to 0.462 V at fast_hot for about 2 µs after each enable.
      - A third tie on each clamp n-well, from the well to the other flying node and gated by its own node, holds the well near the other node's high level while its own node is low (junction attempt 5). Slower plate edges were tried first and did not reach 0.3 V (note on slower plate edges). The p-well ties to VOUT stay at 4 µm, since 12 µm did not mend the first edge after a restart (junction attempt 7), and a gate capacitance on the level shifter's HIB node keeps the enable edge within the gate limit (junction attempt 7 and the note on the shifter's enable stress).
      - junction row at every corner; pump bench (row pump_enable_junction); clockloss bench (row clock_loss_junction); rail bench (row gate_stress, now over every gate of the pump); the wells-to-VSS patch as a planted fault
-     - Junction 0.224 to 0.290 V on the startup bench (tt, fast_hot), met, with the ties of C9. Pump bench 0.222 to 0.265 V, met, and 0.221 to 0.263 V at the crossings. Clock loss 0.209 to 0.248 V until ENR returns, met. The restart after a 1.2 µs pause reaches 0.375 V at fast_hot, open (clockloss-restart-junction). Gate stress 5.13 V at fast_hot, met. The wells-to-VSS fault gives 0.754 V at tt, 0.850 V at slow_cold and 0.669 V at fast_hot on the startup bench and is caught.
+     - Junction 0.207 to 0.247 V on the startup bench (slow_cold, fast_hot), met, with the ties of C9 and the precharge of C10. Pump bench 0.241 to 0.277 V, met; 0.221 to 0.263 V at the crossings with the pump before C10, which were not run again. Clock loss 0.193 to 0.247 V until ENR returns, met. The restart after a 1.2 µs pause reaches 0.247 V at fast_hot, met. Gate stress 5.13 V at fast_hot, met. The wells-to-VSS fault gives 0.754 V at tt, 0.850 V at slow_cold and 0.669 V at fast_hot on the startup bench and is caught.
    * - C2
      - The mean output under mismatch spans −1.2390 to −1.1571 V over its 10 seeds, set by a comparator offset of 6.18 mV σ.
      - None kept. The offset was broken down by device (note on the comparator offset by device): 9.66 mV σ, 39 % of the variance in the input pair and 58 % in the first stage's loads. Three sizings were tried. Longer loads halve the offset and double the delay, and more pair current against a bleed keeps the speed but collapses an X node at one seed and reaches the loop supply limit once that is mended.
@@ -279,7 +279,12 @@ The rail with its pump and plate drivers drawn and extracted was reviewed by run
      - Each clamp n-well held the other node's p+, forward-biased to 0.72 V, which no bench read.
      - Third ties moved into the n-well on VDD. One junction list, tested against the netlists.
      - junction rows
-     - 0.224 to 0.290 V, met.
+     - 0.207 to 0.247 V, met.
+   * - C10
+     - At a re-enable the 2 µm precharge lifted both flying nodes, and a p-well reached 0.381 V at the first PB edge.
+     - Precharge 0.42 by 1 µm; ties to VSS 0.6 µm long.
+     - reenable_junction row
+     - 0.243 to 0.247 V, met.
 
 6 Review of the setpoint plan and the enable fix
 ================================================

@@ -306,10 +306,13 @@ def isolated_pwell(canvas, x0, y0, x1, y1, metal_sides=("left",)):
 # Floorplan (um): branch A left of x = 0, branch B its mirror
 # ----------------------------------------------------------------------
 X_DNWELL = -3.2     # right edge of branch A's deep n-well
-X_NWELL  = -5.6     # right edge of branch A's clamp n-well
+X_NWELL  = -6.1     # right edge of branch A's clamp n-well, 2.0 um from the n-well on VDD
 W_XFER   = 4.0      # finger width in the p-well row
 W_CLAMP  = 6.0      # finger width in the n-well row
 W_NTIE3  = 12.0     # tie of a clamp n-well to the other node, on VDD
+L_NTIE2  = 0.6      # tie of a clamp n-well to VSS, for a higher threshold
+W_PRE    = 0.42     # precharge switch, narrow and long so that the
+L_PRE    = 1.0      # precharge lifts the n-wells but not the flying nodes
 Y_CLAMP  = 7.5      # bottom of the clamp row diffusion
 Y_SHIFT  = -15.0    # top of the level shifter row diffusion
 X_SHIFT  = -26.7    # left p-tap of the level shifter p-well
@@ -337,7 +340,7 @@ XFER_ROW = [("tap", W_XFER),
 CLAMP_ROW = [("tap", W_CLAMP),
              ("ntie1", W_CLAMP, 2, L_GATE, "OTHER", "OWN"),
              ("clamp", W_CLAMP, 5, L_GATE, "OTHER", "OWN"),
-             ("ntie2", W_CLAMP, 4, L_GATE, "OWN", "WELL"),
+             ("ntie2", W_CLAMP, 4, L_NTIE2, "OWN", "WELL"),
              ("tap", W_CLAMP)]
 SHIFT_PWELL_ROW = [("tap", 4.0),
                    ("lsna", 0.42, 1, 4.0, "HIB", "HI"),
@@ -466,17 +469,18 @@ def flying_cap(canvas, main, own, plate):
 def precharge(canvas, main, shift):
     """Both clamp n-wells to VDD while PREB is low, in an n-well on VDD that
     also holds each clamp n-well's tie to the other flying node."""
-    device = mos(canvas, "p", -0.935, Y_CLAMP, 2.0, 2)
+    half = (2 * L_PRE + 3 * SD) / 2
+    device = mos(canvas, "p", -half, Y_CLAMP, W_PRE, 2, L_PRE)
 
     # third n-well ties, one each side, from the other node to the well
-    tie_x0 = -0.935 - GAP - (L_GATE + 2 * SD)
+    tie_x0 = -half - GAP - (L_GATE + 2 * SD)
     for side, own, other, well in ((canvas, "FA", "FB", "NWA"), (canvas.mirrored(), "FB", "FA", "NWB")):
         tie = mos(side, "p", tie_x0, Y_CLAMP, W_NTIE3, 1)
         to_track(main, side, tie, "gate", own)
         for (r0, r1, span), net in zip(tie["regions"], (other, well)):
             main.stub(side, net, r0 - 0.05, r1 + 0.05, span[1])
     canvas.box(NWELL, tie_x0 - WELL_ENC, Y_CLAMP - WELL_ENC, -tie_x0 + WELL_ENC, Y_CLAMP + max(W_NTIE3 + WELL_ENC, 3.5))
-    ntap = htap(canvas, "n", -0.935, 0.935, Y_CLAMP + 2.6)
+    ntap = htap(canvas, "n", -half, half, Y_CLAMP + 2.6)
     (a0, a1, a_span), (b0, b1, b_span), (c0, c1, c_span) = device["regions"]
     main.stub(canvas, "NWA", a0 - 0.05, a1 + 0.05, a_span[1])
     main.stub(canvas, "NWB", c0 - 0.05, c1 + 0.05, c_span[1])

@@ -175,7 +175,6 @@ The items below are on the open list, signoff/pending, which CI prints. Each is 
 | kit-well-diodes | the kit's pw2dn and ps2dn diode models do not conserve charge in an ngspice transient, so pumpwell uses standard diode cards with the kit's junction parameters in their place |
 | step-phases | the step bench aims its four steps at quarter periods of an estimated ripple period; in the last signoff run they met phases 0.22, 0.01, 0.20 and 0.99 at fast_hot and 20 uA and 0.62, 0.01, 0.07 and 0.11 at tt and 20 uA, so part of the period is not covered at 20 uA |
 | comparator-window-high-supply | the comparator's window reads -0.021 mV at slow_cold_high_supply and -0.033 mV at fast_hot_high_rc (make crossings, not in CI), so the output chatters at 3.6 V there; the hysteresis row bounds the window from above only, so it counts as met; see the note on the crossings |
-| clockloss-restart-junction | 0.375 V at fast_hot and 20 uA (clockloss bench, pump and plate drivers extracted; 0.368 V for the low stop) on PWB over the deep n-well at the first edge after a 1.2 us pause, against the 0.3 V that every junction must keep through a clock loss; 0.310 V before the third n-well ties moved into the n-well on VDD, which at the enable pass more of the precharged n-wells' charge into the other node; no row reads the restart (clock_loss_junction ends when ENR returns, 0.248 V); 0.225 V at tt and 0.176 V at slow_cold; see the junction attempts, section 5 |
 | powerup-enable-pulse | a 0.1 us supply ramp with EN tied to VDD (powerup bench, make powerup, outside CI) pulses ENR for about 23 ns during the ramp, so clkgen holds PB and lets it fall alone with VOUT at ground: 0.425, 0.372 and 0.348 V on PWB over FB at tt, slow_cold and fast_hot, and the detector's off time then delays the start, which settles 10.71 us after the ramp at slow_cold; the startup bench ramps the supply with EN low and does not see it; the detector and clkgen are unchanged; see the junction attempts, section 5 |
 | shifter-nwell-junction | the disable level shifter's PMOS sit in an n-well on VDD that is neither isolated nor a clamp well, so the junction row does not read it; its drains reach 0.546 V over VDD on HI at each disable and 0.315 V on HIB at each enable (startup bench at fast_hot and 10 uA, shifter_well_fwd_v, pump and plate drivers extracted; 0.434 to 0.546 V over the corners), as EN and ENB couple into those nodes while their PMOS turn off; not mended |
 | mismatch-long-bursts | under the rail's 10 mismatch seeds at tt and 10 uA, 0 to 6 bursts run longer than one pumped cycle, while single_cycle_bursts judges the rail without mismatch; same cause as single_cycle_bursts |

@@ -50,4 +50,4 @@ The rows and figures that the fix touches were run again with the 12 µm ties dr
 
 The rail at fast_hot and 20 µA gives 68.6 % efficiency and 5.132 V of gate stress, now read over the gate of each tie against VDD as well (`signoff sim signoff/negrail.toml rail --corner fast_hot --samples 0 --at iload=20e-6`). The pump's configuration signs off with DRC, LVS, its charge row and its ring-gap fault. The startup bench at fast_hot with its step limit halved to 1 ns (a copy of the deck with `tran 0.5n 29u 0 1n`, run through a small configuration that includes the rail's) gives 0.288 V against 0.290 V at the bench's 2 ns limit.
 
-Two cases remain open and are listed in signoff/pending. The restart after a 1.2 µs clock pause reaches 0.375 V at fast_hot on PWB over the deep n-well, against 0.310 V before, because the wider ties pass more of the precharged n-wells' charge into the flying nodes at the enable. The 0.1 µs supply ramp with EN tied to VDD gives 0.425, 0.372 and 0.348 V on PWB over FB, set by a pulse of the rail enable during the ramp that starts the plate hold with VOUT at ground. That case read 0.436, 0.367 and 0.372 V on the same junction before the fix, so it is a fault of its own.
+Two cases were left open by this fix. The restart after a 1.2 µs clock pause reached 0.375 V at fast_hot on PWB over the deep n-well, against 0.310 V before, because the wider ties passed more of the precharged n-wells' charge into the flying nodes at the enable; the note on the n-well precharge lifting the flying nodes gives its cause and mend. The 0.1 µs supply ramp with EN tied to VDD gives 0.425, 0.372 and 0.348 V on PWB over FB, set by a pulse of the rail enable during the ramp that starts the plate hold with VOUT at ground. That case read 0.436, 0.367 and 0.372 V on the same junction before the fix, so it is a fault of its own.
