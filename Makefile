@@ -78,8 +78,7 @@ supply-split: venv gds
 	$(RUN) signoff sim signoff/negrail.toml supply --corner tt,slow_cold,fast_hot --at iload=0,20e-6 \
 	    --samples 0 --out build/supply -j 6
 
-# Well junctions through a 0.1 us supply ramp with EN tied to the supply,
-# outside CI
+# The powerup bench alone at every corner, whose rows CI runs with the rest
 powerup: venv gds
 	$(RUN) signoff sim signoff/negrail.toml powerup --corner tt,slow_cold,fast_hot --at iload=10e-6 \
 	    --samples 0 --out build/powerup -j 3

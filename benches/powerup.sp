@@ -1,27 +1,42 @@
-rail start-up from a fast supply ramp with EN tied to the supply
+rail powered up with EN tied to the supply, then powered down and up again
 * ----------------------------------------------------------------------
-* powerup.sp  well junctions through a 0.1 us supply ramp
+* powerup.sp  well junctions and start-up with EN following the supply
 * ----------------------------------------------------------------------
 .include circuits/negrail.spice
 .include benches/rowgate.spice
 
-* Supply and reference ramp together in 0.1 us, and EN follows the supply.
-* The record holds the 10 us that the startup row allows and 2 us settled.
-VDD    vdd      0  pwl(0 0 0.1u {vdd})
-VROW   rowsup   0  pwl(0 0 0.1u {vdd})
-VCLK   clk_src  0  pulse(0 {vdd} 100n 2n 2n 48n 100n)
-RCLK   clk_src  clk 500
-REN    vdd      en  1k
-VREFS  ref_src  0  pwl(0 0 0.1u {vref})
-RREF   ref_src  vref 1k
+* The supply rises from 0 V in 0.1 us. It falls to 0 V over 1 us from
+* 12.1 us, stays off for 2 us and rises again over 1 us, arriving at
+* 16.1 us. Each arrival is followed by the 10 us that the start-up row
+* allows and 2 us in which the settled output must stay inside its band.
+.param tdown = 12.1u
+.param tback = {tdown + 3u}
+.param tend  = {tback + 1u + 12u}
+.csparam tend = {tend}
+VDDS   vdd_src   0  pwl(0 0 0.1u {vdd} {tdown} {vdd} {tdown+1u} 0 {tback} 0 {tback+1u} {vdd})
+RDD    vdd_src   vdd  0.5
+VREFS  ref_src   0  {vref}
+RREF   ref_src   vref 100
+
+* CLK and EN, each from a pair of 5 V inverters on the supply. EN's input
+* is tied to the supply, so EN follows it.
+.subckt drive IN OUT VDD VSS
+XP1  MID  IN   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XN1  MID  IN   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XP2  OUT  MID  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XN2  OUT  MID  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+.ends drive
+VCLK   clk_src   0  pulse(0 {vdd} 50n 1n 1n 49n 100n)
+BCLK   clk_in    0  v = min(v(clk_src), v(vdd))
+XDCLK  clk_in    clk  vdd 0  drive
+XDEN   vdd       en   vdd 0  drive
 
 * Rail
 Xrail  clk en vref vout vdd 0 negrail
 
-* DC load from the start, and a row gate held at the rail
-ILOAD  0 load_in pwl(0 0 0.1u {iload})
-VLOAD  load_in vout 0
-Xrow   rowsup row vout rowsup 0 rowgate
+* 10 uA of DC load scaled with the supply, and a row gate held at the rail
+BLOAD  0 vout  i = {iload} * max(v(vdd), 0) / {vdd}
+Xrow   vdd row vout vdd 0 rowgate
 
 * Gear integration and a 2 ns step limit, as in the startup bench
 .option method=gear
@@ -30,7 +45,7 @@ Xrow   rowsup row vout rowsup 0 rowgate
 set num_threads=1
 save v(vout) v(vdd) v(en) v(xrail.enr) v(xrail.pa) v(xrail.pb) v(xrail.fa) v(xrail.fb) v(xrail.pwa) v(xrail.pwb) v(xrail.nwa) v(xrail.nwb)
 save v(xrail.xpump.hi) v(xrail.xpump.hib) v(xrail.xpump.dis) v(xrail.xpump.enb) v(xrail.xsense.shift) v(xrail.xsense.shiftb)
-tran 1n 12.1u 0 2n
+tran 1n $&tend 0 2n
 
 let enr = v(xrail.enr)
 let pa = v(xrail.pa)
@@ -47,6 +62,6 @@ let dis = v(xrail.xpump.dis)
 let enb = v(xrail.xpump.enb)
 let shift = v(xrail.xsense.shift)
 let shiftb = v(xrail.xsense.shiftb)
-write startup.raw vout vdd en enr pa pb fa fb pwa pwb nwa nwb hi hib dis enb shift shiftb
+write powerup.raw vout vdd en enr pa pb fa fb pwa pwb nwa nwb hi hib dis enb shift shiftb
 .endc
 .end

@@ -164,6 +164,8 @@ The items below are on the open list, signoff/pending, which CI prints. Each is 
 | negrail:spec:comparator_offset | 6.18 mV sigma over 10 seeds at tt on the comparator_offset bench, 9.66 mV from the breakdown by device; three sizings are recorded in the note on the comparator offset by device (longer loads 5.16 mV at twice the delay; more pair current against a bleed 6.14 mV, with an X node held low at one seed); a preamplifier that met 3 mV (comparator delay attempt 9) slowed the falling edge past 138 ns |
 | negrail:spec:comparator_loop_current | 3.01 uA at fast_hot (1.80 uA at tt, 1.15 uA at slow_cold); the static bias alone is 1.97 uA there, because the peaking bias rises by half from tt to fast_hot; attempts 4, 8 and 10 are recorded in the comparator delay attempts |
 | negrail:spec:clock_gate_current | 1.320 uA at fast_hot, 1.096 uA at tt, 0.915 uA at slow_cold; the request latch's clock inverter switches on every blocked cycle (0.96 uA at tt before the missing-clock detector), and the detector's bias mirror and timers add 0.10 to 0.18 uA; one attempt (a longer REQ inverter, 1.121 uA) is recorded in the clock path description |
+| negrail:spec:powerup_junction | 0.443, 0.381 and 0.439 V at tt, slow_cold and fast_hot (powerup bench, pump and plate drivers extracted), PWB over FB at the lone PB fall 0.91, 1.26 and 0.67 us after the supply starts to rise; ENR is high for 22 to 26 ns while the supply rises, because the clock gate's missing-clock timers charge from their mirror while its bias lags the supply and trip, so clkgen starts an enable sequence and then holds PB and lets it fall alone with VOUT at ground |
+| negrail:spec:powerup_startup | 10.57 us at slow_cold from the supply's arrival (7.52 and 5.56 us at tt and fast_hot, powerup bench), because after the pulse of ENR the detector holds ENR low for its off time, until 4.20 us at slow_cold |
 | crossings:spec:plate_dead_min | -0.045 ns at slow_cold_high_supply (make crossings, not in CI) |
 | crossings:spec:plate_dead_max | 0.383 ns at slow_cold_low_rc and 0.375 ns at fast_hot_low_supply (make crossings, not in CI) |
 | crossings:spec:plate_disable_hold | 1615 ns at fast_hot_high_rc against 1500 ns (make crossings, not in CI); the hold still ends within the minimum EN-low time of 2 us |
@@ -175,7 +177,6 @@ The items below are on the open list, signoff/pending, which CI prints. Each is 
 | kit-well-diodes | the kit's pw2dn and ps2dn diode models do not conserve charge in an ngspice transient, so pumpwell uses standard diode cards with the kit's junction parameters in their place |
 | step-phases | the step bench aims its four steps at quarter periods of an estimated ripple period; in the last signoff run they met phases 0.22, 0.01, 0.20 and 0.99 at fast_hot and 20 uA and 0.62, 0.01, 0.07 and 0.11 at tt and 20 uA, so part of the period is not covered at 20 uA |
 | comparator-window-high-supply | the comparator's window reads -0.021 mV at slow_cold_high_supply and -0.033 mV at fast_hot_high_rc (make crossings, not in CI), so the output chatters at 3.6 V there; the hysteresis row bounds the window from above only, so it counts as met; see the note on the crossings |
-| powerup-enable-pulse | a 0.1 us supply ramp with EN tied to VDD (powerup bench, make powerup, outside CI) pulses ENR for about 23 ns during the ramp, so clkgen holds PB and lets it fall alone with VOUT at ground: 0.425, 0.372 and 0.348 V on PWB over FB at tt, slow_cold and fast_hot, and the detector's off time then delays the start, which settles 10.71 us after the ramp at slow_cold; the startup bench ramps the supply with EN low and does not see it; the detector and clkgen are unchanged; see the junction attempts, section 5 |
 | shifter-nwell-junction | the disable level shifter's PMOS sit in an n-well on VDD that is neither isolated nor a clamp well, so the junction row does not read it; its drains reach 0.546 V over VDD on HI at each disable and 0.315 V on HIB at each enable (startup bench at fast_hot and 10 uA, shifter_well_fwd_v, pump and plate drivers extracted; 0.434 to 0.546 V over the corners), as EN and ENB couple into those nodes while their PMOS turn off; not mended |
 | mismatch-long-bursts | under the rail's 10 mismatch seeds at tt and 10 uA, 0 to 6 bursts run longer than one pumped cycle, while single_cycle_bursts judges the rail without mismatch; same cause as single_cycle_bursts |
 | ci-time | CI on a clean clone with an empty HOME on 8 cores takes far longer than 12 minutes (README section 4 has the wall time, the bench runs and the longest); the cuts made and the ones left are in CI run time of the rail |

@@ -76,4 +76,4 @@ The patch tests/faults/pump_wells_vss.patch ties both p-wells of the pump to VSS
 
 ## 5 Open
 
-The powerup bench (`make powerup`, outside CI) ramps the supply in 0.1 µs with EN tied to VDD. The figures of this paragraph are from attempt 9, and the bench was not run with attempt 10. During the ramp the rail enable ENR pulses high for about 23 ns, so clkgen starts its enable sequence, raises PB and holds it for the disable hold. PB then falls alone at 0.91 µs at tt while VOUT is at ground and PWB rests above it, which gives 0.425 V on PWB over FB. The detector then holds ENR low for its off time, so the rail settles 7.46, 10.71 and 5.71 µs after the ramp (tt, slow_cold, fast_hot). The same junction read 0.436, 0.367 and 0.372 V before attempt 8, so the case does not come from the third ties. It is listed in signoff/pending (powerup-enable-pulse).
+The powerup bench ramps the supply from 0 V in 0.1 µs with EN tied to the supply, then takes the supply down to 0 V over 1 µs, holds it off for 2 µs and brings it back over 1 µs; the rows powerup_junction and powerup_startup read it. During the first ramp the rail enable ENR is high for 22 to 26 ns, so clkgen starts its enable sequence, raises PB and holds it for the disable hold. PB then falls alone 0.91, 1.26 and 0.67 µs after the ramp starts (tt, slow_cold, fast_hot) while VOUT is at ground and PWB rests above it, which gives 0.443, 0.381 and 0.439 V on PWB over FB with attempt 10. The detector then holds ENR low for its off time, so the rail settles 7.31, 10.57 and 5.56 µs after the first arrival of the supply (`signoff sim signoff/negrail.toml powerup --corner tt,slow_cold,fast_hot --samples 0 --at iload=10e-6`). The same junction read 0.436, 0.367 and 0.372 V on the former powerup bench before attempt 8, so the case does not come from the ties. Both rows are listed in signoff/pending.
