@@ -220,6 +220,11 @@ The missing-clock detector changes the architecture, because the clock gate gain
      - The datasheet specifies the 50 ns phase alone.
      - datasheet, section 3
      - No longer phase is specified.
+   * - L8
+     - With EN tied to the supply, the detector's timers tripped during the ramp; ENR pulsed, PB fell alone: 0.443 V, start-up 10.57 µs.
+     - H's capacitor to VDD; 200 fF from VDD to the mirror's gate.
+     - powerup rows
+     - 0.186 to 0.245 V; start-up 4.26 to 6.46 µs, met.
 
 5 Review of the drawn rail
 ==========================

@@ -30,7 +30,7 @@ Once OKR is high, the next levels of a running clock clear both timers, and ENR 
 | slow_cold | 6.15 |
 | fast_hot | 2.53 |
 
-EN low pulls H to VDD through a PMOS and clears both timers directly, so H is at VDD before every enable and after power-up, and an enable with a running clock is not delayed. With the clock running, H sits at VDD, so the mirror PMOS on H has no drain voltage and the stage draws no static current. While the clock is lost, H charges once and then holds at VDD as well.
+EN low pulls H to VDD through a PMOS and clears both timers directly, so H is at VDD before every enable, and an enable with a running clock is not delayed. H's capacitor goes to VDD, so H also powers up at VDD when EN rises with the supply, and a capacitor from VDD to the mirror's gate PB keeps the mirror off while the supply rises, so neither timer can trip during the ramp (note on the pulse of the rail enable while the supply rises). With the clock running, H sits at VDD, so the mirror PMOS on H has no drain voltage and the stage draws no static current. While the clock is lost, H charges once and then holds at VDD as well.
 
 ### 1.2 Sizes
 
@@ -53,7 +53,8 @@ The device sizes of the detector and its off-time stage, and the reasons for the
 | XMSR | PMOS 0.42/4 µm | third mirror output, about 21 nA into H |
 | XSHL, XSHN | NMOS 0.42/0.5 µm | empty H within the LOSTBD pulse at every corner |
 | XSHE | PMOS 0.42/0.5 µm | sets H to VDD well within the shortest EN-low pulse of the clkgate bench (80 ns) |
-| XCH | MIM 5 × 5 µm | about 50 fF, T of 2.53 µs at fast_hot |
+| XCH | MIM 5 × 5 µm, to VDD | about 50 fF, T of 2.53 µs at fast_hot; to VDD, so that H powers up full |
+| XCPB | MIM 10 × 10 µm, from VDD to PB | about 200 fF, so PB follows a rising supply and the mirror stays off through the ramp |
 | XRP1 to XRN1, XRFN, XRFP | as the timers' triggers | Schmitt trigger on H, HELD high until H passes about 1.4 V |
 | XROP, XRON | 0.42/0.5 µm | inverter from HELD to OKR |
 | XE1NA to XE1NC | NMOS 0.84/0.5 µm | three-high stack of the NAND, widened to keep the enable edge |
@@ -180,6 +181,7 @@ The rail and startup figures at tt before and after the detector (`signoff sim s
 - The reference resistor is 5000 µm of 0.35 µm res_xhigh_po, about as long as the comparator's feed string.
 - The detection time follows the res_xhigh_po sheet resistance, whose temperature coefficient is lost in ngspice, as for the disable hold of `clkgen`.
 - A clock whose high or low phase lasts longer than about 270 ns is taken as lost at fast_hot, and the rail is then off for at least the minimum off time. On some mismatch samples at fast_hot a 260 ns phase is already taken as lost.
+- After a supply ramp PB settles from above, within 20 mV after 0.75 µs at fast_hot and 3.38 µs at slow_cold, and until then the detector and its off time run slow: a clock stopped 1.9 µs after a 0.1 µs ramp is seen after 1.46 µs at slow_cold (note on the pulse of the rail enable while the supply rises). No row reads a clock loss that soon after power-up.
 - The minimum off time spreads from 2.53 µs at fast_hot to 6.19 µs at slow_cold with the mirror current, the trip point and the MIM corner, so a short pause at slow_cold delays the restart by about 6 µs (restart_us 13.16 µs for a 1.2 µs pause).
 - With the rail bench's former 10 ns step limit, the clockloss bench at slow_cold with CLK stopped low and the default pause failed, because one time step set both skip latches of the clock gate with no input moving. The run of signoff sets its own compatibility mode (ngspice's hsa), and a plain ngspice rerun without it restarted normally. The latches were not changed. The rail bench at fast_hot and 20 µA later showed the same kind of flip at 10 ns, and every running-rail bench now limits the step to 2 ns (Time-step convergence of the rail, sections 4 and 5).
 - In ngspice the divider's MID node can run away to kilovolts at fast_hot through the voltage coefficient of the res_xhigh_po model, after which VOUT is held near +0.55 V. It was seen with a restart placed between CLK edges, where the time steps are long (see the note on the short clock pause), and not in any run listed here.

@@ -46,7 +46,7 @@ The rail is specified over the conditions in the table below. The sign-off corne
 | EN low time before the next enable | 2 | | | µs |
 | CLK high or low phase, below the missing-clock detection time | | 50 | | ns |
 
-Longer CLK phases are not specified, because on some mismatch samples at fast_hot the missing-clock detector takes a 260 ns phase as a lost clock.
+Longer CLK phases are not specified, because on some mismatch samples at fast_hot the missing-clock detector takes a 260 ns phase as a lost clock. EN may rise before the supply, with it or after it. For the first microseconds after the supply arrives the detector is slower than in steady operation, because its bias settles from above: a clock stopped 1.9 µs after a 0.1 µs ramp is seen after 1.46 µs at slow_cold (clock gate alone, schematic).
 
 ## 4 Electrical characteristics
 
@@ -164,8 +164,6 @@ The items below are on the open list, signoff/pending, which CI prints. Each is 
 | negrail:spec:comparator_offset | 6.18 mV sigma over 10 seeds at tt on the comparator_offset bench, 9.66 mV from the breakdown by device; three sizings are recorded in the note on the comparator offset by device (longer loads 5.16 mV at twice the delay; more pair current against a bleed 6.14 mV, with an X node held low at one seed); a preamplifier that met 3 mV (comparator delay attempt 9) slowed the falling edge past 138 ns |
 | negrail:spec:comparator_loop_current | 3.01 uA at fast_hot (1.80 uA at tt, 1.15 uA at slow_cold); the static bias alone is 1.97 uA there, because the peaking bias rises by half from tt to fast_hot; attempts 4, 8 and 10 are recorded in the comparator delay attempts |
 | negrail:spec:clock_gate_current | 1.320 uA at fast_hot, 1.096 uA at tt, 0.915 uA at slow_cold; the request latch's clock inverter switches on every blocked cycle (0.96 uA at tt before the missing-clock detector), and the detector's bias mirror and timers add 0.10 to 0.18 uA; one attempt (a longer REQ inverter, 1.121 uA) is recorded in the clock path description |
-| negrail:spec:powerup_junction | 0.443, 0.381 and 0.439 V at tt, slow_cold and fast_hot (powerup bench, pump and plate drivers extracted), PWB over FB at the lone PB fall 0.91, 1.26 and 0.67 us after the supply starts to rise; ENR is high for 22 to 26 ns while the supply rises, because the clock gate's missing-clock timers charge from their mirror while its bias lags the supply and trip, so clkgen starts an enable sequence and then holds PB and lets it fall alone with VOUT at ground |
-| negrail:spec:powerup_startup | 10.57 us at slow_cold from the supply's arrival (7.52 and 5.56 us at tt and fast_hot, powerup bench), because after the pulse of ENR the detector holds ENR low for its off time, until 4.20 us at slow_cold |
 | crossings:spec:plate_dead_min | -0.045 ns at slow_cold_high_supply (make crossings, not in CI) |
 | crossings:spec:plate_dead_max | 0.383 ns at slow_cold_low_rc and 0.375 ns at fast_hot_low_supply (make crossings, not in CI) |
 | crossings:spec:plate_disable_hold | 1615 ns at fast_hot_high_rc against 1500 ns (make crossings, not in CI); the hold still ends within the minimum EN-low time of 2 us |
