@@ -4,6 +4,7 @@ rail powered up with EN tied to the supply, then powered down and up again
 * ----------------------------------------------------------------------
 .include circuits/negrail.spice
 .include benches/rowgate.spice
+.include benches/drive.spice
 
 * The supply rises from 0 V in 0.1 us. It falls to 0 V over 1 us from
 * 12.1 us, stays off for 2 us and rises again over 1 us, arriving at
@@ -20,12 +21,6 @@ RREF   ref_src   vref 100
 
 * CLK and EN, each from a pair of 5 V inverters on the supply. EN's input
 * is tied to the supply, so EN follows it.
-.subckt drive IN OUT VDD VSS
-XP1  MID  IN   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XN1  MID  IN   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XP2  OUT  MID  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XN2  OUT  MID  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-.ends drive
 VCLK   clk_src   0  pulse(0 {vdd} 50n 1n 1n 49n 100n)
 BCLK   clk_in    0  v = min(v(clk_src), v(vdd))
 XDCLK  clk_in    clk  vdd 0  drive

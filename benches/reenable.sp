@@ -4,6 +4,7 @@ rail re-enabled after an EN-low time, at a set phase of EN against CLK
 * ----------------------------------------------------------------------
 .include circuits/negrail.spice
 .include benches/rowgate.spice
+.include benches/drive.spice
 
 * EN rises at 0.3 us, falls at 7 us and rises again after the EN-low time
 * enlow, at phase after a falling edge of CLK. CLK falls at every whole
@@ -27,12 +28,6 @@ RREF   ref_src   vref 100
 
 * CLK and EN, each from a pair of 5 V inverters on the supply with 1 ns
 * source edges
-.subckt drive IN OUT VDD VSS
-XP1  MID  IN   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XN1  MID  IN   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XP2  OUT  MID  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XN2  OUT  MID  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-.ends drive
 VCLK   clk_src   0  pulse(0 {vdd} 50n 1n 1n 49n 100n)
 XDCLK  clk_src   clk  vdd 0  drive
 VEN    en_src    0  pwl(0 0 {ton} 0 {ton+1n} {vdd} {toff} {vdd} {toff+1n} 0 {tagain} 0 {tagain+1n} {vdd})

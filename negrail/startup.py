@@ -22,22 +22,21 @@ def enable_windows(time, enable, vdd):
     return [(rise, time[-1] if fall is None else fall) for rise, fall in found]
 
 
-def measure(record):
-    """Figures, the junction that set the worst bias, and a note for each enable that never settles.
+def windowed(record, windows, name):
+    """Figures over the record's windows, the junction that set the worst bias, and a note for each window that never settles.
 
-    An enable that never settles gives no settling figure, so its row goes
+    A window that never settles gives no settling figure, so its row goes
     unmeasured and fails, while the junction figure is still reported.
     """
     time = signal(record, "time")
     vout = signal(record, "v(vout)")
     settles, unsettled = [], []
-    windows = enable_windows(time, signal(record, "v(en)"), signal(record, "v(vdd)"))
     for number, (rise, fall) in enumerate(windows, start=1):
         try:
             settles.append(settle_time(time, vout, SETPOINT - BAND, SETPOINT + BAND, rise, fall))
         except MeasurementError as error:
             settles.append(None)
-            unsettled.append(f"enable {number} does not settle: {error}")
+            unsettled.append(f"{name} {number} does not settle: {error}")
     bias, (anode, cathode) = junction_bias(record, RAIL)
     shifter, _ = junction_bias(record, SHIFTER)
 
@@ -48,6 +47,13 @@ def measure(record):
         if settle is not None:
             figures[f"t_settle_{number}_us"] = settle * 1e6
     return figures, f"{anode} over {cathode}", unsettled
+
+
+def measure(record):
+    """Figures from each enable, the worst junction, and a note for each enable that never settles."""
+    time = signal(record, "time")
+    windows = enable_windows(time, signal(record, "v(en)"), signal(record, "v(vdd)"))
+    return windowed(record, windows, "enable")
 
 
 def main(argv=None):

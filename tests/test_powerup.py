@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from negrail import powerup
-from waveforms import blip, shifter_nodes
+from waveforms import blip, rail_nodes
 
 VDD = 3.3
 
@@ -27,19 +27,7 @@ def powerup_record(first_tau=1e-6, second_tau=0.5e-6, dip=True):
         after = time >= 16.1e-6
         start = vout[after][0]
         vout[after] = -1.2 + (start + 1.2) * np.exp(-(time[after] - 16.1e-6) / second_tau)
-    return {
-        "time": time,
-        "v(vout)": vout,
-        "v(vdd)": vdd,
-        "v(en)": vdd.copy(),
-        "v(fa)": vout.copy(),
-        "v(fb)": vout.copy(),
-        "v(pwa)": vout - 0.2,
-        "v(pwb)": vout - 0.2,
-        "v(nwa)": vdd.copy(),
-        "v(nwb)": vdd.copy(),
-        **shifter_nodes(vout),
-    }
+    return rail_nodes(time, vout, vdd, vdd.copy())
 
 
 def test_each_arrival_is_timed_from_the_supply():

@@ -61,6 +61,11 @@ def startup_record(first_tau=1e-6, second_tau=0.5e-6):
     second = time >= 17e-6
     start = -1.2 * np.exp(-2e-6 / 0.2e-6)
     vout[second] = -1.2 + (start + 1.2) * np.exp(-(time[second] - 17e-6) / second_tau)
+    return rail_nodes(time, vout, vdd, enable)
+
+
+def rail_nodes(time, vout, vdd, enable):
+    """A record with the flying nodes at VOUT, the p-wells 0.2 V below and the n-wells at VDD."""
     return {
         "time": time,
         "v(vout)": vout,
