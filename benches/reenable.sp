@@ -10,7 +10,9 @@ rail re-enabled after an EN-low time, at a set phase of EN against CLK
 * enlow, at phase after a falling edge of CLK. CLK falls at every whole
 * 100 ns, so a phase of 50 ns is together with a rising edge. The record
 * ends 3 us after the re-enable, which holds the first plate edges and the
-* settling of the clamp n-wells that follows.
+* part of the start-up where the clamp n-wells lag their nodes. Read on
+* the first enable of the same records at fast_hot, the start-up from 3 us
+* on stays at or below 0.19 V against 0.245 V before it.
 .param tlow   = {enlow}
 .param tphase = {phase}
 .param ton    = 0.3u

@@ -73,7 +73,7 @@ XRUBN  RUN    RUNB   VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.
 * Gated by EN itself, not by the held ENI. ENI falls slowly at the end of
 * the disable hold, and SEENB and RUNB rise while it is still above the
 * NMOS threshold, which pulsed PREB low and lifted the flying nodes.
-XPRPA  PREB   EN     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ about 50 fF of switch gates
+XPRPA  PREB   EN     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ sized for 50 fF; the 0.42 by 1 um switches load it less
 XPRPB  PREB   RUNB   VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPRNA  PREB   EN     prn    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ series pair, 2 ns into 50 fF
 XPRNB  prn    RUNB   VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -149,7 +149,7 @@ The first whole rail was reviewed from its waveforms, with each block on its own
      - The mean output under mismatch spread with σ ≈ 23 mV at VOUT.
      - None beyond the comparator of B1. A preamplifier that met 3 mV slowed the falling edge past 138 ns (attempts 5 and 9).
      - vout_mean_mismatch row; comparator_offset bench over the same 10 seeds (row comparator_offset)
-     - Mean output −1.2509 to −1.1791 V over the 10 seeds, open, with seed 8 outside the limit. Every seed's figure changed again with the pump's third n-well ties and the shifter's hold capacitor (C1). Offset σ 6.18 mV at tt, open (C2).
+     - Mean output −1.2278 to −1.1735 V over the 10 seeds, met. Every seed's figure changed again with the precharge and tie sizes of C10 and the clock gate's capacitors of L8; before them seed 8 read −1.2509 V. Offset σ 6.18 mV at tt, open (C2).
    * - B7
      - The clamp n-well dips on normal edges, and the p-well floats at disable when the high plate falls alone.
      - A tie gated by DIS for the disable, release switches on the flying nodes, wider n-well ties, and a hold of the high plate in clkgen until VOUT has reached ground.
@@ -249,7 +249,7 @@ The rail with its pump and plate drivers drawn and extracted was reviewed by run
      - The mean output under mismatch spans −1.2390 to −1.1571 V over its 10 seeds, set by a comparator offset of 6.18 mV σ.
      - None kept. The offset was broken down by device (note on the comparator offset by device): 9.66 mV σ, 39 % of the variance in the input pair and 58 % in the first stage's loads. Three sizings were tried. Longer loads halve the offset and double the delay, and more pair current against a bleed keeps the speed but collapses an X node at one seed and reaches the loop supply limit once that is mended.
      - comparator_offset bench (row comparator_offset); vout_mean_mismatch and vout_mean_mismatch_tight rows
-     - Offset σ 6.18 mV over the 10 seeds at tt, open. Mean output −1.2509 to −1.1791 V over the 10 seeds, open, and the tight row missed at two seeds. Under mismatch 0 to 6 bursts per seed run longer than one pumped cycle at 10 µA (mismatch-long-bursts).
+     - Offset σ 6.18 mV over the 10 seeds at tt, open. Mean output −1.2278 to −1.1735 V over the 10 seeds, met, and the tight row missed at two seeds. Under mismatch no seed gives a burst longer than one pumped cycle at 10 µA.
    * - C3
      - In the rail at fast_hot and 20 µA the skip flag cleared at 17.59 µs with no input moving, and two cycles passed.
      - The flip was traced to a solver step in which the latch took its other stable state while neither input moved, so the clock gate is unchanged. The running-rail benches limit the step to 2 ns at reltol 1e-3, chosen from a convergence check at three step limits and two tolerances (Time-step convergence of the rail).

@@ -34,7 +34,7 @@ The table below gives every binding row and project row of signoff/negrail.toml 
 | Mean output at 10 µA, tt | −1.24 to −1.16 V | −1.2000 V | tt | rail | met |
 | Mean output at 10 µA, every corner | −1.24 to −1.16 V | −1.1985 V | slow_cold | rail | met |
 | Mean output, 0 to 20 µA | −1.24 to −1.16 V | −1.2084 V (−1.1968 V at the other end) | fast_hot, 0 µA | rail | met |
-| Mean output under mismatch, 10 seeds | −1.24 to −1.16 V | −1.2509 V (to −1.1791 V) | tt, 10 µA, seed 8 | rail | open |
+| Mean output under mismatch, 10 seeds | −1.24 to −1.16 V | −1.2278 V (to −1.1735 V) | tt, 10 µA, seed 2 | rail | met |
 | Ripple at 10 µA | ≤ 50 mV | 27.3 mV | fast_hot | rail | met |
 | Start-up from enable | ≤ 10 µs | 6.52 µs; 6.46 µs from the supply's arrival with EN tied to it | slow_cold | startup, powerup | met |
 | Step excursion | ≤ 150 mV | 41.5 mV | tt, 20 µA | step | met |
@@ -68,7 +68,7 @@ The table below gives every binding row and project row of signoff/negrail.toml 
 | Rail enable low after a 1.2 µs clock pause | ≥ 2 µs | 2.53 µs | fast_hot | clockloss | met |
 | Clock loss detection | 150 to 600 ns | 269 to 464 ns | fast_hot, slow_cold | clockloss | met |
 
-The mean output under mismatch is open at seed 8, 10.9 mV beyond the limit. Every added device redraws every seed, and the spread (σ 23.0 mV over the 10 seeds) is set by the comparator's offset, whose own row is open (note on the comparator offset by device). The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.2 to 28.1 mV, and the mean output under mismatch within 20 mV spans −1.2509 to −1.1791 V. Both are missed, and the attempts on the ripple are given in the note on ripple at −40 °C against start-up. The re-enable row runs at fast_hot alone, where the enable junction is highest; at tt and slow_cold the same re-enables at 20 µA read 0.175 V and 0.111 V (`signoff sim signoff/negrail.toml reenable --corner tt,slow_cold --samples 0 --at iload=20e-6 --at enlow=2.0e-6,2.6e-6 --at phase=0,50e-9`). The restart after a 1.2 µs clock pause, which no row reads, reaches 0.247 V at fast_hot on the clockloss bench. With EN tied to the supply (powerup bench: a 0.1 µs ramp, then a power-down to 0 V and back) the junction reaches 0.186, 0.217 and 0.245 V and the rail settles 5.06, 6.46 and 4.26 µs after the supply's arrival at tt, slow_cold and fast_hot (`signoff sim signoff/negrail.toml powerup --corner tt,slow_cold,fast_hot --samples 0 --at iload=10e-6`), before the rows entered the CI run. A further junction case stands in signoff/pending: the disable level shifter's n-well on VDD, which is neither isolated nor a clamp well, reaches 0.546 V at fast_hot (shifter-nwell-junction). The planted faults are caught in that run. The divider with one segment too many gives −1.3484 V and fails function_tt (and moves the model's mean output by −149.5 mV in the test of the model), the clock gate's request latch open on the wrong phase gives 5 failures on the logic bench, and the pump with its p-wells tied to VSS gives 0.754 V at tt, 0.850 V at slow_cold and 0.669 V at fast_hot on the startup bench and fails the junction row.
+The mean output under mismatch is met over its 10 seeds, −1.2278 to −1.1735 V (σ 16.6 mV), where the last CI run before the present pump and clock gate read −1.2509 V at seed 8: every added or resized device redraws every seed, and the spread is set by the comparator's offset, whose own row is open (note on the comparator offset by device). No seed gives a burst longer than one pumped cycle at 10 µA. The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.6 to 28.2 mV, and the mean output under mismatch within 20 mV spans −1.2278 to −1.1735 V. Both are missed, and the attempts on the ripple are given in the note on ripple at −40 °C against start-up. The re-enable row runs at fast_hot alone, where the enable junction is highest; at tt and slow_cold the same re-enables at 20 µA read 0.175 V and 0.111 V (`signoff sim signoff/negrail.toml reenable --corner tt,slow_cold --samples 0 --at iload=20e-6 --at enlow=2.0e-6,2.6e-6 --at phase=0,50e-9`). The restart after a 1.2 µs clock pause, which no row reads, reaches 0.247 V at fast_hot on the clockloss bench. With EN tied to the supply (powerup bench: a 0.1 µs ramp, then a power-down to 0 V and back) the junction reaches 0.186, 0.217 and 0.245 V and the rail settles 5.06, 6.46 and 4.26 µs after the supply's arrival at tt, slow_cold and fast_hot (`signoff sim signoff/negrail.toml powerup --corner tt,slow_cold,fast_hot --samples 0 --at iload=10e-6`), before the rows entered the CI run. A further junction case stands in signoff/pending: the disable level shifter's n-well on VDD, which is neither isolated nor a clamp well, reaches 0.546 V at fast_hot (shifter-nwell-junction). The planted faults are caught in that run. The divider with one segment too many gives −1.3484 V and fails function_tt (and moves the model's mean output by −149.5 mV in the test of the model), the clock gate's request latch open on the wrong phase gives 5 failures on the logic bench, and the pump with its p-wells tied to VSS gives 0.754 V at tt, 0.850 V at slow_cold and 0.669 V at fast_hot on the startup bench and fails the junction row.
 
 The supply current splits by block as given in the table below, from the supply bench (`make supply-split`) on this tree, which wires the blocks as the top level does with each block on its own 0 V source, averaged from 6 µs to the end of the record.
 

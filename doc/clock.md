@@ -66,7 +66,7 @@ The ports of each cell are listed below in netlist order.
 | `clkgen` | GCLK | in | gated clock, high gives PA high and PB low |
 | | EN | in | enable, low holds the GCLK-low state for the disable hold, then both plates low, PREB high |
 | | PDA, PDB | out | plate phases to `platedrv` |
-| | PREB | out | precharge switch drive, active low, about 50 fF of PMOS gates |
+| | PREB | out | precharge switch drive, active low, sized for 50 fF of PMOS gates; the two 0.42 by 1 µm switches load it with less |
 | | VDD, VSS | supply | 3.0 to 3.6 V |
 | `platedrv` | PDA, PDB | in | plate phases, both high for the share state |
 | | PA, PB | out | bottom-plate drives of the two flying capacitors |
