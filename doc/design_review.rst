@@ -22,7 +22,7 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Blocks efficiency
      - The plates switch together, never both high and both low for at most 0.3 ns at the 50 % points. A fast transfer switch bounds the gate stress instead.
      - clkgen bench (rows plate_dead_min, plate_dead_max); rail gate_stress row; efficiency row
-     - Dead time 0.098 to 0.300 ns (platedrv bench), met. Gate stress 5.13 V at worst over every gate of the pump, set by the level shifter at the enable (C1), met. Efficiency 68.6 to 76.3 %, met.
+     - Dead time 0.075 to 0.300 ns (platedrv bench), met. Gate stress 5.13 V at worst over every gate of the pump, set by the level shifter at the enable (C1), met. Efficiency 68.6 to 76.9 %, met.
    * - DR2
      - Start-up at slow_cold and 10 µA takes 9.8 to 12.2 µs, because a transfer stops a threshold short while VOUT is near ground and a load running before EN starts VOUT above ground.
      - Blocks start-up
@@ -46,7 +46,7 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Blocks ripple and recovery
      - REQ falls at least 5 ns before the next CLK rise at an overdrive of S/4 − h, with h at most 1.5 mV. Steps at four phases. clkgen keeps its timing on a runt GCLK pulse.
      - comparator bench (rows comparator_delay, comparator_delay_low_supply, comparator_hysteresis); ripple, step_excursion and step_recovery rows at 0 and 20 µA
-     - Delay 114 to 191 ns, open. Hysteresis 0.62 to 0.95 mV, met. Ripple 21.2 to 27.3 mV, met. Excursion 27.5 to 41.5 mV, met at every corner and load, and recovery met.
+     - Delay 114 to 191 ns, open. Hysteresis 0.62 to 0.95 mV, met. Ripple 21.6 to 27.8 mV, met. Excursion 35.1 to 47.6 mV, met at every corner and load, and recovery met.
    * - DR6
      - With the enable switch at the VREF end and EN low, the top leg falls towards VOUT and forward-biases the switch's n+ by 0.57 V.
      - Substrate injection
@@ -129,7 +129,7 @@ The first whole rail was reviewed from its waveforms, with each block on its own
      - clkgen drew about 2 pC per cycle beyond the plate charge, so the clock path transferred about 78 % of its charge into VOUT.
      - The plate drivers move into the drawn leaf platedrv, which shares charge between the plates at each edge. clkgen keeps only the logic, which draws 0.48 to 0.63 pC per cycle.
      - clockpump bench (row plate_transfer)
-     - 83.7 % at tt, 84.6 % at slow_cold and 81.7 % at fast_hot, open. A complete share reached 88.6 % but broke the dead-time rows (note on the share and the dead time).
+     - 83.6 % at tt, 84.5 % at slow_cold and 81.6 % at fast_hot, open. A complete share reached 88.6 % but broke the dead-time rows (note on the share and the dead time).
    * - B3
      - The clock gate drew 2.6 µA at fast_hot because every edge toggled its buffers and latches.
      - Clock devices at the ground end of every stack, GCLK passed from CLK by a transmission gate, and one weak CLKB inverter as the only gate that switches on a blocked cycle.
@@ -159,7 +159,7 @@ The first whole rail was reviewed from its waveforms, with each block on its own
      - With CLK lost and EN high, VOUT rises through ground and forward-biases the p-wells at VOUT.
      - A missing-clock detector in the clock gate. Two timing nodes, each cleared by one clock level and charged by about 21 nA from a res_xhigh_po mirror, trip Schmitt triggers after about 300 ns, and the clock gate's EN-low state then drives the rail enable ENR that the other blocks take in place of EN (see section 4).
      - clockloss bench with CLK stopped low for 8 µs and high and low for 1.2 µs at 20 µA (rows clock_loss_junction and clock_loss_detect)
-     - Well bias 0.193 to 0.247 V while the clock is lost, met. Detection 269 to 464 ns, met. Without the detector VOUT reaches +0.61 V and the bias 0.608 V (tt, copy of the deck). The restart is an enable, 0.113 to 0.247 V, met (C10).
+     - Well bias 0.193 to 0.247 V while the clock is lost, met. Detection 268 to 467 ns, met. Without the detector VOUT reaches +0.61 V and the bias 0.608 V (tt, copy of the deck). The restart is an enable, 0.113 to 0.247 V, met (C10).
    * - B9
      - The divider's discharge-switch p-well junction was left out.
      - It is back in the divider's netlist with the same diode card as pumpwell.

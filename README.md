@@ -31,53 +31,53 @@ The table below gives every binding row and project row of signoff/negrail.toml 
 
 | Row | Limit | Worst | At | Bench | Status |
 |---|---|---|---|---|---|
-| Mean output at 10 µA, tt | −1.24 to −1.16 V | −1.2000 V | tt | rail | met |
-| Mean output at 10 µA, every corner | −1.24 to −1.16 V | −1.1985 V | slow_cold | rail | met |
-| Mean output, 0 to 20 µA | −1.24 to −1.16 V | −1.2084 V (−1.1968 V at the other end) | fast_hot, 0 µA | rail | met |
+| Mean output at 10 µA, tt | −1.24 to −1.16 V | −1.1998 V | tt | rail | met |
+| Mean output at 10 µA, every corner | −1.24 to −1.16 V | −1.1986 V | slow_cold | rail | met |
+| Mean output, 0 to 20 µA | −1.24 to −1.16 V | −1.2084 V (−1.1966 V at the other end) | fast_hot, 0 µA | rail | met |
 | Mean output under mismatch, 10 seeds | −1.24 to −1.16 V | −1.2278 V (to −1.1735 V) | tt, 10 µA, seed 2 | rail | met |
-| Ripple at 10 µA | ≤ 50 mV | 27.3 mV | fast_hot | rail | met |
+| Ripple at 10 µA | ≤ 50 mV | 27.8 mV | fast_hot | rail | met |
 | Start-up from enable | ≤ 10 µs | 6.52 µs; 6.46 µs from the supply's arrival with EN tied to it | slow_cold | startup, powerup | met |
-| Step excursion | ≤ 150 mV | 41.5 mV | tt, 20 µA | step | met |
-| Step recovery | ≤ 2 µs | 0.59 µs | fast_hot, 20 µA | step | met |
+| Step excursion | ≤ 150 mV | 47.6 mV | fast_hot, 20 µA | step | met |
+| Step recovery | ≤ 2 µs | 0.76 µs | slow_cold, 20 µA | step | met |
 | Junction forward bias | ≤ 0.3 V | 0.247 V; 0.245 V with EN tied to the supply | fast_hot | startup, powerup | met |
 | Junction forward bias from a re-enable, EN low 2.0 and 2.6 µs, four phases of CLK | ≤ 0.3 V | 0.247 V | fast_hot, 20 µA, EN low 2.0 µs, EN 75 ns after CLK falls | reenable | met |
 | Current efficiency at 20 µA | ≥ 60 % | 68.6 % | fast_hot | rail | met |
 | Idle supply current | ≤ 12 µA | 2.88 µA | tt, 0 µA | rail | met |
-| Model against transistors, mean output | ≤ 15 mV | 3.89 mV | fast_hot, 20 µA | model | met |
+| Model against transistors, mean output | ≤ 15 mV | 4.14 mV | fast_hot, 20 µA | model | met |
 | Logic bench failures, reset unknowns | 0 | 0 and 0 | RTL | logic | met |
 | Flow routing violations | 0 | 0 | sky130hd | flow | met |
 | Setup slack, slow and fast, 5 % derate | ≥ 0 ns | 48.32 and 49.41 ns | sky130hd | flow | met |
 | Hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.546 and 0.127 ns | sky130hd | flow | met |
 | Gate stress, every gate of the pump | ≤ 5.5 V | 5.13 V | fast_hot | rail | met |
 | Bursts longer than one pumped cycle | 0 | 14 (0 at 0 and 10 µA) | tt, 20 µA | rail | open |
-| Plate dead time | 0 to 0.3 ns | 0.098 to 0.300 ns | fast_hot, slow_cold | platedrv | met |
-| Plate charge transfer | ≥ 90 % | 81.7 % | fast_hot | clockpump | open |
+| Plate dead time | 0 to 0.3 ns | 0.075 to 0.300 ns | fast_hot, slow_cold | platedrv | met |
+| Plate charge transfer | ≥ 90 % | 81.6 % | fast_hot | clockpump | open |
 | Comparator delay, 3 mV overdrive | ≤ 65 ns | 191 ns | slow_cold | comparator | open |
 | Comparator delay at 3.0 V | ≤ 65 ns | 119 ns | fast_hot, 3.0 V | comparator | open |
 | Comparator hysteresis | ≤ 1.5 mV | 0.95 mV | slow_cold | comparator | met |
 | Comparator offset, σ over 10 seeds | ≤ 3 mV | 6.18 mV | tt | comparator | open |
 | Comparator supply in the loop | ≤ 2 µA | 3.01 µA | fast_hot | comparator_loop | open |
 | Pump charge per cycle at −1.2 V | ≥ 4.3 pC | 6.72 pC | slow_cold | pump | met |
-| Pump well bias through enable and disable | ≤ 0.3 V | 0.265 V | fast_hot | pump | met |
+| Pump well bias through enable and disable | ≤ 0.3 V | 0.277 V | fast_hot | pump | met |
 | Low plate at the lone disable fall | ≤ 100 mV | 3.4 mV | fast_hot | clkgen_off | met |
 | Hold of the high plate after EN falls | 700 to 1500 ns | 935 to 1398 ns | fast_hot, slow_cold | clkgen_off | met |
 | Clock gate runts and pattern errors | 0 | 0 and 0 | every corner | clkgate | met |
 | Clock gate supply current | ≤ 1 µA | 1.320 µA | fast_hot | clkgate | open |
 | Output with EN low and 20 µA in | ≤ 50 mV | 11.6 mV | fast_hot | divider | met |
-| Well bias with CLK lost, stopped high and low | ≤ 0.3 V | 0.248 V | fast_hot | clockloss | met |
-| Rail enable low after a 1.2 µs clock pause | ≥ 2 µs | 2.53 µs | fast_hot | clockloss | met |
-| Clock loss detection | 150 to 600 ns | 269 to 464 ns | fast_hot, slow_cold | clockloss | met |
+| Well bias with CLK lost, stopped high and low | ≤ 0.3 V | 0.249 V | fast_hot | clockloss | met |
+| Rail enable low after a 1.2 µs clock pause | ≥ 2 µs | 2.54 µs | fast_hot | clockloss | met |
+| Clock loss detection | 150 to 600 ns | 268 to 467 ns | fast_hot, slow_cold | clockloss | met |
 
-The mean output under mismatch is met over its 10 seeds, −1.2278 to −1.1735 V (σ 16.6 mV), where the last CI run before the present pump and clock gate read −1.2509 V at seed 8: every added or resized device redraws every seed, and the spread is set by the comparator's offset, whose own row is open (note on the comparator offset by device). No seed gives a burst longer than one pumped cycle at 10 µA. The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.6 to 28.2 mV, and the mean output under mismatch within 20 mV spans −1.2278 to −1.1735 V. Both are missed, and the attempts on the ripple are given in the note on ripple at −40 °C against start-up. The re-enable row runs at fast_hot alone, where the enable junction is highest; at tt and slow_cold the same re-enables at 20 µA read 0.175 V and 0.111 V (`signoff sim signoff/negrail.toml reenable --corner tt,slow_cold --samples 0 --at iload=20e-6 --at enlow=2.0e-6,2.6e-6 --at phase=0,50e-9`). The restart after a 1.2 µs clock pause, which no row reads, reaches 0.247 V at fast_hot on the clockloss bench. With EN tied to the supply (powerup bench: a 0.1 µs ramp, then a power-down to 0 V and back) the junction reaches 0.186, 0.217 and 0.245 V and the rail settles 5.06, 6.46 and 4.26 µs after the supply's arrival at tt, slow_cold and fast_hot (`signoff sim signoff/negrail.toml powerup --corner tt,slow_cold,fast_hot --samples 0 --at iload=10e-6`), before the rows entered the CI run. A further junction case stands in signoff/pending: the disable level shifter's n-well on VDD, which is neither isolated nor a clamp well, reaches 0.546 V at fast_hot (shifter-nwell-junction). The planted faults are caught in that run. The divider with one segment too many gives −1.3484 V and fails function_tt (and moves the model's mean output by −149.5 mV in the test of the model), the clock gate's request latch open on the wrong phase gives 5 failures on the logic bench, and the pump with its p-wells tied to VSS gives 0.754 V at tt, 0.850 V at slow_cold and 0.669 V at fast_hot on the startup bench and fails the junction row.
+The mean output under mismatch is met over its 10 seeds, −1.2278 to −1.1735 V (σ 16.6 mV), where the last CI run before the present pump and clock gate read −1.2509 V at seed 8: every added or resized device redraws every seed, and the spread is set by the comparator's offset, whose own row is open (note on the comparator offset by device). No seed gives a burst longer than one pumped cycle at 10 µA. The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.6 to 28.2 mV, and the mean output under mismatch within 20 mV spans −1.2278 to −1.1735 V. Both are missed, and the attempts on the ripple are given in the note on ripple at −40 °C against start-up. The re-enable row runs at fast_hot alone, where the enable junction is highest; at tt and slow_cold the same re-enables at 20 µA read 0.175 V and 0.111 V (`signoff sim signoff/negrail.toml reenable --corner tt,slow_cold --samples 0 --at iload=20e-6 --at enlow=2.0e-6,2.6e-6 --at phase=0,50e-9`). The restart after a 1.2 µs clock pause, which no row reads, reaches 0.247 V at fast_hot on the clockloss bench. With EN tied to the supply (powerup bench: a 0.1 µs ramp, then a power-down to 0 V and back) the junction reaches 0.186, 0.217 and 0.245 V and the rail settles 5.06, 6.46 and 4.26 µs after the supply's arrival at tt, slow_cold and fast_hot (`signoff sim signoff/negrail.toml powerup --corner tt,slow_cold,fast_hot --samples 0 --at iload=10e-6`), before the rows entered the CI run. A further junction case stands in signoff/pending: the disable level shifter's n-well on VDD, which is neither isolated nor a clamp well, reaches 0.546 V at fast_hot (shifter-nwell-junction). The planted faults are caught in that run. The divider with one segment too many gives −1.3486 V and fails function_tt (and moves the model's mean output by −149.5 mV in the test of the model), the clock gate's request latch open on the wrong phase gives 5 failures on the logic bench, and the pump with its p-wells tied to VSS gives 0.754 V at tt, 0.850 V at slow_cold and 0.669 V at fast_hot on the startup bench and fails the junction row.
 
 The supply current splits by block as given in the table below, from the supply bench (`make supply-split`) on this tree, which wires the blocks as the top level does with each block on its own 0 V source, averaged from 6 µs to the end of the record.
 
 | Case | Comparator | Clock gate | clkgen | Plate drivers | Pump, divider | Total |
 |---|---|---|---|---|---|---|
-| fast_hot, 20 µA | 2.50 µA | 1.24 µA | 1.91 µA | 23.38 µA | under 0.002 µA | 29.03 µA |
+| fast_hot, 20 µA | 2.51 µA | 1.27 µA | 1.91 µA | 23.38 µA | under 0.002 µA | 29.06 µA |
 | tt, 0 µA | 1.37 µA | 0.33 µA | 0.08 µA | 1.09 µA | under 0.001 µA | 2.86 µA |
 
-The plate drivers at fast_hot and 20 µA draw 23.38 µA, against 24.26 µA before the third n-well ties moved into the n-well on VDD, while every other block moved by at most 0.06 µA. The likely path of the difference is the other node's p+ in each clamp n-well, which was forward-biased at every pumped cycle into a well that the tie to VSS held near ground. The rail's efficiency there rose from 68.2 to 68.6 %, and the idle current at tt is 2.86 µA on the supply bench. At slow_cold and 20 µA the plate drivers draw 0.64 µA more than before (22.74 against 22.10 µA) and the efficiency there fell from 77.2 to 76.3 %, for a cause that was not traced, while fast_hot stays the worst corner.
+The plate drivers at fast_hot and 20 µA draw 23.38 µA, as before the present precharge switches, ties to VSS and clock gate capacitors, and every other block moved by at most 0.03 µA there; the idle current at tt is 2.86 µA on the supply bench. At slow_cold and 20 µA the supply bench gives 23.45 µA for the plate drivers (22.74 µA before) and 26.85 µA in all, while the rail bench there gives 76.9 % efficiency, about 26.0 µA, because the supply bench averages from 6 µs to the end of its record and the rail bench over whole bursts. Neither difference was traced further, and fast_hot stays the worst corner of the efficiency row.
 
 The drawn cells pass DRC (KLayout and Magic) and LVS in their own configurations: the pump (4409 µm²) in signoff/pump.toml, which signs off with its charge row and its ring-gap fault, and the plate drivers (824 µm²) in signoff/platedrv.toml, whose bench drives the extracted pump and which signs off with its dead-time rows met (SIGNOFF PASS for both in their last runs on this tree). doc/pump.png and doc/platedrv.png show the cells, made by layout/render.py from the GDS.
 
@@ -107,7 +107,7 @@ The project needs these tools:
 
 ## 4 Continuous integration
 
-.ci/run installs make, patch, git, python3-venv and iverilog from Debian's packages and the Python packages into build/venv, builds the GDS of the drawn cells from layout/, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. CI must end within 12 minutes on 8 cores, and this tree misses that by far (ci-time in signoff/pending). The last CI run, `.ci/run` on a clean clone of this tree with an empty HOME on the 8 cores of the development machine, made before its figures were copied into the documents and signoff/pending, took 3485 s and passed. It passed its 165 tests. `signoff run signoff/negrail.toml` took 2269 s for the 77 bench runs of its rows and 1018 s for the three planted faults, of which the wells-to-VSS fault runs the startup bench at every corner (482 to 546 s a run). The longest run of a row was the clockloss record at fast_hot, 697 s among eight runs at once. Its verdict was SIGNOFF OPEN, with every failed item on the open list, and the pump's and the plate drivers' configurations gave SIGNOFF PASS in 40 and 130 s. The cuts made and the ones left are given in CI run time of the rail, and the convergence check that set the 2 ns step limit in Time-step convergence of the rail.
+.ci/run installs make, patch, git, python3-venv and iverilog from Debian's packages and the Python packages into build/venv, builds the GDS of the drawn cells from layout/, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. CI must end within 12 minutes on 8 cores, and this tree misses that by far (ci-time in signoff/pending). The last CI run, `.ci/run` on a clean clone of this tree with an empty HOME on the 8 cores of the development machine, made before its figures were copied into the documents, took 2732 s and passed. It passed its 172 tests. `signoff run signoff/negrail.toml` took 1822 s for the 96 bench runs of its rows (88 deck runs, 6 runs of the model command, the logic bench and the stock flow) and 726 s for the three planted faults, of which the wells-to-VSS fault runs the startup bench at every corner (355 to 370 s a run). The longest run of a row was the clockloss record at fast_hot, 487 s among eight runs at once; the powerup record at slow_cold took 408 s and each of the 16 reenable records at most 234 s. Its verdict was SIGNOFF OPEN, with every failed item on the open list, and the pump's and the plate drivers' configurations gave SIGNOFF PASS, their rows in 34 and 120 s. An earlier clean-clone run of the same design failed, because the mean output under mismatch now meets its row and its pending entry had to go (section 2). The cuts made and the ones left are given in CI run time of the rail, and the convergence check that set the 2 ns step limit in Time-step convergence of the rail.
 
 ## 5 Documents
 

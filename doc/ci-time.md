@@ -92,3 +92,9 @@ The 2-core budget still needs fewer long runs than the locked rows now make. The
 ## 5 Measured run of every row
 
 The full `signoff run signoff/negrail.toml -j 8` of the merged tree, on the 8 cores of this machine, took 3070 s for the 77 bench runs of its rows, with `make crossings` running beside it for its first 15 minutes. Eight runs at once take about twice as long each as one run alone (the rail at tt and 10 µA took 288 s against about 150 s), so the spread of section 3 over the cores is optimistic by about that factor. The clockloss records were queued after every other bench and ran alone at the end, 836 to 890 s each, so the rail configuration now lists its clock-loss rows first. The three planted faults took another 2414 s, because the wells-to-VSS fault runs the startup bench at every corner with its wells forward-biased (1142 to 1296 s a run), so the whole run took 5485 s. The budget of 720 s is missed by more than seven times, and the cuts of section 4.4 together would not close it. Meeting it needs fewer long transients than the locked rows now make, for example the model's rail runs taken from the rail rows' own runs and one record for the mismatch seeds, which `signoff` cannot share today.
+
+## 6 Rows of the re-enable and the power-up
+
+The row reenable_junction adds 16 runs of the reenable bench at fast_hot (two loads, two EN-low times, four phases of EN against CLK), each a record of 12.0 to 12.7 µs, and the rows powerup_junction and powerup_startup add 3 runs of the powerup bench, one record of 28.1 µs at each corner. The re-enable row runs at fast_hot alone, because the enable junction is highest there (0.247 V against 0.175 V at tt and 0.111 V at slow_cold); at every corner it would add 32 more runs. Its record ends 3 µs after the re-enable, because the later start-up stays at or below 0.19 V at fast_hot, and the power-down of the powerup bench follows the first ramp in the same record instead of a run of its own.
+
+In the clean-clone CI run that the README names in its section 4 the 88 deck runs of the rows took 11687 s of single-thread time in all, measured from each run's deck to the end of its log with eight runs at once. The reenable runs took 3510 s of it (at most 234 s a run) and the powerup runs 1133 s (at most 408 s, at slow_cold). The other benches took, in all and at most a run: rail 2922 and 196 s, clockloss 1443 and 487 s, step 1249 and 242 s, startup 811 and 311 s, platedrv 260 and 91 s, and the other block benches under 110 s each. The model command's six runs, the logic bench and the stock flow come on top and were not timed by run. `signoff run signoff/negrail.toml` took 1822 s for its rows and 726 s for its three planted faults, and the whole of CI 2732 s, against the 720 s of the budget. The 2-core budget of section 1 (4800 s of runs) is missed by more than twice by the deck runs alone.

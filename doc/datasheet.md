@@ -57,16 +57,16 @@ The table below gives every binding row of the specification and every project r
 |---|---|---|---|---|---|---|---|
 | function_tt | ≥ -1.24, ≤ -1.16 | -1.2 | -1.2 | -1.2 | V | schematic, platedrv and pump extracted | met |
 | function | ≥ -1.24, ≤ -1.16 | -1.2 | -1.2 | -1.199 | V | schematic, platedrv and pump extracted | met |
-| vout_mean | ≥ -1.24, ≤ -1.16 | -1.208 | -1.208 to -1.198 | -1.197 | V | schematic, platedrv and pump extracted | met |
-| vout_mean_mismatch | ≥ -1.24, ≤ -1.16 | -1.251 | -1.251 to -1.179 | -1.179 | V | schematic, platedrv and pump extracted | missed |
-| ripple | ≤ 50 | 21.2 | 23.66 | 27.3 | mV | schematic, platedrv and pump extracted | met |
-| startup | ≤ 10 | 4.258 | 5.11 | 6.562 | us | schematic, platedrv and pump extracted | met |
-| step_excursion | ≤ 150 | 27.54 | 40.9 to 41.52 | 41.52 | mV | schematic, platedrv and pump extracted | met |
-| step_recovery | ≤ 2 | 0 | 0.4443 to 0.5557 | 0.5923 | us | schematic, platedrv and pump extracted | met |
-| junction | ≤ 0.3 | 0.2243 | 0.2243 | 0.2895 | V | schematic, platedrv and pump extracted | met |
-| efficiency | ≥ 60 | 68.6 | 73.53 | 76.27 | % | schematic, platedrv and pump extracted | met |
-| idle_current | ≤ 12 | 2.885 | 2.885 | 2.885 | uA | schematic, platedrv and pump extracted | met |
-| model_agreement | ≤ 15 | 0.1139 | 0.1139 to 2.925 | 3.892 | mV | model against the rail, platedrv and pump extracted | met |
+| vout_mean | ≥ -1.24, ≤ -1.16 | -1.208 | -1.208 to -1.197 | -1.197 | V | schematic, platedrv and pump extracted | met |
+| vout_mean_mismatch | ≥ -1.24, ≤ -1.16 | -1.228 | -1.228 to -1.173 | -1.173 | V | schematic, platedrv and pump extracted | met |
+| ripple | ≤ 50 | 21.6 | 23.86 | 27.79 | mV | schematic, platedrv and pump extracted | met |
+| startup | ≤ 10 | 4.209 | 5.058 | 6.515 | us | schematic, platedrv and pump extracted | met |
+| step_excursion | ≤ 150 | 35.08 | 40.92 to 41.74 | 47.6 | mV | schematic, platedrv and pump extracted | met |
+| step_recovery | ≤ 2 | 0 | 0.4517 to 0.5641 | 0.7552 | us | schematic, platedrv and pump extracted | met |
+| junction | ≤ 0.3 | 0.2075 | 0.2324 | 0.2466 | V | schematic, platedrv and pump extracted | met |
+| efficiency | ≥ 60 | 68.56 | 73.52 | 76.89 | % | schematic, platedrv and pump extracted | met |
+| idle_current | ≤ 12 | 2.882 | 2.882 | 2.882 | uA | schematic, platedrv and pump extracted | met |
+| model_agreement | ≤ 15 | 0.1027 | 0.1027 to 2.771 | 4.142 | mV | model against the rail, platedrv and pump extracted | met |
 | logic_bench | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus | met |
 | logic_reset | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus | met |
 | flow_violations | ≤ 0 | 0 | 0 | 0 |  | routed netlist | met |
@@ -74,28 +74,31 @@ The table below gives every binding row of the specification and every project r
 | hold_slack_slow | ≥ 0 | 0.5459 | 0.5459 | 0.5459 | ns | routed netlist | met |
 | setup_slack_fast | ≥ 0 | 49.41 | 49.41 | 49.41 | ns | routed netlist | met |
 | hold_slack_fast | ≥ 0 | 0.1271 | 0.1271 | 0.1271 | ns | routed netlist | met |
-| ripple_cold | ≤ 20 | 21.2 | 24.41 | 28.09 | mV | schematic, platedrv and pump extracted | missed (stretch) |
-| vout_mean_mismatch_tight | ≥ -1.22, ≤ -1.18 | -1.251 | -1.251 to -1.179 | -1.179 | V | schematic, platedrv and pump extracted | missed (stretch) |
-| clock_loss_junction | ≤ 0.3 | 0.2088 | 0.2352 | 0.2483 | V | schematic, platedrv and pump extracted | met |
-| clock_loss_off_time | ≥ 2 | 2.534 | 3.898 | 6.19 | us | schematic, platedrv and pump extracted | met |
-| clock_loss_detect | ≥ 150, ≤ 600 | 268.6 | 343.4 to 355.1 | 463.8 | ns | schematic, platedrv and pump extracted | met |
-| gate_stress | ≤ 5.5 | 4.466 | 4.801 | 5.132 | V | schematic, platedrv and pump extracted | met |
+| ripple_cold | ≤ 20 | 21.6 | 24.37 | 28.18 | mV | schematic, platedrv and pump extracted | missed (stretch) |
+| vout_mean_mismatch_tight | ≥ -1.22, ≤ -1.18 | -1.228 | -1.228 to -1.173 | -1.173 | V | schematic, platedrv and pump extracted | missed (stretch) |
+| clock_loss_junction | ≤ 0.3 | 0.2072 | 0.2313 | 0.2491 | V | schematic, platedrv and pump extracted | met |
+| clock_loss_off_time | ≥ 2 | 2.535 | 3.896 | 6.187 | us | schematic, platedrv and pump extracted | met |
+| clock_loss_detect | ≥ 150, ≤ 600 | 267.9 | 345.3 to 357.5 | 466.6 | ns | schematic, platedrv and pump extracted | met |
+| reenable_junction | ≤ 0.3 | 0.2427 |  | 0.2473 | V | schematic, platedrv and pump extracted | met |
+| powerup_junction | ≤ 0.3 | 0.1855 | 0.1855 | 0.2452 | V | schematic, platedrv and pump extracted | met |
+| powerup_startup | ≤ 10 | 4.26 | 5.064 | 6.464 | us | schematic, platedrv and pump extracted | met |
+| gate_stress | ≤ 5.5 | 4.463 | 4.798 | 5.131 | V | schematic, platedrv and pump extracted | met |
 | single_cycle_bursts | ≤ 0 | 0 | 0 to 14 | 14 |  | schematic, platedrv and pump extracted | missed |
-| plate_dead_min | ≥ 0 | 0.0975 | 0.1575 | 0.2625 | ns | schematic, platedrv and pump extracted | met |
+| plate_dead_min | ≥ 0 | 0.075 | 0.1575 | 0.24 | ns | schematic, platedrv and pump extracted | met |
 | plate_dead_max | ≤ 0.3 | 0.12 | 0.2025 | 0.3 | ns | schematic, platedrv and pump extracted | met |
-| plate_transfer | ≥ 90 | 81.69 | 83.68 | 84.56 | % | schematic, platedrv and pump extracted | missed |
+| plate_transfer | ≥ 90 | 81.6 | 83.62 | 84.51 | % | schematic, platedrv and pump extracted | missed |
 | comparator_delay | ≤ 65 | 113.7 | 141.2 | 191.2 | ns | schematic | missed |
 | comparator_delay_low_supply | ≤ 65 | 119.1 |  | 119.1 | ns | schematic | missed |
 | comparator_hysteresis | ≤ 1.5 | 0.6184 | 0.6825 | 0.9473 | mV | schematic | met |
 | comparator_offset | ≤ 3 | 6.179 | 6.179 | 6.179 | mV | schematic | missed |
 | comparator_loop_current | ≤ 2 | 1.153 | 1.798 | 3.01 | uA | schematic | missed |
-| pump_charge | ≥ 4.3 | 6.723 | 6.957 | 6.957 | pC | schematic, pump extracted | met |
-| pump_enable_junction | ≤ 0.3 | 0.2217 | 0.2401 | 0.2652 | V | schematic, pump extracted | met |
+| pump_charge | ≥ 4.3 | 6.716 | 6.949 | 6.949 | pC | schematic, pump extracted | met |
+| pump_enable_junction | ≤ 0.3 | 0.2408 | 0.2572 | 0.2772 | V | schematic, pump extracted | met |
 | plate_disable_alone | ≤ 0.1 | 0.002343 | 0.002719 | 0.003421 | V | schematic, platedrv extracted | met |
 | plate_disable_hold | ≥ 700, ≤ 1500 | 934.6 | 1161 | 1398 | ns | schematic, platedrv extracted | met |
 | clock_gate_runts | ≤ 0 | 0 | 0 | 0 |  | schematic | met |
 | clock_gate_pattern | ≤ 0 | 0 | 0 | 0 |  | schematic | met |
-| clock_gate_current | ≤ 1 | 0.915 | 1.096 | 1.32 | uA | schematic | missed |
+| clock_gate_current | ≤ 1 | 0.9151 | 1.097 | 1.32 | uA | schematic | missed |
 | disabled_output | ≤ 50 | 9.512 | 10.74 | 11.62 | mV | schematic | met |
 <!-- end of characteristics -->
 
@@ -123,16 +126,16 @@ Mean output and current efficiency against load (rail bench at 0, 10 and 20 µA,
 
 ## 6 Supply current by block
 
-The supply current of each block in the settled rail is given in the table below. It comes from the supply bench (`make supply-split`, which runs `signoff sim signoff/negrail.toml supply` at every corner at 0 and 20 µA). That bench wires the blocks as the top level does, with each block on its own 0 V source, and averages each current from 6 µs to the end of the record, as the rail bench does. The pump and the plate drivers are extracted and the other blocks are schematics. The table is from `make supply-split` on this tree at the 2 ns step limit. With the third n-well ties in the n-well on VDD the plate drivers draw 0.88 µA less at fast_hot and 20 µA (23.38 against 24.26 µA) and every other block moved by at most 0.06 µA there. At slow_cold the plate drivers draw 0.26 µA more at no load and 0.64 µA more at 20 µA than before. The cause of that rise was not traced. It moved the efficiency at slow_cold and 20 µA from 77.2 to 76.3 % in the CI run, while the worst corner of the efficiency row stays fast_hot. Each supply bench run averages over its own window, so its total differs from the rail bench's supply current by up to 2 %.
+The supply current of each block in the settled rail is given in the table below. It comes from the supply bench (`make supply-split`, which runs `signoff sim signoff/negrail.toml supply` at every corner at 0 and 20 µA). That bench wires the blocks as the top level does, with each block on its own 0 V source, and averages each current from 6 µs to the end of the record, as the rail bench does. The pump and the plate drivers are extracted and the other blocks are schematics. The table is from `make supply-split` on this tree at the 2 ns step limit. At slow_cold and 20 µA it gives 26.85 µA in all, while the rail bench there gives 76.9 % efficiency, about 26.0 µA: the supply bench averages from 6 µs to the end of its record, and the rail bench over whole bursts, which at 20 µA come every few cycles. The difference was not traced further. Against the table before the present precharge switches, ties to VSS and clock gate capacitors, the plate drivers moved by at most 0.03 µA at tt and fast_hot and by 0.71 µA at slow_cold and 20 µA, and every other block by at most 0.05 µA (clkgen at slow_cold and 20 µA).
 
 | Corner | Load | clkgate | clkgen | platedrv | comparator | pump and divider | total |
 |---|---|---|---|---|---|---|---|
 | tt | 0 | 0.33 µA | 0.08 µA | 1.09 µA | 1.37 µA | under 0.001 µA | 2.86 µA |
-| tt | 20 µA | 1.01 µA | 1.65 µA | 22.94 µA | 1.51 µA | 0.001 µA | 27.11 µA |
+| tt | 20 µA | 1.03 µA | 1.66 µA | 22.94 µA | 1.52 µA | 0.001 µA | 27.15 µA |
 | slow_cold | 0 | 0.27 µA | 0.07 µA | 1.04 µA | 0.89 µA | under 0.001 µA | 2.27 µA |
-| slow_cold | 20 µA | 0.89 µA | 1.47 µA | 22.74 µA | 0.98 µA | 0.001 µA | 26.07 µA |
+| slow_cold | 20 µA | 0.90 µA | 1.52 µA | 23.45 µA | 0.98 µA | 0.001 µA | 26.85 µA |
 | fast_hot | 0 | 0.42 µA | 0.12 µA | 1.39 µA | 2.07 µA | under 0.001 µA | 4.00 µA |
-| fast_hot | 20 µA | 1.24 µA | 1.91 µA | 23.38 µA | 2.50 µA | 0.001 µA | 29.03 µA |
+| fast_hot | 20 µA | 1.27 µA | 1.91 µA | 23.38 µA | 2.51 µA | 0.001 µA | 29.06 µA |
 
 The plate drivers take most of the current under load, because each pumped cycle swings the bottom plates of both 1.8 pF flying capacitors. With no load the comparator's bias and the pumped cycles that carry the divider's own current of about 1 µA set the idle current. The clock gate includes the missing-clock detector's bias of about 0.1 µA.
 
@@ -156,8 +159,8 @@ The items below are on the open list, signoff/pending, which CI prints. Each is 
 <!-- open items: generated by negrail/datasheet.py from signoff/pending -->
 | Item | Reason |
 |---|---|
-| negrail:spec:single_cycle_bursts | 14 at tt, 12 at slow_cold, 8 at fast_hot, all at 20 uA (0 at 0 and 10 uA), counted over the 16 us record; the comparator's rising delay of 114 to 191 ns plus the wait for CLK lets MID overshoot by about one pumped cycle; see the note on long bursts and the comparator delay attempts |
-| negrail:spec:plate_transfer | 81.7 % at fast_hot, 83.7 % at tt, 84.6 % at slow_cold; a complete share leaves both plates above half the supply and breaks the dead-time rows, so the share stops short of the midpoint; three attempts are recorded in the note on the share and the dead time |
+| negrail:spec:single_cycle_bursts | 14 at tt, 11 at slow_cold, 8 at fast_hot, all at 20 uA (0 at 0 and 10 uA), counted over the 16 us record; the comparator's rising delay of 114 to 191 ns plus the wait for CLK lets MID overshoot by about one pumped cycle; see the note on long bursts and the comparator delay attempts |
+| negrail:spec:plate_transfer | 81.6 % at fast_hot, 83.6 % at tt, 84.5 % at slow_cold; a complete share leaves both plates above half the supply and breaks the dead-time rows, so the share stops short of the midpoint; three attempts are recorded in the note on the share and the dead time |
 | negrail:spec:comparator_delay | 191 ns at slow_cold, 141 ns at tt, 114 ns at fast_hot against 65 ns, set by the rising edge; ten attempts are recorded in the comparator delay attempts |
 | negrail:spec:comparator_delay_low_supply | 119 ns at fast_hot with a 3.0 V supply; same cause as comparator_delay |
 | negrail:spec:comparator_offset | 6.18 mV sigma over 10 seeds at tt on the comparator_offset bench, 9.66 mV from the breakdown by device; three sizings are recorded in the note on the comparator offset by device (longer loads 5.16 mV at twice the delay; more pair current against a bleed 6.14 mV, with an X node held low at one seed); a preamplifier that met 3 mV (comparator delay attempt 9) slowed the falling edge past 138 ns |
