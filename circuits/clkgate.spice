@@ -46,12 +46,13 @@ XRB8   rb7    rb8    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=500
 XRB9   rb8    rb9    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=500
 XRB10  rb9    VSS    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=500
 * The mirror's gate node rides on VDD through XCPB, so while the supply
-* rises the mirror outputs stay off. With only its own capacitance PB lagged
-* a 0.1 us ramp, the outputs passed microamps, and a timer tripped during
-* the ramp and pulsed ENR. After the ramp the resistor pulls PB down to its
-* working level from above, within 20 mV after 0.75 us at fast_hot and
-* 3.4 us at slow_cold, and until then the detector runs slow: a clock
-* stopped 1.9 us after a 0.1 us ramp is seen after 1.46 us at slow_cold.
+* rises the mirror outputs stay off. Without it the string's capacitance
+* holds PB low through a fast ramp, the outputs pass microamps, and a timer
+* trips during the ramp and pulses ENR. After the ramp the resistor pulls
+* PB down to its working level from above, within 20 mV after 0.75 us at
+* fast_hot and 3.4 us at slow_cold, and until then the detector runs slow:
+* a clock stopped 1.9 us after a 0.1 us ramp is seen after 1.46 us at
+* slow_cold.
 XCPB   VDD    PB     sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                               $ about 200 fF
 XMB1   PB     PB     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ three units to one, about 62 nA in
 XMB2   PB     PB     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42

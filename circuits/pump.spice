@@ -95,7 +95,7 @@ XTNB1   NWB   FA    FB    NWB   sky130_fd_pr__pfet_g5v0d10v5  w=12  l=0.5  ad=3.
 * rests near the other node's high level. Not longer, because its gate
 * overlap couples the node's fall into the well and a longer channel turns
 * it on later, so the well dips further below the substrate; not narrower,
-* because at 18 um the plate dead time at slow_cold rose to 0.315 ns.
+* for the plate dead time at slow_cold (0.315 ns at 18 um).
 XTNA2   NWA   FA    VSS   NWA   sky130_fd_pr__pfet_g5v0d10v5  w=24  l=0.6  ad=6.96  as=6.96  pd=48.58  ps=48.58
 XTNB2   NWB   FB    VSS   NWB   sky130_fd_pr__pfet_g5v0d10v5  w=24  l=0.6  ad=6.96  as=6.96  pd=48.58  ps=48.58
 
@@ -118,10 +118,9 @@ XTNB3   NWB   FB    FA    VDD   sky130_fd_pr__pfet_g5v0d10v5  w=12  l=0.5  ad=3.
 * lone PB edge after enable cannot forward-bias the FB junction of a
 * floating n-well. Narrow and long, so that the n-wells rise to about a
 * threshold above the flying nodes and the ties pass little of VDD into
-* FA and FB. At 2 um by 0.5 um the precharge lifted both nodes towards
-* 1.4 V, and whichever led turned on the other branch's transfer switch
-* and p-well tie before the first PB edge. These sit in a separate n-well
-* on VDD with the third n-well ties.
+* FA and FB. A wider switch lifts both nodes until the leading one turns
+* on the other branch's transfer switch and p-well tie before the first PB
+* edge. These sit in a separate n-well on VDD with the third n-well ties.
 XPRA    NWA   PREB  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1  ad=0.122  as=0.122  pd=1.42  ps=1.42
 XPRB    NWB   PREB  VDD   VDD   sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=1  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
