@@ -46,14 +46,18 @@ RAIL = junctions(PUMP_WELLS + DIVIDER_WELLS)
 SHIFTER = junctions(SHIFTER_WELLS)
 
 
+def node(record, name):
+    """A node's voltage in the record, VSS ("0") as zeros."""
+    if name == "0":
+        return np.zeros_like(signal(record, "time"))
+    return signal(record, f"v({name})")
+
+
 def junction_bias(record, pairs):
     """Largest forward bias over every junction and instant, and the junction that set it."""
     worst, where = -np.inf, None
-    zero = np.zeros_like(signal(record, "time"))
     for anode, cathode in pairs:
-        high = zero if anode == "0" else signal(record, f"v({anode})")
-        low = zero if cathode == "0" else signal(record, f"v({cathode})")
-        bias = np.max(high - low)
+        bias = np.max(node(record, anode) - node(record, cathode))
         if bias > worst:
             worst, where = bias, (anode, cathode)
     return worst, where

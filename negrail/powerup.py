@@ -7,8 +7,7 @@ import numpy as np
 
 from negrail.rawfile import signal
 from negrail.report import run
-from negrail.startup import windowed
-from negrail.waveform import MeasurementError, pulses
+from negrail.startup import high_windows, windowed
 
 # The supply has arrived once it is within 1 % of its final value.
 ARRIVED = 0.99
@@ -16,10 +15,7 @@ ARRIVED = 0.99
 
 def arrivals(time, vdd):
     """(arrival, departure) of each time the supply is up, the last one ending with the record."""
-    found = pulses(time, vdd, ARRIVED * float(np.max(vdd)))
-    if not found:
-        raise MeasurementError("the supply never arrives")
-    return [(rise, time[-1] if fall is None else fall) for rise, fall in found]
+    return high_windows(time, vdd, ARRIVED * float(np.max(vdd)), "the supply never arrives")
 
 
 def measure(record):

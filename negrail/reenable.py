@@ -6,17 +6,11 @@ import sys
 import numpy as np
 
 from negrail.clockloss import span
-from negrail.junctions import RAIL, junction_bias
+from negrail.junctions import RAIL, junction_bias, node
 from negrail.rawfile import signal
 from negrail.report import run
 from negrail.startup import enable_windows
 from negrail.waveform import MeasurementError
-
-
-def node(record, name):
-    """A node's voltage in the record, VSS ("0") as zeros."""
-    time = signal(record, "time")
-    return np.zeros_like(time) if name == "0" else signal(record, f"v({name})")
 
 
 def measure(record):

@@ -14,12 +14,17 @@ SETPOINT = -1.20
 BAND = 0.05 * 1.20
 
 
+def high_windows(time, values, level, missing):
+    """(rise, fall) of each pulse of values above level, the last one ending with the record."""
+    found = pulses(time, values, level)
+    if not found:
+        raise MeasurementError(missing)
+    return [(rise, time[-1] if fall is None else fall) for rise, fall in found]
+
+
 def enable_windows(time, enable, vdd):
     """(rise, fall) of each enable pulse, the last one ending with the record."""
-    found = pulses(time, enable, float(np.max(vdd)) / 2)
-    if not found:
-        raise MeasurementError("EN never rises")
-    return [(rise, time[-1] if fall is None else fall) for rise, fall in found]
+    return high_windows(time, enable, float(np.max(vdd)) / 2, "EN never rises")
 
 
 def windowed(record, windows, name):

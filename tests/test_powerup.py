@@ -10,23 +10,16 @@ from waveforms import blip, rail_nodes
 VDD = 3.3
 
 
-def powerup_record(first_tau=1e-6, second_tau=0.5e-6, dip=True):
+def powerup_record(first_tau=1e-6, second_tau=0.5e-6):
     """Supply up in 0.1 us, down over 1 us from 12.1 us, off for 2 us, up again over 1 us."""
     time = np.arange(0, 28.1e-6, 5e-9)
-    vdd = VDD * np.clip(time / 0.1e-6, 0, 1)
+    vdd = VDD * np.interp(time, [0, 0.1e-6, 12.1e-6, 13.1e-6, 15.1e-6, 16.1e-6], [0, 1, 1, 0, 0, 1])
     vout = -1.2 * (1 - np.exp(-time / first_tau))
-    if dip:
-        down = (time >= 12.1e-6) & (time < 13.1e-6)
-        vdd[down] = VDD * (1 - (time[down] - 12.1e-6) / 1e-6)
-        vdd[(time >= 13.1e-6) & (time < 15.1e-6)] = 0.0
-        up = (time >= 15.1e-6) & (time < 16.1e-6)
-        vdd[up] = VDD * (time[up] - 15.1e-6) / 1e-6
-        vdd[time >= 16.1e-6] = VDD
-        later = time >= 13.1e-6
-        vout[later] = -0.6 * np.exp(-(time[later] - 13.1e-6) / 1e-6)
-        after = time >= 16.1e-6
-        start = vout[after][0]
-        vout[after] = -1.2 + (start + 1.2) * np.exp(-(time[after] - 16.1e-6) / second_tau)
+    later = time >= 13.1e-6
+    vout[later] = -0.6 * np.exp(-(time[later] - 13.1e-6) / 1e-6)
+    after = time >= 16.1e-6
+    start = vout[after][0]
+    vout[after] = -1.2 + (start + 1.2) * np.exp(-(time[after] - 16.1e-6) / second_tau)
     return rail_nodes(time, vout, vdd, vdd.copy())
 
 
