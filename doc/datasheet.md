@@ -166,17 +166,17 @@ The items below are on the open list, signoff/pending, which CI prints. Each is 
 | negrail:spec:comparator_offset | 6.18 mV sigma over 10 seeds at tt on the comparator_offset bench, 9.66 mV from the breakdown by device; three sizings are recorded in the note on the comparator offset by device (longer loads 5.16 mV at twice the delay; more pair current against a bleed 6.14 mV, with an X node held low at one seed); a preamplifier that met 3 mV (comparator delay attempt 9) slowed the falling edge past 138 ns |
 | negrail:spec:comparator_loop_current | 3.01 uA at fast_hot (1.80 uA at tt, 1.15 uA at slow_cold); the static bias alone is 1.97 uA there, because the peaking bias rises by half from tt to fast_hot; attempts 4, 8 and 10 are recorded in the comparator delay attempts |
 | negrail:spec:clock_gate_current | 1.320 uA at fast_hot, 1.096 uA at tt, 0.915 uA at slow_cold; the request latch's clock inverter switches on every blocked cycle (0.96 uA at tt before the missing-clock detector), and the detector's bias mirror and timers add 0.10 to 0.18 uA; one attempt (a longer REQ inverter, 1.121 uA) is recorded in the clock path description |
-| crossings:spec:plate_dead_min | -0.045 ns at slow_cold_high_supply (make crossings, not in CI) |
-| crossings:spec:plate_dead_max | 0.383 ns at slow_cold_low_rc and 0.375 ns at fast_hot_low_supply (make crossings, not in CI) |
-| crossings:spec:plate_disable_hold | 1615 ns at fast_hot_high_rc against 1500 ns (make crossings, not in CI); the hold still ends within the minimum EN-low time of 2 us |
-| crossings:spec:plate_transfer | 76.8 % at fast_hot_low_supply (make crossings, not in CI); same cause as in the rail's configuration |
-| crossings:spec:clock_gate_current | 1.282 uA at fast_hot_high_rc (make crossings, not in CI); same cause as in the rail's configuration |
-| crossings:spec:comparator_delay | 186 ns at slow_cold_high_supply (make crossings, not in CI) |
-| crossings:spec:comparator_delay_low_supply | 191 ns at slow_cold_high_supply with 3.0 V (make crossings, not in CI) |
-| crossings:spec:comparator_loop_current | 2.72 uA at fast_hot_high_rc (make crossings, not in CI) |
+| crossings:spec:plate_dead_min | -0.045 ns at slow_cold_high_supply (make crossings, not in CI); measured before the present precharge switches, ties to VSS and clock gate capacitors, and not run again |
+| crossings:spec:plate_dead_max | 0.383 ns at slow_cold_low_rc and 0.375 ns at fast_hot_low_supply (make crossings, not in CI); measured before the present precharge switches, ties to VSS and clock gate capacitors, and not run again |
+| crossings:spec:plate_disable_hold | 1615 ns at fast_hot_high_rc against 1500 ns (make crossings, not in CI); the hold still ends within the minimum EN-low time of 2 us; measured before the present precharge switches, ties to VSS and clock gate capacitors, and not run again |
+| crossings:spec:plate_transfer | 76.8 % at fast_hot_low_supply (make crossings, not in CI); same cause as in the rail's configuration; measured before the present precharge switches, ties to VSS and clock gate capacitors, and not run again |
+| crossings:spec:clock_gate_current | 1.282 uA at fast_hot_high_rc (make crossings, not in CI); same cause as in the rail's configuration; measured before the present precharge switches, ties to VSS and clock gate capacitors, and not run again |
+| crossings:spec:comparator_delay | 186 ns at slow_cold_high_supply (make crossings, not in CI); measured before the present precharge switches, ties to VSS and clock gate capacitors, and not run again |
+| crossings:spec:comparator_delay_low_supply | 191 ns at slow_cold_high_supply with 3.0 V (make crossings, not in CI); measured before the present precharge switches, ties to VSS and clock gate capacitors, and not run again |
+| crossings:spec:comparator_loop_current | 2.72 uA at fast_hot_high_rc (make crossings, not in CI); measured before the present precharge switches, ties to VSS and clock gate capacitors, and not run again |
 | kit-well-diodes | the kit's pw2dn and ps2dn diode models do not conserve charge in an ngspice transient, so pumpwell uses standard diode cards with the kit's junction parameters in their place |
-| step-phases | the step bench aims its four steps at quarter periods of an estimated ripple period; in the last signoff run they met phases 0.22, 0.01, 0.20 and 0.99 at fast_hot and 20 uA and 0.62, 0.01, 0.07 and 0.11 at tt and 20 uA, so part of the period is not covered at 20 uA |
-| comparator-window-high-supply | the comparator's window reads -0.021 mV at slow_cold_high_supply and -0.033 mV at fast_hot_high_rc (make crossings, not in CI), so the output chatters at 3.6 V there; the hysteresis row bounds the window from above only, so it counts as met; see the note on the crossings |
+| step-phases | the step bench aims its four steps at quarter periods of an estimated ripple period; in the CI run that the README names they met phases 0.90, 0.01, 0.54 and 0.39 at fast_hot and 20 uA, 0.40, 0.14, 0.78 and 0.23 at slow_cold and 20 uA, and 0.63, 0.01, 0.07 and 0.11 at tt and 20 uA, so part of the period is not covered at tt and 20 uA |
+| comparator-window-high-supply | the comparator's window reads -0.021 mV at slow_cold_high_supply and -0.033 mV at fast_hot_high_rc (make crossings, not in CI), so the output chatters at 3.6 V there; the hysteresis row bounds the window from above only, so it counts as met; see the note on the crossings; measured before the present precharge switches, ties to VSS and clock gate capacitors, and not run again |
 | shifter-nwell-junction | the disable level shifter's PMOS sit in an n-well on VDD that is neither isolated nor a clamp well, so the junction row does not read it; its drains reach 0.546 V over VDD on HI at each disable and 0.315 V on HIB at each enable (startup bench at fast_hot and 10 uA, shifter_well_fwd_v, pump and plate drivers extracted; 0.434 to 0.546 V over the corners), as EN and ENB couple into those nodes while their PMOS turn off; not mended |
 | ci-time | CI on a clean clone with an empty HOME on 8 cores takes far longer than 12 minutes (README section 4 has the wall time, the bench runs and the longest); the cuts made and the ones left are in CI run time of the rail |
 | setpoint-mode | the programmable setpoint (SET0 and SET1, four settings) of the architecture's section 8 is not built, and with it the review findings N2 to N5 on its divider fault, its delivery at -1.60 V, its CI runs and its start-up |
