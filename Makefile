@@ -78,10 +78,13 @@ supply-split: venv gds
 	$(RUN) signoff sim signoff/negrail.toml supply --corner tt,slow_cold,fast_hot --at iload=0,20e-6 \
 	    --samples 0 --out build/supply -j 6
 
-# The powerup bench alone at every corner, whose rows CI runs with the rest
+# The powerup bench alone at every corner, the 0.1 us ramp with the
+# power-down and back and the 60 us ramp, whose rows CI runs with the rest
 powerup: venv gds
 	$(RUN) signoff sim signoff/negrail.toml powerup --corner tt,slow_cold,fast_hot --at iload=10e-6 \
-	    --samples 0 --out build/powerup -j 3
+	    --at tramp=0.1e-6 --at again=1 --samples 0 --out build/powerup -j 3
+	$(RUN) signoff sim signoff/negrail.toml powerup --corner tt,slow_cold,fast_hot --at iload=10e-6 \
+	    --at tramp=60e-6 --at again=0 --samples 0 --out build/powerup_slow -j 3
 
 # Convergence of the rail at fast_hot and 20 uA, outside CI. Each setting
 # is a copy of the rail bench with its step limit and relative tolerance

@@ -1,4 +1,4 @@
-rail powered up with EN tied to the supply, then powered down and up again
+rail powered up with EN tied to the supply, then powered down and up again or not
 * ----------------------------------------------------------------------
 * powerup.sp  well junctions and start-up with EN following the supply
 * ----------------------------------------------------------------------
@@ -6,15 +6,17 @@ rail powered up with EN tied to the supply, then powered down and up again
 .include benches/rowgate.spice
 .include benches/drive.spice
 
-* The supply rises from 0 V in 0.1 us. It falls to 0 V over 1 us from
-* 12.1 us, stays off for 2 us and rises again over 1 us, arriving at
-* 16.1 us. Each arrival is followed by the 10 us that the start-up row
-* allows and 2 us in which the settled output must stay inside its band.
-.param tdown = 12.1u
+* The supply rises from 0 V in tramp. With again = 1 it falls to 0 V over
+* 1 us from 12 us after the ramp, stays off for 2 us and rises again over
+* 1 us; with again = 0 the record ends 12 us after the ramp. Each arrival
+* is followed by the 10 us that the start-up row allows and 2 us in which
+* the settled output must stay inside its band.
+.param tup   = {tramp}
+.param tdown = {tup + 12u}
 .param tback = {tdown + 3u}
-.param tend  = {tback + 1u + 12u}
+.param tend  = {again > 0.5 ? tback + 1u + 12u : tup + 12u}
 .csparam tend = {tend}
-VDDS   vdd_src   0  pwl(0 0 0.1u {vdd} {tdown} {vdd} {tdown+1u} 0 {tback} 0 {tback+1u} {vdd})
+VDDS   vdd_src   0  pwl(0 0 {tup} {vdd} {tdown} {vdd} {tdown+1u} 0 {tback} 0 {tback+1u} {vdd})
 RDD    vdd_src   vdd  0.5
 VREFS  ref_src   0  {vref}
 RREF   ref_src   vref 100

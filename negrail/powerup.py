@@ -9,13 +9,24 @@ from negrail.rawfile import signal
 from negrail.report import run
 from negrail.startup import high_windows, windowed
 
-# The supply has arrived once it is within 1 % of its final value.
+# The supply has arrived once it is within 1 % of its final value, and it
+# has left only once it falls below 95 %: on a slow ramp the pump's current
+# through the supply's resistance moves it about the 99 % level for a while.
 ARRIVED = 0.99
+LEFT = 0.95
 
 
 def arrivals(time, vdd):
     """(arrival, departure) of each time the supply is up, the last one ending with the record."""
-    return high_windows(time, vdd, ARRIVED * float(np.max(vdd)), "the supply never arrives")
+    top = float(np.max(vdd))
+    windows = []
+    for rise, fall in high_windows(time, vdd, ARRIVED * top, "the supply never arrives"):
+        between = (time >= windows[-1][1]) & (time <= rise) if windows else None
+        if windows and np.min(vdd[between]) >= LEFT * top:
+            windows[-1] = (windows[-1][0], fall)
+        else:
+            windows.append((rise, fall))
+    return windows
 
 
 def measure(record):

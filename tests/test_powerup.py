@@ -48,6 +48,17 @@ def test_junction_is_read_over_the_whole_record():
     assert notes[0] == "worst junction: pwb over fb"
 
 
+def test_a_supply_that_wobbles_about_its_arrival_arrives_once():
+    # A slow ramp whose last millivolts are crossed three times by the pump's
+    # current pulses; 99 % of 3.3 V is reached first at 59.4 us.
+    time = np.arange(0, 72e-6, 5e-9)
+    vdd = VDD * np.minimum(time / 60e-6, 1) - 0.005 * ((time > 59.45e-6) & (time < 59.5e-6))
+    vout = np.where(time < 40e-6, 0.0, -1.2 * (1 - np.exp(-(time - 40e-6) / 1e-6)))
+    figures, notes = powerup.measure(rail_nodes(time, vout, vdd, vdd.copy()))
+    assert "t_settle_2_us" not in figures and figures["t_settle_us"] == 0
+    assert len(powerup.arrivals(time, vdd)) == 1
+
+
 def test_a_supply_that_never_arrives_fails(raw, capsys):
     record = powerup_record()
     record["v(vdd)"] = np.zeros_like(record["time"])

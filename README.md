@@ -39,7 +39,7 @@ The table below gives every binding row and project row of signoff/negrail.toml 
 | Start-up from enable | ≤ 10 µs | 6.52 µs; 6.46 µs from the supply's arrival with EN tied to it | slow_cold | startup, powerup | met |
 | Step excursion | ≤ 150 mV | 47.6 mV | fast_hot, 20 µA | step | met |
 | Step recovery | ≤ 2 µs | 0.76 µs | slow_cold, 20 µA | step | met |
-| Junction forward bias | ≤ 0.3 V | 0.247 V; 0.245 V with EN tied to the supply | fast_hot | startup, powerup | met |
+| Junction forward bias | ≤ 0.3 V | 0.247 V; 0.245 V with EN tied to the supply on a 0.1 µs ramp; with EN tied to the supply the row fails on a 60 µs ramp at slow_cold, 0.389 V | fast_hot; slow_cold | startup, powerup | missed |
 | Junction forward bias from a re-enable, EN low 2.0 and 2.6 µs, four phases of CLK | ≤ 0.3 V | 0.247 V | fast_hot, 20 µA, EN low 2.0 µs, EN 75 ns after CLK falls | reenable | met |
 | Current efficiency at 20 µA | ≥ 60 % | 68.6 % | fast_hot | rail | met |
 | Idle supply current | ≤ 12 µA | 2.88 µA | tt, 0 µA | rail | met |

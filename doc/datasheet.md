@@ -46,7 +46,7 @@ The rail is specified over the conditions in the table below. The sign-off corne
 | EN low time before the next enable | 2 | | | µs |
 | CLK high or low phase, below the missing-clock detection time | | 50 | | ns |
 
-Longer CLK phases are not specified, because on some mismatch samples at fast_hot the missing-clock detector takes a 260 ns phase as a lost clock. EN may rise before the supply, with it or after it. For the first microseconds after the supply arrives the detector is slower than in steady operation, because its bias settles from above: a clock stopped 1.9 µs after a 0.1 µs ramp is seen after 1.46 µs at slow_cold (clock gate alone, schematic).
+Longer CLK phases are not specified, because on some mismatch samples at fast_hot the missing-clock detector takes a 260 ns phase as a lost clock. EN may rise before the supply, with it or after it, except that with EN tied to the supply the junction row fails on a 60 µs supply ramp at slow_cold: 0.389 V of forward bias on PWB over its deep n-well (powerup bench, `signoff sim signoff/negrail.toml powerup --corner slow_cold --samples 0 --at iload=10e-6 --at tramp=60e-6 --at again=0`, pump and plate drivers extracted). For the first microseconds after the supply arrives the detector is slower than in steady operation, because its bias settles from above: a clock stopped 1.9 µs after a 0.1 µs ramp is seen after 1.46 µs at slow_cold (clock gate alone, schematic).
 
 ## 4 Electrical characteristics
 
