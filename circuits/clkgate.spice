@@ -6,18 +6,23 @@
 .subckt clkgate CLK EN REQ GCLK ENR VDD VSS
 
 * ---- enable and request inputs -----------------------------------------
-* ENB = not (EN and OKH and OKL), so a lost clock takes the EN-low state
-* exactly as EN low does. ENX follows EN alone and clears the detector.
+* ENB = not (EN and SG and OKH and OKL), so a supply too low to run the
+* loop and a lost clock each take the EN-low state exactly as EN low does.
+* ENX = not (EN and SG) clears the detector.
 XE1PA  ENB    EN     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ EN low still acts through one PMOS
 XE1PB  ENB    OKH    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XE1PC  ENB    OKL    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XE1NA  ENB    EN     e1a    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26             $ stack of three, widened for the enable edge
+XE1PD  ENB    SG     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XE1NA  ENB    EN     e1a    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26             $ stack of four, widened for the enable edge
 XE1NB  e1a    OKH    e1b    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XE1NC  e1b    OKL    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XE1NC  e1b    OKL    e1c    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XE1ND  e1c    SG     VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XE2P   ENI    ENB    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XE2N   ENI    ENB    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XEXP   ENX    EN     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XEXN   ENX    EN     VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEXQ   ENX    SG     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEXN   ENX    EN     exn    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEXM   exn    SG     VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XR1P   REQB   REQ    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ long, to cut the crowbar of each REQ edge
 XR1N   REQB   REQ    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -45,15 +50,9 @@ XRB7   rb6    rb7    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=500
 XRB8   rb7    rb8    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=500
 XRB9   rb8    rb9    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=500
 XRB10  rb9    VSS    VSS  sky130_fd_pr__res_xhigh_po w=0.35 l=500
-* The mirror's gate node rides on VDD through XCPB, so while the supply
-* rises the mirror outputs stay off. Without it the string's capacitance
-* holds PB low through a fast ramp, the outputs pass microamps, and a timer
-* trips during the ramp and pulses ENR. After the ramp the resistor pulls
-* PB down to its working level from above, within 20 mV after 0.75 us at
-* fast_hot and 3.4 us at slow_cold, and until then the detector runs slow:
-* a clock stopped 1.9 us after a 0.1 us ramp is seen after 1.46 us at
-* slow_cold.
-XCPB   VDD    PB     sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                               $ about 200 fF
+* Through a fast ramp the string's capacitance holds PB low and the outputs
+* pass microamps, so a timer would trip during the ramp; the supply detector
+* below holds the timers clear until the string has settled.
 XMB1   PB     PB     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ three units to one, about 62 nA in
 XMB2   PB     PB     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMB3   PB     PB     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -104,8 +103,8 @@ XMSR   H      PB     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12
 XSHL   H      LOST   shl    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSHN   shl    LOSTBD VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSHE   H      EN     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42             $ fills H within 80 ns of EN low
-* to VDD, so that H powers up full, as after EN low, and OKR is high from
-* the start: a clock running at power-up then clears the timers.
+XSHS   H      SG     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42             $ and while the supply is low
+* to VDD, so that H powers up full, as after EN low
 XCH    VDD    H      sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                                 $ about 50 fF, 2.5 us at fast_hot
 
 * Schmitt trigger, HELD high until H passes about 1.4 V
@@ -117,6 +116,29 @@ XRFN   rn     HELD   VDD    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12
 XRFP   rp     HELD   VSS    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XROP   OKR    HELD   VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRON   OKR    HELD   VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---- supply detector -------------------------------------------------
+* SG is low until the supply can run the loop: below about 1.8 V at
+* slow_cold no request reaches the pump, and a rail enabled before that
+* would open the discharge switch and let the load lift VOUT over zero.
+* The detector reads the mirror's own string: a tap at seven tenths of
+* the voltage across it, which is the supply less the PMOS threshold, must
+* hold the sense NMOS on against one more mirror output. SG therefore rises
+* at about |Vtp| + Vtn/0.7 of supply, 2.5 V at slow_cold and 1.8 V at
+* fast_hot in a slow ramp of the detector alone, and falls 0.18 to 0.36 V
+* lower. Through a fast ramp the tap lags and the output's current is
+* large until PB has settled, so SG rises only once the timers' current is
+* near its working value, 0.35 to 1.4 us after the start of a 0.1 us ramp.
+XMSU   US     PB     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ about 21 nA, the load of the sense
+XUSN   US     rb3    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ long, to set its threshold and not its size
+XCUS   VDD    US     sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                                                 $ about 8 fF, holds US at VDD until the mirror conducts
+* Schmitt trigger, SG high once the sense NMOS has pulled US low
+XUP1   up     US     VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XUP2   SG     US     up     VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XUN2   SG     US     un     VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XUN1   un     US     VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XUFN   un     SG     VDD    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42               $ weak, lowers the trip point
+XUFP   up     SG     VSS    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---- rail enable -------------------------------------------------------
 * ENR drives the EN inputs of clkgen, pump, divider and comparator, about
@@ -216,6 +238,8 @@ CWENB    ENB    VSS    2f
 CWENI    ENI    VSS    2f
 CWENX    ENX    VSS    2f
 CWPB     PB     VSS    1f
+CWUS     US     VSS    1f
+CWSG     SG     VSS    2f
 CWTIMEH  TIMEH  VSS    1f
 CWTIMEL  TIMEL  VSS    1f
 CWOKH    OKH    VSS    1f

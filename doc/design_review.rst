@@ -134,7 +134,7 @@ The first whole rail was reviewed from its waveforms, with each block on its own
      - The clock gate drew 2.6 µA at fast_hot because every edge toggled its buffers and latches.
      - Clock devices at the ground end of every stack, GCLK passed from CLK by a transmission gate, and one weak CLKB inverter as the only gate that switches on a blocked cycle.
      - clkgate bench (row clock_gate_current)
-     - 0.915 µA at slow_cold, met. 1.096 µA at tt and 1.320 µA at fast_hot, open, with the missing-clock detector's 0.10 to 0.18 µA in them (L3). Before the detector they were 0.96, 0.82 and 1.136 µA.
+     - 0.931 µA at slow_cold, met. 1.119 µA at tt and 1.352 µA at fast_hot, open, with the missing-clock and supply detectors' 0.12 to 0.21 µA in them (L3, L9). Before the detectors they were 0.96, 0.82 and 1.136 µA.
    * - B4
      - rail and step started unsettled, so the step rows at slow_cold and 20 µA failed falsely and the rail's figures held part of the settling.
      - Both benches start enabled from VOUT at the setpoint, their windows open 6 µs after EN, and each measurement fails when its window still drifts by more than 5 mV between halves. Gear integration, because trapezoidal steps let the output run away below −5 V at fast_hot.
@@ -199,7 +199,7 @@ The missing-clock detector changes the architecture, because the clock gate gain
      - The detector's bias and timers add to the clock gate's supply current.
      - None beyond the mirror. Fifteen resistor units with a mirror of two to one would save about 20 nA at tt for 2500 µm more res_xhigh_po.
      - clkgate bench (row clock_gate_current); supply bench
-     - 1.096 µA at tt and 1.320 µA at fast_hot, open, from 0.961 and 1.136 µA. Idle current 2.88 µA, met.
+     - 1.119 µA at tt and 1.352 µA at fast_hot with the supply detector's sense stage (L9), open, from 0.961 and 1.136 µA. Idle current 2.89 µA on the supply bench, met.
    * - L4
      - With the rail bench's 10 ns step limit, one 1.3 ns step at slow_cold, 26 ns after a restart, set both skip latches of the clock gate with no input moving, so the restart ran at one cycle in two and did not settle within the record.
      - The clockloss bench limits the step to 2 ns. A 2 ns limit, or reltol=1e-4, on a copy of that run folder kept the latches clear.
@@ -222,9 +222,14 @@ The missing-clock detector changes the architecture, because the clock gate gain
      - No longer phase is specified.
    * - L8
      - With EN tied to the supply, the detector's timers tripped during the ramp; ENR pulsed, PB fell alone: 0.443 V, start-up 10.57 µs.
-     - H's capacitor to VDD; 200 fF from VDD to the mirror's gate.
+     - H's capacitor to VDD, and 200 fF from VDD to the mirror's gate, which the supply detector later replaced (L9).
      - powerup rows
-     - 0.186 to 0.245 V; start-up 4.26 to 6.46 µs, met.
+     - 0.249 to 0.258 V; start-up 4.46 to 7.77 µs, met.
+   * - L9
+     - EN tied to the supply, 60 µs ramp: ENR rose at 1.27 V, the load lifted VOUT to +0.327 V, 0.389 V at slow_cold.
+     - Supply detector holds the EN-low state; 200 fF on PB removed.
+     - powerup_slow rows
+     - 0.177 to 0.210 V; settled before the arrival, met.
 
 5 Review of the drawn rail
 ==========================

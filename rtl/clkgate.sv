@@ -2,7 +2,9 @@
 // clkgate.sv  whole-cycle clock gate with alternate-cycle skip rule
 // ----------------------------------------------------------------------
 // The transistor cell's missing-clock detector is an analog timer that has
-// no clock to count with, so it has no logic view here, and ENR follows EN.
+// no clock to count with, and its supply detector reads a voltage, so
+// neither has a logic view here: the supply is taken as up, and ENR
+// follows EN.
 
 module clkgate (
     input  logic CLK,

@@ -16,7 +16,7 @@ The top level `negrail` (CLK EN VREF VOUT VDD VSS) is in circuits/negrail.spice 
 
 | Cell | Ports | Content |
 |---|---|---|
-| `clkgate` | CLK EN REQ GCLK ENR VDD VSS | request latch open while CLK is low, AND with CLK; after the first fall of REQ, at most every second cycle passes; missing-clock detector, whose output with EN gives the rail enable ENR, held low for at least 2.5 µs after a loss |
+| `clkgate` | CLK EN REQ GCLK ENR VDD VSS | request latch open while CLK is low, AND with CLK; after the first fall of REQ, at most every second cycle passes; missing-clock detector and supply detector, whose outputs with EN give the rail enable ENR, held low for at least 2.5 µs after a loss and until the supply can run the loop |
 | `clkgen` | GCLK EN PDA PDB PREB VDD VSS | runt filter, plate phases with a share state at each edge, enable sequence with the n-well precharge pulse PREB, and a hold of the plates after EN falls |
 | `platedrv` | PDA PDB PA PB VDD VSS | plate drivers that share charge between the plates on each edge (drawn) |
 | `pump` | PA PB PREB EN VOUT FA FB PWA PWB NWA NWB VDD VSS | two 1.8 pF flying capacitors, PMOS clamps and NMOS transfer switches in isolated wells, well ties, a disable tie level shifted to VOUT, node release switches, n-well precharge (drawn) |
@@ -36,10 +36,10 @@ The table below gives every binding row and project row of signoff/negrail.toml 
 | Mean output, 0 to 20 µA | −1.24 to −1.16 V | −1.2084 V (−1.1966 V at the other end) | fast_hot, 0 µA | rail | met |
 | Mean output under mismatch, 10 seeds | −1.24 to −1.16 V | −1.2278 V (to −1.1735 V) | tt, 10 µA, seed 2 | rail | met |
 | Ripple at 10 µA | ≤ 50 mV | 27.8 mV | fast_hot | rail | met |
-| Start-up from enable | ≤ 10 µs | 6.52 µs; 6.46 µs from the supply's arrival with EN tied to it | slow_cold | startup, powerup | met |
+| Start-up from enable | ≤ 10 µs | 6.52 µs; 7.77 µs from the supply's arrival with EN tied to it | slow_cold | startup, powerup | met |
 | Step excursion | ≤ 150 mV | 47.6 mV | fast_hot, 20 µA | step | met |
 | Step recovery | ≤ 2 µs | 0.76 µs | slow_cold, 20 µA | step | met |
-| Junction forward bias | ≤ 0.3 V | 0.247 V; 0.245 V with EN tied to the supply on a 0.1 µs ramp; with EN tied to the supply the row fails on a 60 µs ramp at slow_cold, 0.389 V | fast_hot; slow_cold | startup, powerup | missed |
+| Junction forward bias | ≤ 0.3 V | 0.247 V; with EN tied to the supply 0.258 V on a 0.1 µs ramp with a power-down and back, 0.210 V on a 60 µs ramp | fast_hot; slow_cold; fast_hot | startup, powerup | met |
 | Junction forward bias from a re-enable, EN low 2.0 and 2.6 µs, four phases of CLK | ≤ 0.3 V | 0.247 V | fast_hot, 20 µA, EN low 2.0 µs, EN 75 ns after CLK falls | reenable | met |
 | Current efficiency at 20 µA | ≥ 60 % | 68.6 % | fast_hot | rail | met |
 | Idle supply current | ≤ 12 µA | 2.88 µA | tt, 0 µA | rail | met |
@@ -62,22 +62,22 @@ The table below gives every binding row and project row of signoff/negrail.toml 
 | Low plate at the lone disable fall | ≤ 100 mV | 3.4 mV | fast_hot | clkgen_off | met |
 | Hold of the high plate after EN falls | 700 to 1500 ns | 935 to 1398 ns | fast_hot, slow_cold | clkgen_off | met |
 | Clock gate runts and pattern errors | 0 | 0 and 0 | every corner | clkgate | met |
-| Clock gate supply current | ≤ 1 µA | 1.320 µA | fast_hot | clkgate | open |
+| Clock gate supply current | ≤ 1 µA | 1.352 µA | fast_hot | clkgate | open |
 | Output with EN low and 20 µA in | ≤ 50 mV | 11.6 mV | fast_hot | divider | met |
 | Well bias with CLK lost, stopped high and low | ≤ 0.3 V | 0.249 V | fast_hot | clockloss | met |
 | Rail enable low after a 1.2 µs clock pause | ≥ 2 µs | 2.54 µs | fast_hot | clockloss | met |
 | Clock loss detection | 150 to 600 ns | 268 to 467 ns | fast_hot, slow_cold | clockloss | met |
 
-The mean output under mismatch is met over its 10 seeds, −1.2278 to −1.1735 V (σ 16.6 mV), where the last CI run before the present pump and clock gate read −1.2509 V at seed 8: every added or resized device redraws every seed, and the spread is set by the comparator's offset, whose own row is open (note on the comparator offset by device). No seed gives a burst longer than one pumped cycle at 10 µA. The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.6 to 28.2 mV, and the mean output under mismatch within 20 mV spans −1.2278 to −1.1735 V. Both are missed, and the attempts on the ripple are given in the note on ripple at −40 °C against start-up. The re-enable row runs at fast_hot alone, where the enable junction is highest; at tt and slow_cold the same re-enables at 20 µA read 0.175 V and 0.111 V (`signoff sim signoff/negrail.toml reenable --corner tt,slow_cold --samples 0 --at iload=20e-6 --at enlow=2.0e-6,2.6e-6 --at phase=0,50e-9`). The restart after a 1.2 µs clock pause, which no row reads, reaches 0.247 V at fast_hot on the clockloss bench. With EN tied to the supply (powerup bench: a 0.1 µs ramp, then a power-down to 0 V and back) the junction reaches 0.186, 0.217 and 0.245 V and the rail settles 5.06, 6.46 and 4.26 µs after the supply's arrival at tt, slow_cold and fast_hot (`signoff sim signoff/negrail.toml powerup --corner tt,slow_cold,fast_hot --samples 0 --at iload=10e-6`), before the rows entered the CI run. A further junction case stands in signoff/pending: the disable level shifter's n-well on VDD, which is neither isolated nor a clamp well, reaches 0.546 V at fast_hot (shifter-nwell-junction). The planted faults are caught in that run. The divider with one segment too many gives −1.3486 V and fails function_tt (and moves the model's mean output by −149.5 mV in the test of the model), the clock gate's request latch open on the wrong phase gives 5 failures on the logic bench, and the pump with its p-wells tied to VSS gives 0.754 V at tt, 0.850 V at slow_cold and 0.669 V at fast_hot on the startup bench and fails the junction row.
+The mean output under mismatch is met over its 10 seeds, −1.2278 to −1.1735 V (σ 16.6 mV), where the last CI run before the present pump and clock gate read −1.2509 V at seed 8: every added or resized device redraws every seed, and the spread is set by the comparator's offset, whose own row is open (note on the comparator offset by device). No seed gives a burst longer than one pumped cycle at 10 µA. The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.6 to 28.2 mV, and the mean output under mismatch within 20 mV spans −1.2278 to −1.1735 V. Both are missed, and the attempts on the ripple are given in the note on ripple at −40 °C against start-up. The re-enable row runs at fast_hot alone, where the enable junction is highest; at tt and slow_cold the same re-enables at 20 µA read 0.175 V and 0.111 V (`signoff sim signoff/negrail.toml reenable --corner tt,slow_cold --samples 0 --at iload=20e-6 --at enlow=2.0e-6,2.6e-6 --at phase=0,50e-9`). The restart after a 1.2 µs clock pause, which no row reads, reaches 0.247 V at fast_hot on the clockloss bench. With EN tied to the supply (powerup bench) a 0.1 µs ramp followed by a power-down to 0 V and back gives 0.249, 0.258 and 0.255 V and start-up 5.51, 7.77 and 4.46 µs after the supply's arrival at tt, slow_cold and fast_hot, and a 60 µs ramp gives 0.190, 0.177 and 0.210 V with the rail settled before the supply arrives (rows powerup_junction, powerup_startup, powerup_slow_junction and powerup_slow_startup). Until the supply can run the loop, the clock gate's supply detector holds the rail in its EN-low state (note on the rail enabled before the supply can run it); ramps of 1, 3, 10 and 30 µs, run once outside CI, read at most 0.247 V and 7.48 µs. A further junction case stands in signoff/pending: the disable level shifter's n-well on VDD, which is neither isolated nor a clamp well, reaches 0.546 V at fast_hot (shifter-nwell-junction). The planted faults are caught in that run. The divider with one segment too many gives −1.3486 V and fails function_tt (and moves the model's mean output by −149.5 mV in the test of the model), the clock gate's request latch open on the wrong phase gives 5 failures on the logic bench, and the pump with its p-wells tied to VSS gives 0.754 V at tt, 0.850 V at slow_cold and 0.669 V at fast_hot on the startup bench and fails the junction row.
 
 The supply current splits by block as given in the table below, from the supply bench (`make supply-split`) on this tree, which wires the blocks as the top level does with each block on its own 0 V source, averaged from 6 µs to the end of the record.
 
 | Case | Comparator | Clock gate | clkgen | Plate drivers | Pump, divider | Total |
 |---|---|---|---|---|---|---|
-| fast_hot, 20 µA | 2.51 µA | 1.27 µA | 1.91 µA | 23.38 µA | under 0.002 µA | 29.06 µA |
-| tt, 0 µA | 1.37 µA | 0.33 µA | 0.08 µA | 1.09 µA | under 0.001 µA | 2.86 µA |
+| fast_hot, 20 µA | 2.44 µA | 1.23 µA | 1.91 µA | 23.38 µA | 0.001 µA | 28.96 µA |
+| tt, 0 µA | 1.37 µA | 0.35 µA | 0.08 µA | 1.09 µA | under 0.001 µA | 2.89 µA |
 
-The plate drivers at fast_hot and 20 µA draw 23.38 µA, as before the present precharge switches, ties to VSS and clock gate capacitors, and every other block moved by at most 0.03 µA there; the idle current at tt is 2.86 µA on the supply bench. At slow_cold and 20 µA the supply bench gives 23.45 µA for the plate drivers (22.74 µA before) and 26.85 µA in all, while the rail bench there gives 76.9 % efficiency, about 26.0 µA, because the supply bench averages from 6 µs to the end of its record and the rail bench over whole bursts. Neither difference was traced further, and fast_hot stays the worst corner of the efficiency row.
+The idle current at tt is 2.89 µA on the supply bench, of which the clock gate's supply detector takes about 23 nA. At slow_cold and 20 µA the supply bench gives 22.72 µA for the plate drivers and 26.05 µA in all, against about 26.0 µA from the rail bench's 76.9 % efficiency; before the supply detector the supply bench gave 26.85 µA there, a difference from the rail bench that was not traced. fast_hot stays the worst corner of the efficiency row.
 
 The drawn cells pass DRC (KLayout and Magic) and LVS in their own configurations: the pump (4409 µm²) in signoff/pump.toml, which signs off with its charge row and its ring-gap fault, and the plate drivers (824 µm²) in signoff/platedrv.toml, whose bench drives the extracted pump and which signs off with its dead-time rows met (SIGNOFF PASS for both in their last runs on this tree). doc/pump.png and doc/platedrv.png show the cells, made by layout/render.py from the GDS.
 

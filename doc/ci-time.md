@@ -95,6 +95,6 @@ The full `signoff run signoff/negrail.toml -j 8` of the merged tree, on the 8 co
 
 ## 6 Rows of the re-enable and the power-up
 
-The row reenable_junction adds 16 runs of the reenable bench at fast_hot (two loads, two EN-low times, four phases of EN against CLK), each a record of 12.0 to 12.7 µs, and the rows powerup_junction and powerup_startup add 3 runs of the powerup bench, one record of 28.1 µs at each corner. The re-enable row runs at fast_hot alone, because the enable junction is highest there (0.247 V against 0.175 V at tt and 0.111 V at slow_cold); at every corner it would add 32 more runs. Its record ends 3 µs after the re-enable, because the later start-up stays at or below 0.19 V at fast_hot, and the power-down of the powerup bench follows the first ramp in the same record instead of a run of its own.
+The row reenable_junction adds 16 runs of the reenable bench at fast_hot (two loads, two EN-low times, four phases of EN against CLK), each a record of 12.0 to 12.7 µs, and the rows powerup_junction and powerup_startup add 3 runs of the powerup bench, one record of 28.1 µs at each corner. The re-enable row runs at fast_hot alone, because the enable junction is highest there (0.247 V against 0.175 V at tt and 0.111 V at slow_cold); at every corner it would add 32 more runs. Its record ends 3 µs after the re-enable, because the later start-up stays at or below 0.19 V at fast_hot, and the power-down of the powerup bench follows the first ramp in the same record instead of a run of its own. The rows powerup_slow_junction and powerup_slow_startup add 3 more runs of the powerup bench, one record of 72 µs at each corner: the 60 µs ramp and the 12 µs that the start-up row and its settled window need after the arrival, with no power-down, which the 0.1 µs record already holds. Run by signoff sim with at most four other runs beside it, such a record took 243 to 325 s, and the 28.1 µs record 166 to 199 s.
 
 In the clean-clone CI run that the README names in its section 4 the 88 deck runs of the rows took 11687 s of single-thread time in all, measured from each run's deck to the end of its log with eight runs at once. The reenable runs took 3510 s of it (at most 234 s a run) and the powerup runs 1133 s (at most 408 s, at slow_cold). The other benches took, in all and at most a run: rail 2922 and 196 s, clockloss 1443 and 487 s, step 1249 and 242 s, startup 811 and 311 s, platedrv 260 and 91 s, and the other block benches under 110 s each. The model command's six runs, the logic bench and the stock flow come on top and were not timed by run. `signoff run signoff/negrail.toml` took 1822 s for its rows and 726 s for its three planted faults, and the whole of CI 2732 s, against the 720 s of the budget. The 2-core budget of section 1 (4800 s of runs) is missed by more than twice by the deck runs alone.

@@ -8,7 +8,7 @@ Two timing nodes are used, one for each stuck level. TIMEH is charged by a small
 
 The charging current comes from a mirror. A res_xhigh_po resistor of ten 0.35 × 500 µm units (about 37 MΩ) sets about 62 nA at tt in three diode-connected PMOS, and one PMOS of the same size on each timing node gives about 21 nA. Each timing node carries only the gates and junctions on it, about 5 fF, so the delay is set by that capacitance, the mirrored current and the trip point. The reference current falls with the supply and with the resistor's high corner, and the trip point falls with it (0.94 V at slow_cold, 1.17 V at fast_hot in a DC sweep of the trigger alone), so the detection time stays within 263 to 458 ns over the corners (section 4).
 
-The first gate of the cell is a NAND of EN, OKH and OKL, whose output ENB is the cell's EN-low state. EN low still acts through a single PMOS, so the EN-low behaviour with a running clock is unchanged. ENB clears every latch and flag of the clock gate and grounds GCLK, and an inverter of 1.68/0.84 µm drives it out as ENR. An inverter of EN alone (ENX) grounds both timing nodes while EN is low, so each enable starts the detector from a clean state and the operating point of a bench with EN low is the same as before. The top level routes ENR to the EN inputs of `clkgen`, the pump, the divider and the comparator, and EN reaches only `clkgate`. The connections are listed in the table below.
+The first gate of the cell is a NAND of EN, the supply detector's SG, OKH and OKL, whose output ENB is the cell's EN-low state. EN low still acts through a single PMOS, so the EN-low behaviour with a running clock is unchanged. ENB clears every latch and flag of the clock gate and grounds GCLK, and an inverter of 1.68/0.84 µm drives it out as ENR. A NAND of EN and SG (ENX) grounds both timing nodes while EN or SG is low, so each enable starts the detector from a clean state and the operating point of a bench with EN low is the same as before. The top level routes ENR to the EN inputs of `clkgen`, the pump, the divider and the comparator, and EN reaches only `clkgate`. The connections are listed in the table below.
 
 | Net | From | To |
 |---|---|---|
@@ -30,7 +30,7 @@ Once OKR is high, the next levels of a running clock clear both timers, and ENR 
 | slow_cold | 6.15 |
 | fast_hot | 2.53 |
 
-EN low pulls H to VDD through a PMOS and clears both timers directly, so H is at VDD before every enable, and an enable with a running clock is not delayed. H's capacitor goes to VDD, so H also powers up at VDD when EN rises with the supply, and a capacitor from VDD to the mirror's gate PB keeps the mirror off while the supply rises, so neither timer can trip during the ramp (note on the pulse of the rail enable while the supply rises). With the clock running, H sits at VDD, so the mirror PMOS on H has no drain voltage and the stage draws no static current. While the clock is lost, H charges once and then holds at VDD as well.
+EN low pulls H to VDD through a PMOS and clears both timers directly, so H is at VDD before every enable, and an enable with a running clock is not delayed. H's capacitor goes to VDD, so H also powers up at VDD. Until the supply can run the loop, the supply detector's SG low acts as EN low, so H is full and both timers are clear through any supply ramp; SG rises only once PB has settled (section 1.3 and the note on the rail enabled before the supply can run it). With the clock running, H sits at VDD, so the mirror PMOS on H has no drain voltage and the stage draws no static current. While the clock is lost, H charges once and then holds at VDD as well.
 
 ### 1.2 Sizes
 
@@ -53,12 +53,26 @@ The device sizes of the detector and its off-time stage, and the reasons for the
 | XMSR | PMOS 0.42/4 µm | third mirror output, about 21 nA into H |
 | XSHL, XSHN | NMOS 0.42/0.5 µm | empty H within the LOSTBD pulse at every corner |
 | XSHE | PMOS 0.42/0.5 µm | sets H to VDD well within the shortest EN-low pulse of the clkgate bench (80 ns) |
+| XSHS | PMOS 0.42/0.5 µm | sets H to VDD while SG is low, as XSHE while EN is low |
 | XCH | MIM 5 × 5 µm, to VDD | about 50 fF, T of 2.53 µs at fast_hot; to VDD, so that H powers up full |
-| XCPB | MIM 10 × 10 µm, from VDD to PB | about 200 fF, so PB follows a rising supply and the mirror stays off through the ramp |
 | XRP1 to XRN1, XRFN, XRFP | as the timers' triggers | Schmitt trigger on H, HELD high until H passes about 1.4 V |
 | XROP, XRON | 0.42/0.5 µm | inverter from HELD to OKR |
-| XE1NA to XE1NC | NMOS 0.84/0.5 µm | three-high stack of the NAND, widened to keep the enable edge |
+| XE1NA to XE1ND | NMOS 0.84/0.5 µm | four-high stack of the NAND, widened to keep the enable edge |
 | XORP, XORN | 1.68/0.5 and 0.84/0.5 µm | ENR edges of about 1 ns into 80 fF |
+
+### 1.3 Supply detector
+
+SG holds the EN-low state until the supply can run the loop. Below about 1.8 V at slow_cold no request reaches the pump, and a rail enabled there opens the divider's discharge switch and leaves VOUT to the load (note on the rail enabled before the supply can run it). The detector reads the mirror's string: PB sits one PMOS threshold below the supply, and the tap rb3, seven tenths down the string, drives a long NMOS against one more mirror output on US, which a Schmitt trigger turns into SG. SG rises at about |Vtp| + Vtn/0.7 of supply and falls 0.18 to 0.36 V lower (detector alone, slow triangle of the supply, at tt, slow_cold, fast_hot, slow_hot and fast_cold). Through a fast ramp the string lags and the mirror output is strong while PB is low, so SG rises only once PB is near its working value and the timers' current with it.
+
+| Device | Size | Reason |
+|---|---|---|
+| XMSU | PMOS 0.42/4 µm | fourth mirror output, about 21 nA, the load of the sense NMOS |
+| XUSN | NMOS 0.42/4 µm, gate on rb3 | long, so its threshold and not its size sets the trip |
+| XCUS | MIM 2 × 2 µm, from VDD to US | about 8 fF, holds US at VDD while the supply rises and the mirror is still off |
+| XUP1 to XUN1, XUFN, XUFP | as the timers' triggers | Schmitt trigger on US, SG high once US is pulled low |
+| XE1PD, XE1ND, XEXQ, XEXM, XSHS | 0.42/0.5 µm, XE1ND 0.84/0.5 µm | SG into the NAND of ENB, the NAND of ENX and the fill of H |
+
+In the rail on a 60 µs ramp SG releases the rail at 2.17, 2.54 and 1.84 V of supply at tt, slow_cold and fast_hot, and after a 0.1 µs ramp it rises 0.62, 1.37 and 0.35 µs after the ramp's start (clock gate alone). The sense stage draws its 21 nA whenever the supply is up.
 
 A resistor feeding a timing node directly would cost more supply current. A 0.35 µm res_xhigh_po carries 0.106 fF/µm² to the substrate in the kit, so a resistor that charges a node in about 300 ns against its own capacitance can be at most about 10 MΩ, and it draws about VDD/2R, 165 nA, for each timing node. The mirror draws about 104 nA at tt for both.
 
@@ -177,11 +191,10 @@ The rail and startup figures at tt before and after the detector (`signoff sim s
 
 ## 5 Open points
 
-- The clock gate's supply current rises by 0.10 to 0.18 µA. At tt the reference takes about 62 nA, the two timing currents about 42 nA and the added gate on CLKB most of the rest. The clock_gate_current row now misses at tt as well as at fast_hot. Fifteen resistor units with a mirror of two to one would save about 20 nA at tt, at the cost of 2500 µm more res_xhigh_po.
+- The clock gate's supply current rises by 0.10 to 0.18 µA. At tt the reference takes about 62 nA, the two timing currents about 42 nA and the added gate on CLKB most of the rest. The supply detector's sense stage adds 16 to 31 nA more, to 1.119 µA at tt, 0.931 µA at slow_cold and 1.352 µA at fast_hot (clkgate bench, schematic). The clock_gate_current row misses at tt as well as at fast_hot. Fifteen resistor units with a mirror of two to one would save about 20 nA at tt, at the cost of 2500 µm more res_xhigh_po.
 - The reference resistor is 5000 µm of 0.35 µm res_xhigh_po, about as long as the comparator's feed string.
 - The detection time follows the res_xhigh_po sheet resistance, whose temperature coefficient is lost in ngspice, as for the disable hold of `clkgen`.
 - A clock whose high or low phase lasts longer than about 270 ns is taken as lost at fast_hot, and the rail is then off for at least the minimum off time. On some mismatch samples at fast_hot a 260 ns phase is already taken as lost.
-- After a supply ramp PB settles from above, within 20 mV after 0.75 µs at fast_hot and 3.38 µs at slow_cold, and until then the detector and its off time run slow: a clock stopped 1.9 µs after a 0.1 µs ramp is seen after 1.46 µs at slow_cold (note on the pulse of the rail enable while the supply rises). No row reads a clock loss that soon after power-up.
 - The minimum off time spreads from 2.53 µs at fast_hot to 6.19 µs at slow_cold with the mirror current, the trip point and the MIM corner, so a short pause at slow_cold delays the restart by about 6 µs (restart_us 13.16 µs for a 1.2 µs pause).
 - With the rail bench's former 10 ns step limit, the clockloss bench at slow_cold with CLK stopped low and the default pause failed, because one time step set both skip latches of the clock gate with no input moving. The run of signoff sets its own compatibility mode (ngspice's hsa), and a plain ngspice rerun without it restarted normally. The latches were not changed. The rail bench at fast_hot and 20 µA later showed the same kind of flip at 10 ns, and every running-rail bench now limits the step to 2 ns (Time-step convergence of the rail, sections 4 and 5).
 - In ngspice the divider's MID node can run away to kilovolts at fast_hot through the voltage coefficient of the res_xhigh_po model, after which VOUT is held near +0.55 V. It was seen with a restart placed between CLK edges, where the time steps are long (see the note on the short clock pause), and not in any run listed here.

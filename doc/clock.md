@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The clock path of the negative rail contains three cells. `clkgate` turns the free-running 10 MHz CLK into GCLK, passing whole clock cycles while the comparator asserts REQ, and gives the rest of the rail its enable ENR, which is EN while CLK runs and low once CLK has stopped. `clkgen` filters GCLK, times the two plate phases PDA and PDB, sequences the pump's precharge switches (PREB) at enable and holds the plates at disable. `platedrv` drives the bottom plates PA and PB of the pump's flying capacitors from PDA and PDB and shares charge between the plates on every edge. All three are static CMOS in 5 V devices (nfet/pfet_g5v0d10v5), with junction areas on every device (ad = as = 0.29·w µm², pd = ps = 2·(w + 0.29) µm). `clkgate` and `clkgen` carry an estimated wire load on every internal net. `platedrv` is drawn, and its schematic carries no wire load.
+The clock path of the negative rail contains three cells. `clkgate` turns the free-running 10 MHz CLK into GCLK, passing whole clock cycles while the comparator asserts REQ, and gives the rest of the rail its enable ENR, which is EN while CLK runs and the supply can run the loop, and low once CLK has stopped or while the supply is too low. `clkgen` filters GCLK, times the two plate phases PDA and PDB, sequences the pump's precharge switches (PREB) at enable and holds the plates at disable. `platedrv` drives the bottom plates PA and PB of the pump's flying capacitors from PDA and PDB and shares charge between the plates on every edge. All three are static CMOS in 5 V devices (nfet/pfet_g5v0d10v5), with junction areas on every device (ad = as = 0.29·w µm², pd = ps = 2·(w + 0.29) µm). `clkgate` and `clkgen` carry an estimated wire load on every internal net. `platedrv` is drawn, and its schematic carries no wire load.
 
 ### 1.1 clkgate
 
@@ -147,7 +147,7 @@ On its own configuration, with the pump, clkgen, well diodes and tank as schemat
 
 - transfer_pct misses its 90 % at every corner (84.3 % at tt, 85.1 % at slow_cold, 82.4 % at fast_hot). A complete share reached 88.6 % at tt on the extracted cell but puts both plates above 50 % for about 1.8 ns of every edge. Within the dead-time window the rising plate must stop 0.1 to 0.2 V short of the midpoint, and that charge, the gate charge of the drivers and clkgen's own 0.48 to 0.63 pC per cycle keep the ratio near 85 %. Meeting both rows needs plates that meet at VDD/2, which is set by the pump's clamp, or a share that ends on the rising plate's own level.
 - The dead time is met with little margin at slow_cold (0.30 ns on the PB-rising edge against 0.3 ns), and the same edge turns negative when the share is lengthened slightly or when the pump is simulated as a schematic.
-- The clock gate draws 1.315 µA at fast_hot and 1.093 µA at tt against 1 µA, of which the missing-clock detector takes 0.179 and 0.132 µA. Before the detector it drew 1.136 µA at fast_hot. A longer REQ input inverter (0.42/2 µm) gave 1.121 µA at fast_hot and was not kept. A request latch clocked only while its input differs from its state would remove the CLKB current of blocked cycles. A first version of it, with CLKB gated by a comparison of the request and the latch, oscillated because the comparison changed before the latch had regenerated.
+- The clock gate draws 1.352 µA at fast_hot and 1.119 µA at tt against 1 µA (clkgate bench, schematic), of which the missing-clock detector takes about 0.18 and 0.13 µA and the supply detector's sense stage 31 and 23 nA. Before the detectors it drew 1.136 µA at fast_hot. A longer REQ input inverter (0.42/2 µm) gave 1.121 µA at fast_hot and was not kept. A request latch clocked only while its input differs from its state would remove the CLKB current of blocked cycles. A first version of it, with CLKB gated by a comparison of the request and the latch, oscillated because the comparison changed before the latch had regenerated.
 - The disable hold is timed by a res_xhigh_po resistor, whose temperature coefficient is lost in ngspice. The hold lies 0.94 to 1.40 µs over the corners in simulation, and its spread at temperature extremes is not verified.
 - GCLK is charged from the clock input, which sees about 10 fF more while a cycle passes.
 - A REQ edge within a few hundred picoseconds of a CLK rise was not simulated. The request latch may then resolve late and start GCLK late, and the runt filter removes a short pulse.

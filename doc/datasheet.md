@@ -46,7 +46,7 @@ The rail is specified over the conditions in the table below. The sign-off corne
 | EN low time before the next enable | 2 | | | µs |
 | CLK high or low phase, below the missing-clock detection time | | 50 | | ns |
 
-Longer CLK phases are not specified, because on some mismatch samples at fast_hot the missing-clock detector takes a 260 ns phase as a lost clock. EN may rise before the supply, with it or after it, except that with EN tied to the supply the junction row fails on a 60 µs supply ramp at slow_cold: 0.389 V of forward bias on PWB over its deep n-well (powerup bench, `signoff sim signoff/negrail.toml powerup --corner slow_cold --samples 0 --at iload=10e-6 --at tramp=60e-6 --at again=0`, pump and plate drivers extracted). For the first microseconds after the supply arrives the detector is slower than in steady operation, because its bias settles from above: a clock stopped 1.9 µs after a 0.1 µs ramp is seen after 1.46 µs at slow_cold (clock gate alone, schematic).
+Longer CLK phases are not specified, because on some mismatch samples at fast_hot the missing-clock detector takes a 260 ns phase as a lost clock. EN may rise before the supply, with it or after it. With EN tied to the supply, the project's runs show the junction and start-up rows held for supply ramps from 0 V in 0.1, 1, 3, 10, 30 and 60 µs, 60 µs being the slowest ramp run, at tt, slow_cold and fast_hot with 10 µA (powerup bench, pump and plate drivers extracted; the 0.1 µs ramp with a power-down and back and the 60 µs ramp in the rows of CI, the others once outside it, as the note on the rail enabled before the supply can run it lists). Until the supply can run the loop the rail stays in its EN-low state: on the 60 µs ramp it is released at 2.17, 2.54 and 1.84 V of supply at tt, slow_cold and fast_hot, and after a 0.1 µs ramp 0.62, 1.37 and 0.35 µs after the ramp's start (clock gate alone, schematic). Below about 1 V of supply not even the discharge switch conducts, and the load lifts VOUT by up to 0.095 V on the 60 µs ramp.
 
 ## 4 Electrical characteristics
 
@@ -126,18 +126,18 @@ Mean output and current efficiency against load (rail bench at 0, 10 and 20 µA,
 
 ## 6 Supply current by block
 
-The supply current of each block in the settled rail is given in the table below. It comes from the supply bench (`make supply-split`, which runs `signoff sim signoff/negrail.toml supply` at every corner at 0 and 20 µA). That bench wires the blocks as the top level does, with each block on its own 0 V source, and averages each current from 6 µs to the end of the record, as the rail bench does. The pump and the plate drivers are extracted and the other blocks are schematics. The table is from `make supply-split` on this tree at the 2 ns step limit. At slow_cold and 20 µA it gives 26.85 µA in all, while the rail bench there gives 76.9 % efficiency, about 26.0 µA: the supply bench averages from 6 µs to the end of its record, and the rail bench over whole bursts, which at 20 µA come every few cycles. The difference was not traced further. Against the table before the present precharge switches, ties to VSS and clock gate capacitors, the plate drivers moved by at most 0.03 µA at tt and fast_hot and by 0.71 µA at slow_cold and 20 µA, and every other block by at most 0.05 µA (clkgen at slow_cold and 20 µA).
+The supply current of each block in the settled rail is given in the table below. It comes from the supply bench (`make supply-split`, which runs `signoff sim signoff/negrail.toml supply` at every corner at 0 and 20 µA). That bench wires the blocks as the top level does, with each block on its own 0 V source, and averages each current from 6 µs to the end of the record, as the rail bench does. The pump and the plate drivers are extracted and the other blocks are schematics. The table is from `make supply-split` on this tree at the 2 ns step limit. At slow_cold and 20 µA it gives 26.05 µA in all, and the rail bench there gives 76.9 % efficiency, about 26.0 µA; before the supply detector the supply bench gave 26.85 µA there, a difference that was not traced. Against the table before the supply detector, the clock gate moved by +0.03 to −0.04 µA and the plate drivers by at most 0.01 µA, except at slow_cold and 20 µA (22.72 µA from 23.45 µA); every other block moved by at most 0.07 µA (the comparator at fast_hot and 20 µA).
 
 | Corner | Load | clkgate | clkgen | platedrv | comparator | pump and divider | total |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0.33 µA | 0.08 µA | 1.09 µA | 1.37 µA | under 0.001 µA | 2.86 µA |
-| tt | 20 µA | 1.03 µA | 1.66 µA | 22.94 µA | 1.52 µA | 0.001 µA | 27.15 µA |
-| slow_cold | 0 | 0.27 µA | 0.07 µA | 1.04 µA | 0.89 µA | under 0.001 µA | 2.27 µA |
-| slow_cold | 20 µA | 0.90 µA | 1.52 µA | 23.45 µA | 0.98 µA | 0.001 µA | 26.85 µA |
-| fast_hot | 0 | 0.42 µA | 0.12 µA | 1.39 µA | 2.07 µA | under 0.001 µA | 4.00 µA |
-| fast_hot | 20 µA | 1.27 µA | 1.91 µA | 23.38 µA | 2.51 µA | 0.001 µA | 29.06 µA |
+| tt | 0 | 0.35 µA | 0.08 µA | 1.09 µA | 1.37 µA | under 0.001 µA | 2.89 µA |
+| tt | 20 µA | 1.03 µA | 1.65 µA | 22.93 µA | 1.51 µA | 0.001 µA | 27.12 µA |
+| slow_cold | 0 | 0.28 µA | 0.07 µA | 1.04 µA | 0.89 µA | under 0.001 µA | 2.29 µA |
+| slow_cold | 20 µA | 0.88 µA | 1.47 µA | 22.72 µA | 0.97 µA | 0.001 µA | 26.05 µA |
+| fast_hot | 0 | 0.45 µA | 0.12 µA | 1.39 µA | 2.07 µA | under 0.001 µA | 4.03 µA |
+| fast_hot | 20 µA | 1.23 µA | 1.91 µA | 23.38 µA | 2.44 µA | 0.001 µA | 28.96 µA |
 
-The plate drivers take most of the current under load, because each pumped cycle swings the bottom plates of both 1.8 pF flying capacitors. With no load the comparator's bias and the pumped cycles that carry the divider's own current of about 1 µA set the idle current. The clock gate includes the missing-clock detector's bias of about 0.1 µA.
+The plate drivers take most of the current under load, because each pumped cycle swings the bottom plates of both 1.8 pF flying capacitors. With no load the comparator's bias and the pumped cycles that carry the divider's own current of about 1 µA set the idle current. The clock gate includes the missing-clock detector's bias of about 0.1 µA and the supply detector's sense stage of about 20 nA.
 
 ## 7 Layout
 
@@ -165,18 +165,18 @@ The items below are on the open list, signoff/pending, which CI prints. Each is 
 | negrail:spec:comparator_delay_low_supply | 119 ns at fast_hot with a 3.0 V supply; same cause as comparator_delay |
 | negrail:spec:comparator_offset | 6.18 mV sigma over 10 seeds at tt on the comparator_offset bench, 9.66 mV from the breakdown by device; three sizings are recorded in the note on the comparator offset by device (longer loads 5.16 mV at twice the delay; more pair current against a bleed 6.14 mV, with an X node held low at one seed); a preamplifier that met 3 mV (comparator delay attempt 9) slowed the falling edge past 138 ns |
 | negrail:spec:comparator_loop_current | 3.01 uA at fast_hot (1.80 uA at tt, 1.15 uA at slow_cold); the static bias alone is 1.97 uA there, because the peaking bias rises by half from tt to fast_hot; attempts 4, 8 and 10 are recorded in the comparator delay attempts |
-| negrail:spec:clock_gate_current | 1.320 uA at fast_hot, 1.096 uA at tt, 0.915 uA at slow_cold; the request latch's clock inverter switches on every blocked cycle (0.96 uA at tt before the missing-clock detector), and the detector's bias mirror and timers add 0.10 to 0.18 uA; one attempt (a longer REQ inverter, 1.121 uA) is recorded in the clock path description |
-| crossings:spec:plate_dead_min | -0.045 ns at slow_cold_high_supply (make crossings, not in CI); measured before the present precharge switches, ties to VSS and clock gate capacitors, and not run again |
-| crossings:spec:plate_dead_max | 0.383 ns at slow_cold_low_rc and 0.375 ns at fast_hot_low_supply (make crossings, not in CI); measured before the present precharge switches, ties to VSS and clock gate capacitors, and not run again |
-| crossings:spec:plate_disable_hold | 1615 ns at fast_hot_high_rc against 1500 ns (make crossings, not in CI); the hold still ends within the minimum EN-low time of 2 us; measured before the present precharge switches, ties to VSS and clock gate capacitors, and not run again |
-| crossings:spec:plate_transfer | 76.8 % at fast_hot_low_supply (make crossings, not in CI); same cause as in the rail's configuration; measured before the present precharge switches, ties to VSS and clock gate capacitors, and not run again |
-| crossings:spec:clock_gate_current | 1.282 uA at fast_hot_high_rc (make crossings, not in CI); same cause as in the rail's configuration; measured before the present precharge switches, ties to VSS and clock gate capacitors, and not run again |
-| crossings:spec:comparator_delay | 186 ns at slow_cold_high_supply (make crossings, not in CI); measured before the present precharge switches, ties to VSS and clock gate capacitors, and not run again |
-| crossings:spec:comparator_delay_low_supply | 191 ns at slow_cold_high_supply with 3.0 V (make crossings, not in CI); measured before the present precharge switches, ties to VSS and clock gate capacitors, and not run again |
-| crossings:spec:comparator_loop_current | 2.72 uA at fast_hot_high_rc (make crossings, not in CI); measured before the present precharge switches, ties to VSS and clock gate capacitors, and not run again |
+| negrail:spec:clock_gate_current | 1.352 uA at fast_hot, 1.119 uA at tt, 0.931 uA at slow_cold; the request latch's clock inverter switches on every blocked cycle (0.96 uA at tt before the missing-clock detector), the missing-clock detector's bias mirror and timers add 0.10 to 0.18 uA and the supply detector's sense stage 16 to 31 nA; one attempt (a longer REQ inverter, 1.121 uA) is recorded in the clock path description |
+| crossings:spec:plate_dead_min | -0.045 ns at slow_cold_high_supply (make crossings, not in CI); measured before the present precharge switches, ties to VSS and clock gate with its supply detector, and not run again |
+| crossings:spec:plate_dead_max | 0.383 ns at slow_cold_low_rc and 0.375 ns at fast_hot_low_supply (make crossings, not in CI); measured before the present precharge switches, ties to VSS and clock gate with its supply detector, and not run again |
+| crossings:spec:plate_disable_hold | 1615 ns at fast_hot_high_rc against 1500 ns (make crossings, not in CI); the hold still ends within the minimum EN-low time of 2 us; measured before the present precharge switches, ties to VSS and clock gate with its supply detector, and not run again |
+| crossings:spec:plate_transfer | 76.8 % at fast_hot_low_supply (make crossings, not in CI); same cause as in the rail's configuration; measured before the present precharge switches, ties to VSS and clock gate with its supply detector, and not run again |
+| crossings:spec:clock_gate_current | 1.282 uA at fast_hot_high_rc (make crossings, not in CI); same cause as in the rail's configuration; measured before the present precharge switches, ties to VSS and clock gate with its supply detector, and not run again |
+| crossings:spec:comparator_delay | 186 ns at slow_cold_high_supply (make crossings, not in CI); measured before the present precharge switches, ties to VSS and clock gate with its supply detector, and not run again |
+| crossings:spec:comparator_delay_low_supply | 191 ns at slow_cold_high_supply with 3.0 V (make crossings, not in CI); measured before the present precharge switches, ties to VSS and clock gate with its supply detector, and not run again |
+| crossings:spec:comparator_loop_current | 2.72 uA at fast_hot_high_rc (make crossings, not in CI); measured before the present precharge switches, ties to VSS and clock gate with its supply detector, and not run again |
 | kit-well-diodes | the kit's pw2dn and ps2dn diode models do not conserve charge in an ngspice transient, so pumpwell uses standard diode cards with the kit's junction parameters in their place |
 | step-phases | the step bench aims its four steps at quarter periods of an estimated ripple period; in the CI run that the README names they met phases 0.90, 0.01, 0.54 and 0.39 at fast_hot and 20 uA, 0.40, 0.14, 0.78 and 0.23 at slow_cold and 20 uA, and 0.63, 0.01, 0.07 and 0.11 at tt and 20 uA, so part of the period is not covered at tt and 20 uA |
-| comparator-window-high-supply | the comparator's window reads -0.021 mV at slow_cold_high_supply and -0.033 mV at fast_hot_high_rc (make crossings, not in CI), so the output chatters at 3.6 V there; the hysteresis row bounds the window from above only, so it counts as met; see the note on the crossings; measured before the present precharge switches, ties to VSS and clock gate capacitors, and not run again |
+| comparator-window-high-supply | the comparator's window reads -0.021 mV at slow_cold_high_supply and -0.033 mV at fast_hot_high_rc (make crossings, not in CI), so the output chatters at 3.6 V there; the hysteresis row bounds the window from above only, so it counts as met; see the note on the crossings; measured before the present precharge switches, ties to VSS and clock gate with its supply detector, and not run again |
 | shifter-nwell-junction | the disable level shifter's PMOS sit in an n-well on VDD that is neither isolated nor a clamp well, so the junction row does not read it; its drains reach 0.546 V over VDD on HI at each disable and 0.315 V on HIB at each enable (startup bench at fast_hot and 10 uA, shifter_well_fwd_v, pump and plate drivers extracted; 0.434 to 0.546 V over the corners), as EN and ENB couple into those nodes while their PMOS turn off; not mended |
 | ci-time | CI on a clean clone with an empty HOME on 8 cores takes far longer than 12 minutes (README section 4 has the wall time, the bench runs and the longest); the cuts made and the ones left are in CI run time of the rail |
 | setpoint-mode | the programmable setpoint (SET0 and SET1, four settings) of the architecture's section 8 is not built, and with it the review findings N2 to N5 on its divider fault, its delivery at -1.60 V, its CI runs and its start-up |

@@ -46,3 +46,7 @@ The rail with the mend gives the figures below, with the pump and the plate driv
 | clkgate: runts, pattern errors, supply current | 0, 0, 1.097 µA | 0, 0, 0.915 µA | 0, 0, 1.320 µA |
 
 ENR now rises once with the supply, at 53, 65 and 43 ns, and stays high until the power-down. VOUT stays within 5 % of the setpoint through the 2 µs with the supply off, so the second arrival needs no start-up. The clock gate's own figures are unchanged by the mend.
+
+## 5 Later change
+
+The 200 fF on PB is no longer in the clock gate. A 60 µs ramp showed the rail enabled long before the supply could run it, and a supply detector in the clock gate now holds the EN-low state, with the timers clear, until the supply can run the loop and PB has settled; the capacitor would have lifted the detector's tap during a ramp. H's capacitor stays on VDD. The note on the rail enabled before the supply can run it gives the change and its figures.

@@ -80,3 +80,5 @@ The patch tests/faults/pump_wells_vss.patch ties both p-wells of the pump to VSS
 ## 5 Power-up with EN tied to the supply
 
 The powerup bench ramps the supply from 0 V in 0.1 µs with EN tied to the supply, then takes the supply down to 0 V over 1 µs, holds it off for 2 µs and brings it back over 1 µs; the rows powerup_junction and powerup_startup read it. With attempt 10 and the clock gate as it was, the rail enable ENR was high for 22 to 26 ns during the first ramp, clkgen raised PB and let it fall alone with VOUT at ground, and PWB over FB read 0.443, 0.381 and 0.439 V at tt, slow_cold and fast_hot; the detector's off time after the pulse delayed the start to 10.57 µs after the arrival at slow_cold. The cause lay in the clock gate's missing-clock detector, not in the pump, and the note on the pulse of the rail enable while the supply rises gives it with its mend. With that mend the bench reads 0.186, 0.217 and 0.245 V (the substrate over NWA at tt, the substrate over NWB at slow_cold, FB over NWB at fast_hot in the first start-up) and start-up 5.06, 6.46 and 4.26 µs after the first arrival (`signoff sim signoff/negrail.toml powerup --corner tt,slow_cold,fast_hot --samples 0 --at iload=10e-6`). VOUT stays within 5 % of the setpoint through the power-down, so the second arrival needs no start-up.
+
+A 60 µs supply ramp with EN tied to the supply then read 0.389 V at slow_cold, PWB over its deep n-well with VOUT lifted to +0.327 V, because ENR rose at 1.27 V of supply, long before the loop could run. The clock gate's supply detector now holds the EN-low state until the supply can run the loop, and the 200 fF on PB is gone (note on the rail enabled before the supply can run it). With it the 60 µs ramp reads 0.190, 0.177 and 0.210 V, and the 0.1 µs ramp with its power-down and back 0.249, 0.258 and 0.255 V at tt, slow_cold and fast_hot, the substrate over NWA in the power-down or the return. The discharge switch now lifts VOUT to ground on the return, and the rail starts again from zero.

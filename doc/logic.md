@@ -6,7 +6,7 @@ rtl/clkgate.sv is the synthesisable SystemVerilog view of the transistor cell `c
 
 The request into the request latch is EN and REQ, blocked if ARM is set and the previous cycle passed. SEEN is set by REQ high with EN high, and ARM is set by the first REQ low after SEEN. Until ARM is set every requested cycle passes, and the comparator's low output while its bias wakes up does not arm the skip rule. Once ARM is set, bursts are at most every second cycle. EN low clears all four latches and grounds GCLK at once.
 
-The transistor cell's missing-clock detector takes the EN-low state after about 300 ns without a CLK edge. It is an analog timer with no clock to count with, so it has no logic view, and the logic view's ENR follows EN.
+The transistor cell's missing-clock detector takes the EN-low state after about 300 ns without a CLK edge. It is an analog timer with no clock to count with, and the cell's supply detector, which holds the EN-low state while the supply is too low to run the loop, reads a voltage; neither has a logic view, and the logic view's ENR follows EN.
 
 The ports are listed below in netlist order. The supplies VDD and VSS are left out.
 
@@ -105,4 +105,4 @@ The same bench was run by hand on the synthesised netlist and on the final netli
 - The kit's sky130hd cells and their 1.60 and 1.95 V Liberty corners are not the transistor cell's 5 V devices at 3.0 to 3.6 V. The flow figures judge the logic view and its constraints, not the timing of the transistor cell.
 - Both corners use the parasitics that the flow extracts at one process corner.
 - REQ and EN are asynchronous. An edge close to a CLK rise can start GCLK late, as in the transistor cell, and no timing check covers it.
-- The missing-clock detector exists only in the transistor cell.
+- The missing-clock detector and the supply detector exist only in the transistor cell.
