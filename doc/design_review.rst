@@ -22,19 +22,19 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Blocks efficiency
      - The plates switch together, never both high and both low for at most 0.3 ns at the 50 % points. A fast transfer switch bounds the gate stress instead.
      - clkgen bench (rows plate_dead_min, plate_dead_max); rail gate_stress row; efficiency row
-     - Dead time 0.075 to 0.300 ns (platedrv bench), met. Gate stress 5.13 V at worst over every gate of the pump, set by the level shifter at the enable (C1), met. Efficiency 68.6 to 76.9 %, met.
+     - Dead time 0.075 to 0.300 ns (platedrv bench), met. Gate stress 5.13 V at worst over every gate of the pump, set by the level shifter at the enable (C1), met. Efficiency 67.8 to 76.2 %, met.
    * - DR2
      - Start-up at slow_cold and 10 µA takes 9.8 to 12.2 µs, because a transfer stops a threshold short while VOUT is near ground and a load running before EN starts VOUT above ground.
      - Blocks start-up
      - C_F 1.8 pF and 300 pF tank, wells tied to the transferring node, 0.25 µs to the first cycle.
      - startup row at every corner; pump bench charge per cycle (pump_charge row)
-     - Start-up 4.3 to 6.6 µs, met. Charge 6.72 to 6.96 pC at every corner, met.
+     - Start-up 4.2 to 6.5 µs, met. Charge 6.72 to 6.96 pC at every corner, met.
    * - DR3
      - Well ties gated by the fixed terminal conduct only a threshold late, so the p-well reaches 0.55 to 0.8 V forward on every falling edge.
      - Blocks junction
      - Tie to the flying node gated by the other flying node, like the main switch, and k below 0.2.
      - junction row at every corner; fault with the wells tied to VSS
-     - Junction 0.207 to 0.247 V, met, with the third n-well ties of C1 and C9 and the precharge of C10. The wells-to-VSS fault is planted and caught (section 5, C1).
+     - Junction 0.206 to 0.247 V, met, with the third n-well ties of C1 and C9 and the precharge of C10. The wells-to-VSS fault is planted and caught (section 5, C1).
    * - DR4
      - A 2 µs supply ramp with EN low lifts a floating p-well through a deep n-well at VDD, 0.44 to 0.61 V forward.
      - Blocks junction
@@ -46,7 +46,7 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Blocks ripple and recovery
      - REQ falls at least 5 ns before the next CLK rise at an overdrive of S/4 − h, with h at most 1.5 mV. Steps at four phases. clkgen keeps its timing on a runt GCLK pulse.
      - comparator bench (rows comparator_delay, comparator_delay_low_supply, comparator_hysteresis); ripple, step_excursion and step_recovery rows at 0 and 20 µA
-     - Delay 114 to 191 ns, open. Hysteresis 0.62 to 0.95 mV, met. Ripple 21.6 to 27.8 mV, met. Excursion 35.1 to 47.6 mV, met at every corner and load, and recovery met.
+     - Delay 114 to 191 ns, open. Hysteresis 0.62 to 0.95 mV, met. Ripple 21.0 to 27.7 mV, met. Excursion 32.3 to 46.8 mV, met at every corner and load, and recovery met.
    * - DR6
      - With the enable switch at the VREF end and EN low, the top leg falls towards VOUT and forward-biases the switch's n+ by 0.57 V.
      - Substrate injection
@@ -58,7 +58,7 @@ The plan was reviewed before design by reading alone, in passes that had no part
      - Margin
      - Comparator bias at most 2 µA at fast_hot. Clock path at most 0.11·C_F switched per phase.
      - efficiency row at every corner; comparator supply current
-     - Comparator 1.97 µA at fast_hot on its bench. Efficiency 68.6 % at fast_hot and 20 µA, met.
+     - Comparator 1.97 µA at fast_hot on its bench. Efficiency 67.8 % at fast_hot and 20 µA, met.
    * - DR8
      - About 61 long transients and 20 block benches take 17 minutes on 8 cores, 26 minutes extracted.
      - Margin
@@ -144,7 +144,7 @@ The first whole rail was reviewed from its waveforms, with each block on its own
      - Pass-skip-pass bursts set the ripple near its limit.
      - Count of bursts longer than one pumped cycle in the settled rail. The falling delay is now 82 to 97 ns.
      - rail bench (row single_cycle_bursts)
-     - 0 at 0 and 10 µA at every corner, met. 8 to 14 at 20 µA over the 16 µs record, open, set by the rising delay (note on long bursts). Ripple at 10 µA 21.2 to 27.3 mV, met.
+     - 0 at 0 and 10 µA at every corner, met. 10 to 13 at 20 µA over the 16 µs record, open, set by the rising delay (note on long bursts). Ripple at 10 µA 21.0 to 27.7 mV, met.
    * - B6
      - The mean output under mismatch spread with σ ≈ 23 mV at VOUT.
      - None beyond the comparator of B1. A preamplifier that met 3 mV slowed the falling edge past 138 ns (attempts 5 and 9).
@@ -154,12 +154,12 @@ The first whole rail was reviewed from its waveforms, with each block on its own
      - The clamp n-well dips on normal edges, and the p-well floats at disable when the high plate falls alone.
      - A tie gated by DIS for the disable, release switches on the flying nodes, wider n-well ties, and a hold of the high plate in clkgen until VOUT has reached ground.
      - junction row; pump bench (row pump_enable_junction); clkgen_off bench (rows plate_disable_hold and plate_disable_alone); fault with the wells tied to VSS
-     - Disable window within 0.24 V on the startup bench. The junction row is met at 0.207 to 0.247 V and the pump bench row at 0.241 to 0.277 V, with the third n-well ties of C1 and C9 and the precharge of C10. The wells-to-VSS fault is planted (section 5, C1).
+     - Disable window within 0.24 V on the startup bench. The junction row is met at 0.206 to 0.247 V and the pump bench row at 0.241 to 0.277 V, with the third n-well ties of C1 and C9 and the precharge of C10. The wells-to-VSS fault is planted (section 5, C1).
    * - B8
      - With CLK lost and EN high, VOUT rises through ground and forward-biases the p-wells at VOUT.
      - A missing-clock detector in the clock gate. Two timing nodes, each cleared by one clock level and charged by about 21 nA from a res_xhigh_po mirror, trip Schmitt triggers after about 300 ns, and the clock gate's EN-low state then drives the rail enable ENR that the other blocks take in place of EN (see section 4).
      - clockloss bench with CLK stopped low for 8 µs and high and low for 1.2 µs at 20 µA (rows clock_loss_junction and clock_loss_detect)
-     - Well bias 0.193 to 0.247 V while the clock is lost, met. Detection 268 to 467 ns, met. Without the detector VOUT reaches +0.61 V and the bias 0.608 V (tt, copy of the deck). The restart is an enable, 0.113 to 0.247 V, met (C10).
+     - Well bias 0.205 to 0.243 V while the clock is lost, met. Detection 268 to 471 ns, met. Without the detector VOUT reaches +0.61 V and the bias 0.608 V (tt, copy of the deck). The restart is an enable, 0.114 to 0.247 V, met (C10).
    * - B9
      - The divider's discharge-switch p-well junction was left out.
      - It is back in the divider's netlist with the same diode card as pumpwell.
@@ -194,7 +194,7 @@ The missing-clock detector changes the architecture, because the clock gate gain
      - A clock pause just longer than the detection time and shorter than 2 µs gives an ENR pulse shorter than the disable hold. The divider and the pump disable while clkgen does not, so the restart runs without the n-well precharge, and FB over NWB reached 0.609 V at tt for a 1.2 µs pause.
      - A minimum off time. The first loss edge empties a 50 fF hold node, whose Schmitt trigger keeps the timers tripped until the mirror has charged it, so ENR stays low for 2.5 to 6.2 µs (note on the short clock pause).
      - clockloss bench with a 1.2 µs pause (row clock_loss_off_time)
-     - ENR low for 2.53 to 6.19 µs, met. The restart after that pause is an enable, 0.113 to 0.247 V, met (C10).
+     - ENR low for 2.58 to 6.19 µs, met. The restart after that pause is an enable, 0.114 to 0.247 V, met (C10).
    * - L3
      - The detector's bias and timers add to the clock gate's supply current.
      - None beyond the mirror. Fifteen resistor units with a mirror of two to one would save about 20 nA at tt for 2500 µm more res_xhigh_po.
@@ -249,12 +249,12 @@ The rail with its pump and plate drivers drawn and extracted was reviewed by run
      - At each enable VOUT is at ground, so the clamp and the n-well tie to the flying node, both gated by the other node, turn on only a threshold above ground. The rising node led its n-well by up to 0.462 V at fast_hot for about 2 µs after each enable.
      - A third tie on each clamp n-well, from the well to the other flying node and gated by its own node, holds the well near the other node's high level while its own node is low (junction attempt 5). Slower plate edges were tried first and did not reach 0.3 V (note on slower plate edges). The p-well ties to VOUT stay at 4 µm, since 12 µm did not mend the first edge after a restart (junction attempt 7), and a gate capacitance on the level shifter's HIB node keeps the enable edge within the gate limit (junction attempt 7 and the note on the shifter's enable stress).
      - junction row at every corner; pump bench (row pump_enable_junction); clockloss bench (row clock_loss_junction); rail bench (row gate_stress, now over every gate of the pump); the wells-to-VSS patch as a planted fault
-     - Junction 0.207 to 0.247 V on the startup bench (slow_cold, fast_hot), met, with the ties of C9 and the precharge of C10. Pump bench 0.241 to 0.277 V, met; 0.221 to 0.263 V at the crossings with the pump before C10, which were not run again. Clock loss 0.193 to 0.247 V until ENR returns, met. The restart after a 1.2 µs pause reaches 0.247 V at fast_hot, met. Gate stress 5.13 V at fast_hot, met. The wells-to-VSS fault gives 0.754 V at tt, 0.850 V at slow_cold and 0.669 V at fast_hot on the startup bench and is caught.
+     - Junction 0.206 to 0.247 V on the startup bench (slow_cold, fast_hot), met, with the ties of C9 and the precharge of C10. Pump bench 0.241 to 0.277 V, met; 0.221 to 0.263 V at the crossings with the pump before C10, which were not run again. Clock loss 0.193 to 0.247 V until ENR returns, met. The restart after a 1.2 µs pause reaches 0.247 V at fast_hot, met. Gate stress 5.13 V at fast_hot, met. The wells-to-VSS fault gives 0.754 V at tt, 0.850 V at slow_cold and 0.669 V at fast_hot on the startup bench and is caught.
    * - C2
      - The mean output under mismatch spans −1.2390 to −1.1571 V over its 10 seeds, set by a comparator offset of 6.18 mV σ.
      - None kept. The offset was broken down by device (note on the comparator offset by device): 9.66 mV σ, 39 % of the variance in the input pair and 58 % in the first stage's loads. Three sizings were tried. Longer loads halve the offset and double the delay, and more pair current against a bleed keeps the speed but collapses an X node at one seed and reaches the loop supply limit once that is mended.
      - comparator_offset bench (row comparator_offset); vout_mean_mismatch and vout_mean_mismatch_tight rows
-     - Offset σ 6.18 mV over the 10 seeds at tt, open. Mean output −1.2278 to −1.1735 V over the 10 seeds, met, and the tight row missed at two seeds. Under mismatch no seed gives a burst longer than one pumped cycle at 10 µA.
+     - Offset σ 6.18 mV over the 10 seeds at tt, open. Mean output −1.2336 to −1.1632 V over the 10 seeds, met, and the tight row missed at two seeds. Under mismatch no seed gives a burst longer than one pumped cycle at 10 µA.
    * - C3
      - In the rail at fast_hot and 20 µA the skip flag cleared at 17.59 µs with no input moving, and two cycles passed.
      - The flip was traced to a solver step in which the latch took its other stable state while neither input moved, so the clock gate is unchanged. The running-rail benches limit the step to 2 ns at reltol 1e-3, chosen from a convergence check at three step limits and two tolerances (Time-step convergence of the rail).
@@ -274,7 +274,7 @@ The rail with its pump and plate drivers drawn and extracted was reviewed by run
      - ripple_cold reads 21.3 to 28.4 mV against 20 mV, set by one pass of two transfers into 300 pF.
      - Analysis of ripple against start-up, and three attempts (Ripple at −40 °C against start-up).
      - ripple_cold row; startup row
-     - 21.2 to 28.1 mV at 300 pF, missed (stretch). Best attempt 22.2 mV at slow_cold with 460 pF (attempt 3), set there by bursts of two cycles.
+     - 21.0 to 28.2 mV at 300 pF, missed (stretch). Best attempt 22.2 mV at slow_cold with 460 pF (attempt 3), set there by bursts of two cycles.
    * - C7
      - 16 to 23 bursts longer than one pumped cycle at 20 µA, from the comparator's rising delay.
      - None beyond C2. The comparator's rising delay stays at 114 to 191 ns.
@@ -289,12 +289,12 @@ The rail with its pump and plate drivers drawn and extracted was reviewed by run
      - Each clamp n-well held the other node's p+, forward-biased to 0.72 V, which no bench read.
      - Third ties moved into the n-well on VDD. One junction list, tested against the netlists.
      - junction rows
-     - 0.207 to 0.247 V, met.
+     - 0.206 to 0.247 V, met.
    * - C10
      - At a re-enable the 2 µm precharge lifted both flying nodes, and a p-well reached 0.381 V at the first PB edge.
      - Precharge 0.42 by 1 µm; ties to VSS 0.6 µm long.
      - reenable_junction row
-     - 0.243 to 0.247 V, met.
+     - 0.242 to 0.247 V, met.
 
 6 Review of the setpoint plan and the enable fix
 ================================================

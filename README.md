@@ -31,25 +31,25 @@ The table below gives every binding row and project row of signoff/negrail.toml 
 
 | Row | Limit | Worst | At | Bench | Status |
 |---|---|---|---|---|---|
-| Mean output at 10 µA, tt | −1.24 to −1.16 V | −1.1998 V | tt | rail | met |
-| Mean output at 10 µA, every corner | −1.24 to −1.16 V | −1.1986 V | slow_cold | rail | met |
-| Mean output, 0 to 20 µA | −1.24 to −1.16 V | −1.2084 V (−1.1966 V at the other end) | fast_hot, 0 µA | rail | met |
-| Mean output under mismatch, 10 seeds | −1.24 to −1.16 V | −1.2278 V (to −1.1735 V) | tt, 10 µA, seed 2 | rail | met |
-| Ripple at 10 µA | ≤ 50 mV | 27.8 mV | fast_hot | rail | met |
+| Mean output at 10 µA, tt | −1.24 to −1.16 V | −1.1999 V | tt | rail | met |
+| Mean output at 10 µA, every corner | −1.24 to −1.16 V | −1.1989 V | slow_cold | rail | met |
+| Mean output, 0 to 20 µA | −1.24 to −1.16 V | −1.2084 V (−1.1968 V at the other end) | fast_hot, 0 µA | rail | met |
+| Mean output under mismatch, 10 seeds | −1.24 to −1.16 V | −1.1632 V (−1.2336 V at the other end) | tt, 10 µA, seed 5 | rail | met |
+| Ripple at 10 µA | ≤ 50 mV | 27.7 mV | fast_hot | rail | met |
 | Start-up from enable | ≤ 10 µs | 6.52 µs; 7.77 µs from the supply's arrival with EN tied to it | slow_cold | startup, powerup | met |
-| Step excursion | ≤ 150 mV | 47.6 mV | fast_hot, 20 µA | step | met |
-| Step recovery | ≤ 2 µs | 0.76 µs | slow_cold, 20 µA | step | met |
+| Step excursion | ≤ 150 mV | 46.8 mV | fast_hot, 20 µA | step | met |
+| Step recovery | ≤ 2 µs | 0.68 µs | fast_hot, 20 µA | step | met |
 | Junction forward bias | ≤ 0.3 V | 0.247 V; with EN tied to the supply 0.258 V on a 0.1 µs ramp with a power-down and back, 0.210 V on a 60 µs ramp | fast_hot; slow_cold; fast_hot | startup, powerup | met |
-| Junction forward bias from a re-enable, EN low 2.0 and 2.6 µs, four phases of CLK | ≤ 0.3 V | 0.247 V | fast_hot, 20 µA, EN low 2.0 µs, EN 75 ns after CLK falls | reenable | met |
-| Current efficiency at 20 µA | ≥ 60 % | 68.6 % | fast_hot | rail | met |
-| Idle supply current | ≤ 12 µA | 2.88 µA | tt, 0 µA | rail | met |
-| Model against transistors, mean output | ≤ 15 mV | 4.14 mV | fast_hot, 20 µA | model | met |
+| Junction forward bias from a re-enable, EN low 2.0 and 2.6 µs, four phases of CLK | ≤ 0.3 V | 0.247 V | fast_hot, 20 µA, EN low 2.0 µs, EN 25 ns after CLK falls | reenable | met |
+| Current efficiency at 20 µA | ≥ 60 % | 67.8 % | fast_hot | rail | met |
+| Idle supply current | ≤ 12 µA | 2.91 µA | tt, 0 µA | rail | met |
+| Model against transistors, mean output | ≤ 15 mV | 3.70 mV | fast_hot, 20 µA | model | met |
 | Logic bench failures, reset unknowns | 0 | 0 and 0 | RTL | logic | met |
 | Flow routing violations | 0 | 0 | sky130hd | flow | met |
 | Setup slack, slow and fast, 5 % derate | ≥ 0 ns | 48.32 and 49.41 ns | sky130hd | flow | met |
 | Hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.546 and 0.127 ns | sky130hd | flow | met |
 | Gate stress, every gate of the pump | ≤ 5.5 V | 5.13 V | fast_hot | rail | met |
-| Bursts longer than one pumped cycle | 0 | 14 (0 at 0 and 10 µA) | tt, 20 µA | rail | open |
+| Bursts longer than one pumped cycle | 0 | 13 (0 at 0 and 10 µA) | tt, 20 µA | rail | open |
 | Plate dead time | 0 to 0.3 ns | 0.075 to 0.300 ns | fast_hot, slow_cold | platedrv | met |
 | Plate charge transfer | ≥ 90 % | 81.6 % | fast_hot | clockpump | open |
 | Comparator delay, 3 mV overdrive | ≤ 65 ns | 191 ns | slow_cold | comparator | open |
@@ -64,11 +64,11 @@ The table below gives every binding row and project row of signoff/negrail.toml 
 | Clock gate runts and pattern errors | 0 | 0 and 0 | every corner | clkgate | met |
 | Clock gate supply current | ≤ 1 µA | 1.352 µA | fast_hot | clkgate | open |
 | Output with EN low and 20 µA in | ≤ 50 mV | 11.6 mV | fast_hot | divider | met |
-| Well bias with CLK lost, stopped high and low | ≤ 0.3 V | 0.249 V | fast_hot | clockloss | met |
-| Rail enable low after a 1.2 µs clock pause | ≥ 2 µs | 2.54 µs | fast_hot | clockloss | met |
-| Clock loss detection | 150 to 600 ns | 268 to 467 ns | fast_hot, slow_cold | clockloss | met |
+| Well bias with CLK lost, stopped high and low | ≤ 0.3 V | 0.243 V | fast_hot | clockloss | met |
+| Rail enable low after a 1.2 µs clock pause | ≥ 2 µs | 2.58 µs | fast_hot | clockloss | met |
+| Clock loss detection | 150 to 600 ns | 268 to 471 ns | fast_hot, slow_cold | clockloss | met |
 
-The mean output under mismatch is met over its 10 seeds, −1.2278 to −1.1735 V (σ 16.6 mV), where the last CI run before the present pump and clock gate read −1.2509 V at seed 8: every added or resized device redraws every seed, and the spread is set by the comparator's offset, whose own row is open (note on the comparator offset by device). No seed gives a burst longer than one pumped cycle at 10 µA. The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.6 to 28.2 mV, and the mean output under mismatch within 20 mV spans −1.2278 to −1.1735 V. Both are missed, and the attempts on the ripple are given in the note on ripple at −40 °C against start-up. The re-enable row runs at fast_hot alone, where the enable junction is highest; at tt and slow_cold the same re-enables at 20 µA read 0.175 V and 0.111 V (`signoff sim signoff/negrail.toml reenable --corner tt,slow_cold --samples 0 --at iload=20e-6 --at enlow=2.0e-6,2.6e-6 --at phase=0,50e-9`). The restart after a 1.2 µs clock pause, which no row reads, reaches 0.247 V at fast_hot on the clockloss bench. With EN tied to the supply (powerup bench) a 0.1 µs ramp followed by a power-down to 0 V and back gives 0.249, 0.258 and 0.255 V and start-up 5.51, 7.77 and 4.46 µs after the supply's arrival at tt, slow_cold and fast_hot, and a 60 µs ramp gives 0.190, 0.177 and 0.210 V with the rail settled before the supply arrives (rows powerup_junction, powerup_startup, powerup_slow_junction and powerup_slow_startup). Until the supply can run the loop, the clock gate's supply detector holds the rail in its EN-low state (note on the rail enabled before the supply can run it); ramps of 1, 3, 10 and 30 µs, run once outside CI, read at most 0.247 V and 7.48 µs. A further junction case stands in signoff/pending: the disable level shifter's n-well on VDD, which is neither isolated nor a clamp well, reaches 0.546 V at fast_hot (shifter-nwell-junction). The planted faults are caught in that run. The divider with one segment too many gives −1.3486 V and fails function_tt (and moves the model's mean output by −149.5 mV in the test of the model), the clock gate's request latch open on the wrong phase gives 5 failures on the logic bench, and the pump with its p-wells tied to VSS gives 0.754 V at tt, 0.850 V at slow_cold and 0.669 V at fast_hot on the startup bench and fails the junction row.
+The mean output under mismatch is met over its 10 seeds, −1.2336 to −1.1632 V (σ 19.5 mV), where the CI run before the clock gate's supply detector read −1.2278 to −1.1735 V: every added or resized device redraws every seed, and the spread is set by the comparator's offset, whose own row is open (note on the comparator offset by device). No seed gives a burst longer than one pumped cycle at 10 µA. The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.0 to 28.2 mV, and the mean output under mismatch within 20 mV spans −1.2336 to −1.1632 V. Both are missed, and the attempts on the ripple are given in the note on ripple at −40 °C against start-up. The re-enable row runs at fast_hot alone, where the enable junction is highest; at tt and slow_cold the same re-enables at 20 µA read 0.175 V and 0.111 V (`signoff sim signoff/negrail.toml reenable --corner tt,slow_cold --samples 0 --at iload=20e-6 --at enlow=2.0e-6,2.6e-6 --at phase=0,50e-9`, run before the clock gate's supply detector and not run again). The restart after a 1.2 µs clock pause, which no row reads, reaches 0.247 V at fast_hot on the clockloss bench. With EN tied to the supply (powerup bench) a 0.1 µs ramp followed by a power-down to 0 V and back gives 0.249, 0.258 and 0.255 V and start-up 5.51, 7.77 and 4.46 µs after the supply's arrival at tt, slow_cold and fast_hot, and a 60 µs ramp gives 0.190, 0.177 and 0.210 V with the rail settled before the supply arrives (rows powerup_junction, powerup_startup, powerup_slow_junction and powerup_slow_startup). Until the supply can run the loop, the clock gate's supply detector holds the rail in its EN-low state (note on the rail enabled before the supply can run it); ramps of 1, 3, 10 and 30 µs, run once outside CI, read at most 0.247 V and 7.48 µs. A further junction case stands in signoff/pending: the disable level shifter's n-well on VDD, which is neither isolated nor a clamp well, reaches 0.546 V at fast_hot (shifter-nwell-junction). The planted faults are caught in that run. The divider with one segment too many gives −1.3485 V and fails function_tt (and moves the model's mean output by −149.5 mV in the test of the model), the clock gate's request latch open on the wrong phase gives 5 failures on the logic bench, and the pump with its p-wells tied to VSS gives 0.754 V at tt, 0.852 V at slow_cold and 0.669 V at fast_hot on the startup bench and fails the junction row.
 
 The supply current splits by block as given in the table below, from the supply bench (`make supply-split`) on this tree, which wires the blocks as the top level does with each block on its own 0 V source, averaged from 6 µs to the end of the record.
 
@@ -107,7 +107,7 @@ The project needs these tools:
 
 ## 4 Continuous integration
 
-.ci/run installs make, patch, git, python3-venv and iverilog from Debian's packages and the Python packages into build/venv, builds the GDS of the drawn cells from layout/, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. CI must end within 12 minutes on 8 cores, and this tree misses that by far (ci-time in signoff/pending). The CI run that these figures come from, `.ci/run` on a clean clone of this design with an empty HOME on the 8 cores of the development machine, made before its figures were copied into the documents, took 2732 s and passed. It passed its 172 tests. `signoff run signoff/negrail.toml` took 1822 s for the 96 bench runs of its rows (88 deck runs, 6 runs of the model command, the logic bench and the stock flow) and 726 s for the three planted faults, of which the wells-to-VSS fault runs the startup bench at every corner (355 to 370 s a run). The longest run of a row was the clockloss record at fast_hot, 487 s among eight runs at once; the powerup record at slow_cold took 408 s and each of the 16 reenable records at most 234 s. Its verdict was SIGNOFF OPEN, with every failed item on the open list, and the pump's and the plate drivers' configurations gave SIGNOFF PASS, their rows in 34 and 120 s. An earlier clean-clone run of the same design failed, because the mean output under mismatch now meets its row and its pending entry had to go (section 2). The cuts made and the ones left are given in CI run time of the rail, and the convergence check that set the 2 ns step limit in Time-step convergence of the rail.
+.ci/run installs make, patch, git, python3-venv and iverilog from Debian's packages and the Python packages into build/venv, builds the GDS of the drawn cells from layout/, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. CI must end within 12 minutes on 8 cores, and this tree misses that by far (ci-time in signoff/pending). The CI run that these figures come from, `.ci/run` on a clean clone of this design with an empty HOME on the 8 cores of the development machine, made before its figures were copied into the documents, took 2285 s and passed. It passed its 173 tests. `signoff run signoff/negrail.toml` took 1702 s for the 99 bench runs of its rows (91 deck runs, 6 runs of the model command, the logic bench and the stock flow) and 471 s for the three planted faults, of which the wells-to-VSS fault runs the startup bench at every corner (232 to 237 s a run). The longest run of a row was the powerup record of the 60 µs ramp at fast_hot, 563 s among eight runs at once; the three 60 µs records took 441 to 563 s, the clockloss records at most 384 s and each of the 16 reenable records at most 197 s. Its verdict was SIGNOFF OPEN, with every failed item on the open list, and the pump's and the plate drivers' configurations gave SIGNOFF PASS, their rows in 14 and 61 s. The cuts made and the ones left are given in CI run time of the rail, and the convergence check that set the 2 ns step limit in Time-step convergence of the rail.
 
 ## 5 Documents
 

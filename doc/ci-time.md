@@ -97,4 +97,4 @@ The full `signoff run signoff/negrail.toml -j 8` of the merged tree, on the 8 co
 
 The row reenable_junction adds 16 runs of the reenable bench at fast_hot (two loads, two EN-low times, four phases of EN against CLK), each a record of 12.0 to 12.7 µs, and the rows powerup_junction and powerup_startup add 3 runs of the powerup bench, one record of 28.1 µs at each corner. The re-enable row runs at fast_hot alone, because the enable junction is highest there (0.247 V against 0.175 V at tt and 0.111 V at slow_cold); at every corner it would add 32 more runs. Its record ends 3 µs after the re-enable, because the later start-up stays at or below 0.19 V at fast_hot, and the power-down of the powerup bench follows the first ramp in the same record instead of a run of its own. The rows powerup_slow_junction and powerup_slow_startup add 3 more runs of the powerup bench, one record of 72 µs at each corner: the 60 µs ramp and the 12 µs that the start-up row and its settled window need after the arrival, with no power-down, which the 0.1 µs record already holds. Run by signoff sim with at most four other runs beside it, such a record took 243 to 325 s, and the 28.1 µs record 166 to 199 s.
 
-In the clean-clone CI run that the README names in its section 4 the 88 deck runs of the rows took 11687 s of single-thread time in all, measured from each run's deck to the end of its log with eight runs at once. The reenable runs took 3510 s of it (at most 234 s a run) and the powerup runs 1133 s (at most 408 s, at slow_cold). The other benches took, in all and at most a run: rail 2922 and 196 s, clockloss 1443 and 487 s, step 1249 and 242 s, startup 811 and 311 s, platedrv 260 and 91 s, and the other block benches under 110 s each. The model command's six runs, the logic bench and the stock flow come on top and were not timed by run. `signoff run signoff/negrail.toml` took 1822 s for its rows and 726 s for its three planted faults, and the whole of CI 2732 s, against the 720 s of the budget. The 2-core budget of section 1 (4800 s of runs) is missed by more than twice by the deck runs alone.
+In the clean-clone CI run that the README names in its section 4 the 91 deck runs of the rows took 10910 s of single-thread time in all, measured from each run's deck to the end of its log with eight runs at once. The rail runs took 2632 s of it (at most 186 s a run), the powerup runs 2615 s (at most 563 s, the 60 µs ramp at fast_hot; 441 to 563 s for the three 60 µs records) and the reenable runs 2594 s (at most 197 s). The other benches took, in all and at most a run: clockloss 1134 and 384 s, step 824 and 160 s, startup 605 and 223 s, platedrv 192 and 68 s, and the other block benches under 80 s each. The model command's six runs, the logic bench and the stock flow come on top and were not timed by run. `signoff run signoff/negrail.toml` took 1702 s for its rows and 471 s for its three planted faults, and the whole of CI 2285 s, against the 720 s of the budget. The 2-core budget of section 1 (4800 s of runs) is missed by more than twice by the deck runs alone.

@@ -57,16 +57,16 @@ The table below gives every binding row of the specification and every project r
 |---|---|---|---|---|---|---|---|
 | function_tt | ≥ -1.24, ≤ -1.16 | -1.2 | -1.2 | -1.2 | V | schematic, platedrv and pump extracted | met |
 | function | ≥ -1.24, ≤ -1.16 | -1.2 | -1.2 | -1.199 | V | schematic, platedrv and pump extracted | met |
-| vout_mean | ≥ -1.24, ≤ -1.16 | -1.208 | -1.208 to -1.197 | -1.197 | V | schematic, platedrv and pump extracted | met |
-| vout_mean_mismatch | ≥ -1.24, ≤ -1.16 | -1.228 | -1.228 to -1.173 | -1.173 | V | schematic, platedrv and pump extracted | met |
-| ripple | ≤ 50 | 21.6 | 23.86 | 27.79 | mV | schematic, platedrv and pump extracted | met |
+| vout_mean | ≥ -1.24, ≤ -1.16 | -1.208 | -1.208 to -1.198 | -1.197 | V | schematic, platedrv and pump extracted | met |
+| vout_mean_mismatch | ≥ -1.24, ≤ -1.16 | -1.234 | -1.234 to -1.163 | -1.163 | V | schematic, platedrv and pump extracted | met |
+| ripple | ≤ 50 | 20.98 | 24.46 | 27.75 | mV | schematic, platedrv and pump extracted | met |
 | startup | ≤ 10 | 4.209 | 5.058 | 6.515 | us | schematic, platedrv and pump extracted | met |
-| step_excursion | ≤ 150 | 35.08 | 40.92 to 41.74 | 47.6 | mV | schematic, platedrv and pump extracted | met |
-| step_recovery | ≤ 2 | 0 | 0.4517 to 0.5641 | 0.7552 | us | schematic, platedrv and pump extracted | met |
-| junction | ≤ 0.3 | 0.2075 | 0.2324 | 0.2466 | V | schematic, platedrv and pump extracted | met |
-| efficiency | ≥ 60 | 68.56 | 73.52 | 76.89 | % | schematic, platedrv and pump extracted | met |
-| idle_current | ≤ 12 | 2.882 | 2.882 | 2.882 | uA | schematic, platedrv and pump extracted | met |
-| model_agreement | ≤ 15 | 0.1027 | 0.1027 to 2.771 | 4.142 | mV | model against the rail, platedrv and pump extracted | met |
+| step_excursion | ≤ 150 | 32.29 | 37.36 to 40.79 | 46.78 | mV | schematic, platedrv and pump extracted | met |
+| step_recovery | ≤ 2 | 0 | 0 to 0.6218 | 0.6815 | us | schematic, platedrv and pump extracted | met |
+| junction | ≤ 0.3 | 0.2062 | 0.2148 | 0.2472 | V | schematic, platedrv and pump extracted | met |
+| efficiency | ≥ 60 | 67.84 | 73.41 | 76.22 | % | schematic, platedrv and pump extracted | met |
+| idle_current | ≤ 12 | 2.907 | 2.907 | 2.907 | uA | schematic, platedrv and pump extracted | met |
+| model_agreement | ≤ 15 | 0.1513 | 0.1513 to 2.438 | 3.705 | mV | model against the rail, platedrv and pump extracted | met |
 | logic_bench | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus | met |
 | logic_reset | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus | met |
 | flow_violations | ≤ 0 | 0 | 0 | 0 |  | routed netlist | met |
@@ -74,16 +74,18 @@ The table below gives every binding row of the specification and every project r
 | hold_slack_slow | ≥ 0 | 0.5459 | 0.5459 | 0.5459 | ns | routed netlist | met |
 | setup_slack_fast | ≥ 0 | 49.41 | 49.41 | 49.41 | ns | routed netlist | met |
 | hold_slack_fast | ≥ 0 | 0.1271 | 0.1271 | 0.1271 | ns | routed netlist | met |
-| ripple_cold | ≤ 20 | 21.6 | 24.37 | 28.18 | mV | schematic, platedrv and pump extracted | missed (stretch) |
-| vout_mean_mismatch_tight | ≥ -1.22, ≤ -1.18 | -1.228 | -1.228 to -1.173 | -1.173 | V | schematic, platedrv and pump extracted | missed (stretch) |
-| clock_loss_junction | ≤ 0.3 | 0.2072 | 0.2313 | 0.2491 | V | schematic, platedrv and pump extracted | met |
-| clock_loss_off_time | ≥ 2 | 2.535 | 3.896 | 6.187 | us | schematic, platedrv and pump extracted | met |
-| clock_loss_detect | ≥ 150, ≤ 600 | 267.9 | 345.3 to 357.5 | 466.6 | ns | schematic, platedrv and pump extracted | met |
-| reenable_junction | ≤ 0.3 | 0.2427 |  | 0.2473 | V | schematic, platedrv and pump extracted | met |
-| powerup_junction | ≤ 0.3 | 0.1855 | 0.1855 | 0.2452 | V | schematic, platedrv and pump extracted | met |
-| powerup_startup | ≤ 10 | 4.26 | 5.064 | 6.464 | us | schematic, platedrv and pump extracted | met |
-| gate_stress | ≤ 5.5 | 4.463 | 4.798 | 5.131 | V | schematic, platedrv and pump extracted | met |
-| single_cycle_bursts | ≤ 0 | 0 | 0 to 14 | 14 |  | schematic, platedrv and pump extracted | missed |
+| ripple_cold | ≤ 20 | 20.98 | 24.36 | 28.17 | mV | schematic, platedrv and pump extracted | missed (stretch) |
+| vout_mean_mismatch_tight | ≥ -1.22, ≤ -1.18 | -1.234 | -1.234 to -1.163 | -1.163 | V | schematic, platedrv and pump extracted | missed (stretch) |
+| clock_loss_junction | ≤ 0.3 | 0.2134 | 0.2358 | 0.2434 | V | schematic, platedrv and pump extracted | met |
+| clock_loss_off_time | ≥ 2 | 2.576 | 3.896 | 6.194 | us | schematic, platedrv and pump extracted | met |
+| clock_loss_detect | ≥ 150, ≤ 600 | 268.4 | 347.4 to 357.5 | 470.7 | ns | schematic, platedrv and pump extracted | met |
+| reenable_junction | ≤ 0.3 | 0.2425 |  | 0.2472 | V | schematic, platedrv and pump extracted | met |
+| powerup_junction | ≤ 0.3 | 0.2488 | 0.2488 | 0.2575 | V | schematic, platedrv and pump extracted | met |
+| powerup_startup | ≤ 10 | 4.462 | 5.509 | 7.766 | us | schematic, platedrv and pump extracted | met |
+| powerup_slow_junction | ≤ 0.3 | 0.1766 | 0.1899 | 0.2101 | V | schematic, platedrv and pump extracted | met |
+| powerup_slow_startup | ≤ 10 | 0 | 0 | 0 | us | schematic, platedrv and pump extracted | met |
+| gate_stress | ≤ 5.5 | 4.463 | 4.796 | 5.129 | V | schematic, platedrv and pump extracted | met |
+| single_cycle_bursts | ≤ 0 | 0 | 0 to 13 | 13 |  | schematic, platedrv and pump extracted | missed |
 | plate_dead_min | ≥ 0 | 0.075 | 0.1575 | 0.24 | ns | schematic, platedrv and pump extracted | met |
 | plate_dead_max | ≤ 0.3 | 0.12 | 0.2025 | 0.3 | ns | schematic, platedrv and pump extracted | met |
 | plate_transfer | ≥ 90 | 81.6 | 83.62 | 84.51 | % | schematic, platedrv and pump extracted | missed |
@@ -98,7 +100,7 @@ The table below gives every binding row of the specification and every project r
 | plate_disable_hold | ≥ 700, ≤ 1500 | 934.6 | 1161 | 1398 | ns | schematic, platedrv extracted | met |
 | clock_gate_runts | ≤ 0 | 0 | 0 | 0 |  | schematic | met |
 | clock_gate_pattern | ≤ 0 | 0 | 0 | 0 |  | schematic | met |
-| clock_gate_current | ≤ 1 | 0.9151 | 1.097 | 1.32 | uA | schematic | missed |
+| clock_gate_current | ≤ 1 | 0.9308 | 1.119 | 1.352 | uA | schematic | missed |
 | disabled_output | ≤ 50 | 9.512 | 10.74 | 11.62 | mV | schematic | met |
 <!-- end of characteristics -->
 
@@ -159,7 +161,7 @@ The items below are on the open list, signoff/pending, which CI prints. Each is 
 <!-- open items: generated by negrail/datasheet.py from signoff/pending -->
 | Item | Reason |
 |---|---|
-| negrail:spec:single_cycle_bursts | 14 at tt, 11 at slow_cold, 8 at fast_hot, all at 20 uA (0 at 0 and 10 uA), counted over the 16 us record; the comparator's rising delay of 114 to 191 ns plus the wait for CLK lets MID overshoot by about one pumped cycle; see the note on long bursts and the comparator delay attempts |
+| negrail:spec:single_cycle_bursts | 13 at tt, 12 at slow_cold, 10 at fast_hot, all at 20 uA (0 at 0 and 10 uA), counted over the 16 us record; the comparator's rising delay of 114 to 191 ns plus the wait for CLK lets MID overshoot by about one pumped cycle; see the note on long bursts and the comparator delay attempts |
 | negrail:spec:plate_transfer | 81.6 % at fast_hot, 83.6 % at tt, 84.5 % at slow_cold; a complete share leaves both plates above half the supply and breaks the dead-time rows, so the share stops short of the midpoint; three attempts are recorded in the note on the share and the dead time |
 | negrail:spec:comparator_delay | 191 ns at slow_cold, 141 ns at tt, 114 ns at fast_hot against 65 ns, set by the rising edge; ten attempts are recorded in the comparator delay attempts |
 | negrail:spec:comparator_delay_low_supply | 119 ns at fast_hot with a 3.0 V supply; same cause as comparator_delay |
@@ -175,7 +177,7 @@ The items below are on the open list, signoff/pending, which CI prints. Each is 
 | crossings:spec:comparator_delay_low_supply | 191 ns at slow_cold_high_supply with 3.0 V (make crossings, not in CI); measured before the present precharge switches, ties to VSS and clock gate with its supply detector, and not run again |
 | crossings:spec:comparator_loop_current | 2.72 uA at fast_hot_high_rc (make crossings, not in CI); measured before the present precharge switches, ties to VSS and clock gate with its supply detector, and not run again |
 | kit-well-diodes | the kit's pw2dn and ps2dn diode models do not conserve charge in an ngspice transient, so pumpwell uses standard diode cards with the kit's junction parameters in their place |
-| step-phases | the step bench aims its four steps at quarter periods of an estimated ripple period; in the CI run that the README names they met phases 0.90, 0.01, 0.54 and 0.39 at fast_hot and 20 uA, 0.40, 0.14, 0.78 and 0.23 at slow_cold and 20 uA, and 0.63, 0.01, 0.07 and 0.11 at tt and 20 uA, so part of the period is not covered at tt and 20 uA |
+| step-phases | the step bench aims its four steps at quarter periods of an estimated ripple period; in the CI run that the README names they met phases 0.97, 0.20, 0.18 and 0.53 at fast_hot and 20 uA, 0.01, 0.53, 0.65 and 0.49 at slow_cold and 20 uA, and 0.60, 0.01, 0.14 and 0.26 at tt and 20 uA, so part of the period is not covered at each of them (0.26 to 0.60 at tt, 0.65 to 1.0 at slow_cold) |
 | comparator-window-high-supply | the comparator's window reads -0.021 mV at slow_cold_high_supply and -0.033 mV at fast_hot_high_rc (make crossings, not in CI), so the output chatters at 3.6 V there; the hysteresis row bounds the window from above only, so it counts as met; see the note on the crossings; measured before the present precharge switches, ties to VSS and clock gate with its supply detector, and not run again |
 | shifter-nwell-junction | the disable level shifter's PMOS sit in an n-well on VDD that is neither isolated nor a clamp well, so the junction row does not read it; its drains reach 0.546 V over VDD on HI at each disable and 0.315 V on HIB at each enable (startup bench at fast_hot and 10 uA, shifter_well_fwd_v, pump and plate drivers extracted; 0.434 to 0.546 V over the corners), as EN and ENB couple into those nodes while their PMOS turn off; not mended |
 | ci-time | CI on a clean clone with an empty HOME on 8 cores takes far longer than 12 minutes (README section 4 has the wall time, the bench runs and the longest); the cuts made and the ones left are in CI run time of the rail |

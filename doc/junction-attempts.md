@@ -33,7 +33,7 @@ Attempt 10 is the pump as now drawn. Attempt 7 was not kept, so each transfer p-
 
 ## 2 Results
 
-The worst junction of each bench and corner with attempt 10 is given in the table below, read with the full list. The startup, powerup and clockloss rows are with the clock gate's power-up mend of section 5, the others without it; the mend changes the clock gate alone and acts only while the supply rises. Every figure is from the pump as drawn in layout/pump.py, extracted, and for the rail benches the plate drivers are extracted as well.
+The worst junction of each bench and corner with attempt 10 is given in the table below, read with the full list. The startup, powerup and clockloss rows are with the clock gate's power-up mend of section 5, the others without it; the mend changes the clock gate alone and acts only while the supply rises. All of them were measured before the clock gate's supply detector of section 5; the figures of the CI run that the README names, with it, follow the table. Every figure is from the pump as drawn in layout/pump.py, extracted, and for the rail benches the plate drivers are extracted as well.
 
 | Bench | tt | slow_cold | fast_hot | Junction and instant at fast_hot |
 |---|---|---|---|---|
@@ -44,6 +44,8 @@ The worst junction of each bench and corner with attempt 10 is given in the tabl
 | powerup, 10 µA, EN tied to the supply | 0.186 V | 0.217 V | 0.245 V | FB over NWB in the first start-up |
 | clockloss, 20 µA, CLK lost (long low, high, low) | 0.231, 0.230, 0.230 V | 0.203, 0.205, 0.207 V | 0.249, 0.240, 0.241 V | PWB over FB |
 | clockloss, 20 µA, restart (long low, high, low) | 0.183, 0.184, 0.176 V | 0.172, 0.175, 0.115 V | 0.248, 0.244, 0.244 V | FB over NWB in the start-up after ENR rises |
+
+With the supply detector, the CI run that the README names reads, at tt, slow_cold and fast_hot: startup 0.215, 0.206 and 0.247 V; reenable at fast_hot 0.2425 to 0.2472 V; powerup 0.249, 0.258 and 0.255 V on the 0.1 µs ramp with its power-down and back, and 0.190, 0.177 and 0.210 V on the 60 µs ramp; clockloss 0.236, 0.213 and 0.243 V while the clock is lost and 0.184, 0.174 and 0.247 V at the restart. The pump bench reads 0.241 to 0.277 V, as before.
 
 The pump bench gave 0.221 to 0.263 V at the crossings of supply, process and passives with attempt 9 (crossings of the operating ranges); the crossings were not run with attempt 10.
 
@@ -72,6 +74,8 @@ The rows that attempt 10 could move were run again with the same views, as given
 | pump_charge | 6.95, 6.72, 6.95 pC | tt, slow_cold, fast_hot | `signoff run signoff/pump.toml` |
 | plate_dead | 0.158 to 0.203, 0.240 to 0.300, 0.075 to 0.120 ns | tt, slow_cold, fast_hot | `signoff run signoff/platedrv.toml` |
 | clock_loss_junction, clock_loss_off_time, clock_loss_detect | 0.231, 0.207, 0.249 V; 3.90, 6.19, 2.54 µs; 345 to 358, 456 to 467, 268 to 277 ns | tt, slow_cold, fast_hot, 20 µA | as in section 2 |
+
+These were measured before the clock gate's supply detector. In the CI run that the README names, with it, the start-up reads 5.06, 6.52 and 4.21 µs from EN and 5.51, 7.77 and 4.46 µs from the supply's first arrival; efficiency 67.8 % at fast_hot; gate stress 5.129 V; idle current 2.91 µA; the clock-loss off time 3.90, 6.19 and 2.58 µs and the detection 347 to 357, 455 to 471 and 268 to 277 ns.
 
 ## 4 Planted fault
 
