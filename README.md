@@ -107,7 +107,7 @@ The project needs these tools:
 
 ## 4 Continuous integration
 
-.ci/run installs make, patch, git, python3-venv and iverilog from Debian's packages and the Python packages into build/venv, builds the GDS of the drawn cells from layout/, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. CI must end within 12 minutes on 8 cores, and this tree misses that by far (ci-time in signoff/pending). The CI run that these figures come from, `.ci/run` on a clean clone of this design with an empty HOME on the 8 cores of the development machine, made before its figures were copied into the documents, took 2285 s and passed. It passed its 173 tests. `signoff run signoff/negrail.toml` took 1702 s for the 99 bench runs of its rows (91 deck runs, 6 runs of the model command, the logic bench and the stock flow) and 471 s for the three planted faults, of which the wells-to-VSS fault runs the startup bench at every corner (232 to 237 s a run). The longest run of a row was the powerup record of the 60 µs ramp at fast_hot, 563 s among eight runs at once; the three 60 µs records took 441 to 563 s, the clockloss records at most 384 s and each of the 16 reenable records at most 197 s. Its verdict was SIGNOFF OPEN, with every failed item on the open list, and the pump's and the plate drivers' configurations gave SIGNOFF PASS, their rows in 14 and 61 s. The cuts made and the ones left are given in CI run time of the rail, and the convergence check that set the 2 ns step limit in Time-step convergence of the rail.
+.ci/run installs make, patch, git, python3-venv and iverilog from Debian's packages and the Python packages into build/venv, builds the GDS of the drawn cells from layout/, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/. CI must end within 12 minutes on 8 cores, and this tree misses that by far (ci-time in signoff/pending). The CI run that these figures come from, `.ci/run` on a clean clone of this design with an empty HOME on the 8 cores of the development machine, made before its figures were copied into the documents, took 2285 s and passed. It passed its 173 tests. `signoff run signoff/negrail.toml` took 1702 s for the 99 bench runs of its rows (91 deck runs, 6 runs of the model command, the logic bench and the stock flow) and 471 s for the three planted faults, of which the wells-to-VSS fault runs the startup bench at every corner (232 to 237 s a run). The longest run of a row was the powerup record of the 60 µs ramp at fast_hot, 563 s among eight runs at once; the three 60 µs records took 441 to 563 s, the clockloss records at most 384 s and each of the 16 reenable records at most 197 s. Its verdict was SIGNOFF OPEN, with every failed item on the open list, and the pump's and the plate drivers' configurations gave SIGNOFF PASS, their rows in 14 and 61 s. A second clean-clone run, of the commit that copied these figures into the documents, passed in 1905 s with the same values for every row. The cuts made and the ones left are given in CI run time of the rail, and the convergence check that set the 2 ns step limit in Time-step convergence of the rail.
 
 ## 5 Documents
 

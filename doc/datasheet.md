@@ -46,7 +46,7 @@ The rail is specified over the conditions in the table below. The sign-off corne
 | EN low time before the next enable | 2 | | | µs |
 | CLK high or low phase, below the missing-clock detection time | | 50 | | ns |
 
-Longer CLK phases are not specified, because on some mismatch samples at fast_hot the missing-clock detector takes a 260 ns phase as a lost clock. EN may rise before the supply, with it or after it. With EN tied to the supply, the project's runs show the junction and start-up rows held for supply ramps from 0 V in 0.1, 1, 3, 10, 30 and 60 µs, 60 µs being the slowest ramp run, at tt, slow_cold and fast_hot with 10 µA (powerup bench, pump and plate drivers extracted; the 0.1 µs ramp with a power-down and back and the 60 µs ramp in the rows of CI, the others once outside it, as the note on the rail enabled before the supply can run it lists). Until the supply can run the loop the rail stays in its EN-low state: on the 60 µs ramp it is released at 2.17, 2.54 and 1.84 V of supply at tt, slow_cold and fast_hot, and after a 0.1 µs ramp 0.62, 1.37 and 0.35 µs after the ramp's start (clock gate alone, schematic). Below about 1 V of supply not even the discharge switch conducts, and the load lifts VOUT by up to 0.095 V on the 60 µs ramp.
+Longer CLK phases are not specified, because on some mismatch samples at fast_hot the missing-clock detector takes a 260 ns phase as a lost clock. EN may rise before the supply, with it or after it. With EN tied to the supply, the project's runs show the junction and start-up rows held for supply ramps from 0 V in 0.1, 1, 3, 10, 30 and 60 µs, 60 µs being the slowest ramp run, at tt, slow_cold and fast_hot with 10 µA (powerup bench, pump and plate drivers extracted; the 0.1 µs ramp with a power-down and back and the 60 µs ramp in the rows of CI, the others once outside it, as the note on the rail enabled before the supply can run it lists). Until the supply can run the loop the rail stays in its EN-low state: on the 60 µs ramp it is released at 2.17, 2.54 and 1.84 V of supply at tt, slow_cold and fast_hot, and after a 0.1 µs ramp 0.62, 1.37 and 0.35 µs after the ramp's start (clock gate alone, schematic). Before the rail is released, the load lifts VOUT by up to 0.095 V on the 60 µs ramp, at about 1 V of supply, after which VOUT falls back towards ground.
 
 ## 4 Electrical characteristics
 

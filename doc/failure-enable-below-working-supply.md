@@ -39,13 +39,13 @@ Rail with the pump and plate drivers extracted, 10 µA (`signoff sim signoff/neg
 | 30 µs | 0.185 V, 0 µs | 0.179 V, 4.61 µs | 0.198 V, 0 µs |
 | 60 µs (rows powerup_slow_junction, powerup_slow_startup) | 0.190 V, 0 µs | 0.177 V, 0 µs | 0.210 V, 0 µs |
 
-Each entry is the largest forward bias and the start-up from the supply's last arrival (0 where the rail has settled before the supply arrives). Before the rail can act, the load lifts VOUT to +0.082, +0.095 and +0.067 V on the 60 µs ramp, at supplies of 0.83, 0.98 and 0.70 V, where not even the discharge switch conducts. At fast_hot the 60 µs ramp at a 1 ns step limit reads 0.2099 V against 0.2101 V at the bench's 2 ns (a copy of the deck with its step limit changed), so that figure is converged.
+Each entry is the largest forward bias and the start-up from the supply's last arrival (0 where the rail has settled before the supply arrives). Before the rail is released, the load lifts VOUT to +0.082, +0.095 and +0.067 V on the 60 µs ramp, peaking at supplies of 0.83, 0.98 and 0.70 V, after which VOUT falls back towards ground with the rail still in its EN-low state. At fast_hot the 60 µs ramp at a 1 ns step limit reads 0.2099 V against 0.2101 V at the bench's 2 ns (a copy of the deck with its step limit changed), so that figure is converged.
 
 The startup bench at slow_cold reads 0.206 V and 6.52 µs, as before.
 
 ## 4 Cost
 
 - Start-up after a fast ramp waits for the string: SG rises 0.35, 0.62 and 1.37 µs after the start of a 0.1 µs ramp at fast_hot, tt and slow_cold (clock gate alone), and start-up from the arrival grows from 6.46 to 7.77 µs at slow_cold.
-- A fast power-down leaves the string charged, so SG stays high while the supply falls in 1 µs, as EN does; on the return SG is low until the string has settled, so the discharge switch lifts VOUT to ground and the rail starts again from zero: 5.07, 7.17 and 3.77 µs after the second arrival, where before VOUT held its level through the 2 µs off. The largest forward bias of that record, 0.249 to 0.258 V, falls in the power-down and the return (the substrate over NWA).
+- A fast power-down leaves the string charged, so SG stays high while the supply falls in 1 µs, as EN does; on the return SG is low from about 1.3 V of supply until the string has settled (clock gate alone), so the discharge switch lifts VOUT to ground and the rail starts again from zero: 5.07, 7.17 and 3.77 µs after the second arrival, where before VOUT held its level through the 2 µs off. The largest forward bias of that record, 0.249 to 0.258 V, falls in the power-down and the return (the substrate over NWA).
 - The sense stage's 21 nA flows whenever the supply is up: the clock gate draws 1.119, 0.931 and 1.352 µA at tt, slow_cold and fast_hot, from 1.096, 0.915 and 1.320 µA (clkgate bench).
 - Thirteen transistors and an 8 fF capacitor in the clock gate; the 200 fF capacitor is gone.
