@@ -11,12 +11,11 @@ rail powered up with EN tied to the supply, then powered down and up again or no
 * 1 us; with again = 0 the record ends 12 us after the ramp. Each arrival
 * is followed by the 10 us that the start-up row allows and 2 us in which
 * the settled output must stay inside its band.
-.param tup   = {tramp}
-.param tdown = {tup + 12u}
+.param tdown = {tramp + 12u}
 .param tback = {tdown + 3u}
-.param tend  = {again > 0.5 ? tback + 1u + 12u : tup + 12u}
+.param tend  = {again > 0.5 ? tback + 1u + 12u : tramp + 12u}
 .csparam tend = {tend}
-VDDS   vdd_src   0  pwl(0 0 {tup} {vdd} {tdown} {vdd} {tdown+1u} 0 {tback} 0 {tback+1u} {vdd})
+VDDS   vdd_src   0  pwl(0 0 {tramp} {vdd} {tdown} {vdd} {tdown+1u} 0 {tback} 0 {tback+1u} {vdd})
 RDD    vdd_src   vdd  0.5
 VREFS  ref_src   0  {vref}
 RREF   ref_src   vref 100

@@ -21,8 +21,7 @@ def arrivals(time, vdd):
     top = float(np.max(vdd))
     windows = []
     for rise, fall in high_windows(time, vdd, ARRIVED * top, "the supply never arrives"):
-        between = (time >= windows[-1][1]) & (time <= rise) if windows else None
-        if windows and np.min(vdd[between]) >= LEFT * top:
+        if windows and np.min(vdd[(time >= windows[-1][1]) & (time <= rise)]) >= LEFT * top:
             windows[-1] = (windows[-1][0], fall)
         else:
             windows.append((rise, fall))
