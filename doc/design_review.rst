@@ -199,7 +199,7 @@ The missing-clock detector changes the architecture, because the clock gate gain
      - The detector's bias and timers add to the clock gate's supply current.
      - None beyond the mirror. Fifteen resistor units with a mirror of two to one would save about 20 nA at tt for 2500 µm more res_xhigh_po.
      - clkgate bench (row clock_gate_current); supply bench
-     - 1.119 µA at tt and 1.352 µA at fast_hot with the supply detector's sense stage (L9), open, from 0.961 and 1.136 µA. Idle current 2.89 µA on the supply bench, met.
+     - 1.119 µA at tt and 1.352 µA at fast_hot with the supply detector's sense stage (L9), open, from 0.961 and 1.136 µA. Idle current 2.91 µA (rail bench, CI run), of which the supply detector's sense stage takes about 23 nA, met.
    * - L4
      - With the rail bench's 10 ns step limit, one 1.3 ns step at slow_cold, 26 ns after a restart, set both skip latches of the clock gate with no input moving, so the restart ran at one cycle in two and did not settle within the record.
      - The clockloss bench limits the step to 2 ns. A 2 ns limit, or reltol=1e-4, on a copy of that run folder kept the latches clear.
@@ -224,7 +224,7 @@ The missing-clock detector changes the architecture, because the clock gate gain
      - With EN tied to the supply, the detector's timers tripped during the ramp; ENR pulsed, PB fell alone: 0.443 V, start-up 10.57 µs.
      - H's capacitor to VDD, and 200 fF from VDD to the mirror's gate, which the supply detector later replaced (L9).
      - powerup rows
-     - 0.249 to 0.258 V; start-up 4.46 to 7.77 µs, met.
+     - 0.249 to 0.258 V; start-up 4.46 to 7.77 µs, met; at slow_cold up to 0.268 V and 8.60 µs at finer steps (powerup-step).
    * - L9
      - EN tied to the supply, 60 µs ramp: ENR rose at 1.27 V, the load lifted VOUT to +0.327 V, 0.389 V at slow_cold.
      - Supply detector holds the EN-low state; 200 fF on PB removed.

@@ -68,7 +68,7 @@ The table below gives every binding row and project row of signoff/negrail.toml 
 | Rail enable low after a 1.2 µs clock pause | ≥ 2 µs | 2.58 µs | fast_hot | clockloss | met |
 | Clock loss detection | 150 to 600 ns | 268 to 471 ns | fast_hot, slow_cold | clockloss | met |
 
-The mean output under mismatch is met over its 10 seeds, −1.2336 to −1.1632 V (σ 19.5 mV), where the CI run before the clock gate's supply detector read −1.2278 to −1.1735 V: every added or resized device redraws every seed, and the spread is set by the comparator's offset, whose own row is open (note on the comparator offset by device). No seed gives a burst longer than one pumped cycle at 10 µA. The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.0 to 28.2 mV, and the mean output under mismatch within 20 mV spans −1.2336 to −1.1632 V. Both are missed, and the attempts on the ripple are given in the note on ripple at −40 °C against start-up. The re-enable row runs at fast_hot alone, where the enable junction is highest; at tt and slow_cold the same re-enables at 20 µA read 0.175 V and 0.111 V (`signoff sim signoff/negrail.toml reenable --corner tt,slow_cold --samples 0 --at iload=20e-6 --at enlow=2.0e-6,2.6e-6 --at phase=0,50e-9`, run before the clock gate's supply detector and not run again). The restart after a 1.2 µs clock pause, which no row reads, reaches 0.247 V at fast_hot on the clockloss bench. With EN tied to the supply (powerup bench) a 0.1 µs ramp followed by a power-down to 0 V and back gives 0.249, 0.258 and 0.255 V and start-up 5.51, 7.77 and 4.46 µs after the supply's arrival at tt, slow_cold and fast_hot, and a 60 µs ramp gives 0.190, 0.177 and 0.210 V with the rail settled before the supply arrives (rows powerup_junction, powerup_startup, powerup_slow_junction and powerup_slow_startup). Until the supply can run the loop, the clock gate's supply detector holds the rail in its EN-low state (note on the rail enabled before the supply can run it); ramps of 1, 3, 10 and 30 µs, run once outside CI, read at most 0.247 V and 7.48 µs. A further junction case stands in signoff/pending: the disable level shifter's n-well on VDD, which is neither isolated nor a clamp well, reaches 0.546 V at fast_hot (shifter-nwell-junction). The planted faults are caught in that run. The divider with one segment too many gives −1.3485 V and fails function_tt (and moves the model's mean output by −149.5 mV in the test of the model), the clock gate's request latch open on the wrong phase gives 5 failures on the logic bench, and the pump with its p-wells tied to VSS gives 0.754 V at tt, 0.852 V at slow_cold and 0.669 V at fast_hot on the startup bench and fails the junction row.
+The mean output under mismatch is met over its 10 seeds, −1.2336 to −1.1632 V (σ 19.5 mV), where the CI run before the clock gate's supply detector read −1.2278 to −1.1735 V: every added or resized device redraws every seed, and the spread is set by the comparator's offset, whose own row is open (note on the comparator offset by device). No seed gives a burst longer than one pumped cycle at 10 µA. The stretch rows are printed and gate nothing. Ripple at 10 µA and −40 °C (at most 20 mV) is 21.0 to 28.2 mV, and the mean output under mismatch within 20 mV spans −1.2336 to −1.1632 V. Both are missed, and the attempts on the ripple are given in the note on ripple at −40 °C against start-up. The re-enable row runs at fast_hot alone, where the enable junction is highest; at tt and slow_cold the same re-enables at 20 µA read 0.175 V and 0.111 V (`signoff sim signoff/negrail.toml reenable --corner tt,slow_cold --samples 0 --at iload=20e-6 --at enlow=2.0e-6,2.6e-6 --at phase=0,50e-9`, run before the clock gate's supply detector and not run again). The restart after a 1.2 µs clock pause, which no row reads, reaches 0.247 V at fast_hot on the clockloss bench. With EN tied to the supply (powerup bench) a 0.1 µs ramp followed by a power-down to 0 V and back gives 0.249, 0.258 and 0.255 V and start-up 5.51, 7.77 and 4.46 µs after the supply's arrival at tt, slow_cold and fast_hot, and a 60 µs ramp gives 0.190, 0.177 and 0.210 V with the rail settled before the supply arrives (rows powerup_junction, powerup_startup, powerup_slow_junction and powerup_slow_startup). Until the supply can run the loop, the clock gate's supply detector holds the rail in its EN-low state (note on the rail enabled before the supply can run it); ramps of 1, 3, 10 and 30 µs, run once outside CI, read at most 0.247 V and 7.48 µs. At slow_cold the 0.1 µs case moves with the time step: 0.258 V and 7.77 µs at the bench's 2 ns, 0.268 V and 7.81 µs at 1 ns, 0.261 V and 8.60 µs at 0.5 ns, where one more pumped cycle passes at the end of the start-up because the comparator's REQ falls 10.6 ns later, across the request latch's closing edge (copies of the deck with the step changed, `signoff sim`, pump and plate drivers extracted; powerup-step in signoff/pending). A further junction case stands in signoff/pending: the disable level shifter's n-well on VDD, which is neither isolated nor a clamp well, reaches 0.546 V at fast_hot (shifter-nwell-junction). The planted faults are caught in that run. The divider with one segment too many gives −1.3485 V and fails function_tt (and moves the model's mean output by −149.5 mV in the test of the model), the clock gate's request latch open on the wrong phase gives 5 failures on the logic bench, and the pump with its p-wells tied to VSS gives 0.754 V at tt, 0.852 V at slow_cold and 0.669 V at fast_hot on the startup bench and fails the junction row.
 
 The supply current splits by block as given in the table below, from the supply bench (`make supply-split`) on this tree, which wires the blocks as the top level does with each block on its own 0 V source, averaged from 6 µs to the end of the record.
 
@@ -77,7 +77,7 @@ The supply current splits by block as given in the table below, from the supply 
 | fast_hot, 20 µA | 2.44 µA | 1.23 µA | 1.91 µA | 23.38 µA | 0.001 µA | 28.96 µA |
 | tt, 0 µA | 1.37 µA | 0.35 µA | 0.08 µA | 1.09 µA | under 0.001 µA | 2.89 µA |
 
-The idle current at tt is 2.89 µA on the supply bench, of which the clock gate's supply detector takes about 23 nA. At slow_cold and 20 µA the supply bench gives 22.72 µA for the plate drivers and 26.05 µA in all, against about 26.0 µA from the rail bench's 76.9 % efficiency; before the supply detector the supply bench gave 26.85 µA there, a difference from the rail bench that was not traced. fast_hot stays the worst corner of the efficiency row.
+The idle current at tt is 2.89 µA on the supply bench. Averaged instead over the rail bench's own window of whole bursts (a copy of the supply bench that writes its record, run at tt and fast_hot on the design before and after the supply detector, outside CI), the idle current at tt rises from 2.888 to 2.911 µA, all of it in the clock gate (0.330 to 0.353 µA, the detector's sense stage), as the rail bench's idle row does (2.88 to 2.91 µA). At fast_hot and 20 µA the same split gives 68.54 % before and 68.15 % after: the supply charge per pumped cycle falls from 9.69 to 9.64 pC, but the window holds the same 28 cycles in 9.2 µs instead of 9.3 µs, and VOUT ends it 3.0 mV below its start instead of 4.8 mV above, about 2.3 pC of tank charge; the plate drivers carry that difference (23.46 to 23.72 µA) and the clock gate draws 0.03 µA less. The rail bench's fall from 68.6 % to 67.8 % is read over its own window, which was not split; 2.3 pC of tank charge across a 9.3 µs window is 0.25 µA, about 0.6 points of efficiency. At slow_cold and 20 µA the supply bench gives 22.72 µA for the plate drivers and 26.05 µA in all, against about 26.0 µA from the rail bench's 76.9 % efficiency; before the supply detector the supply bench gave 26.85 µA there, a difference from the rail bench that was not traced. fast_hot stays the worst corner of the efficiency row.
 
 The drawn cells pass DRC (KLayout and Magic) and LVS in their own configurations: the pump (4409 µm²) in signoff/pump.toml, which signs off with its charge row and its ring-gap fault, and the plate drivers (824 µm²) in signoff/platedrv.toml, whose bench drives the extracted pump and which signs off with its dead-time rows met (SIGNOFF PASS for both in their last runs on this tree). doc/pump.png and doc/platedrv.png show the cells, made by layout/render.py from the GDS.
 

@@ -72,7 +72,7 @@ SG holds the EN-low state until the supply can run the loop. Below about 1.8 V a
 | XUP1 to XUN1, XUFN, XUFP | as the timers' triggers | Schmitt trigger on US, SG high once US is pulled low |
 | XE1PD, XE1ND, XEXQ, XEXM, XSHS | 0.42/0.5 µm, XE1ND 0.84/0.5 µm | SG into the NAND of ENB, the NAND of ENX and the fill of H |
 
-In the rail on a 60 µs ramp SG releases the rail at 2.17, 2.54 and 1.84 V of supply at tt, slow_cold and fast_hot, and after a 0.1 µs ramp it rises 0.62, 1.37 and 0.35 µs after the ramp's start (clock gate alone). The sense stage draws its 21 nA whenever the supply is up.
+In the rail on a 60 µs ramp SG releases the rail at 2.17, 2.54 and 1.84 V of supply at tt, slow_cold and fast_hot (powerup bench, `signoff sim`, pump and plate drivers extracted), and after a 0.1 µs ramp it rises 0.62, 1.37 and 0.35 µs after the ramp's start (clock gate alone). The sense stage draws its 21 nA whenever the supply is up.
 
 A resistor feeding a timing node directly would cost more supply current. A 0.35 µm res_xhigh_po carries 0.106 fF/µm² to the substrate in the kit, so a resistor that charges a node in about 300 ns against its own capacitance can be at most about 10 MΩ, and it draws about VDD/2R, 165 nA, for each timing node. The mirror draws about 104 nA at tt for both.
 

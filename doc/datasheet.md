@@ -46,7 +46,7 @@ The rail is specified over the conditions in the table below. The sign-off corne
 | EN low time before the next enable | 2 | | | µs |
 | CLK high or low phase, below the missing-clock detection time | | 50 | | ns |
 
-Longer CLK phases are not specified, because on some mismatch samples at fast_hot the missing-clock detector takes a 260 ns phase as a lost clock. EN may rise before the supply, with it or after it. With EN tied to the supply, the project's runs show the junction and start-up rows held for supply ramps from 0 V in 0.1, 1, 3, 10, 30 and 60 µs, 60 µs being the slowest ramp run, at tt, slow_cold and fast_hot with 10 µA (powerup bench, pump and plate drivers extracted; the 0.1 µs ramp with a power-down and back and the 60 µs ramp in the rows of CI, the others once outside it, as the note on the rail enabled before the supply can run it lists). Until the supply can run the loop the rail stays in its EN-low state: on the 60 µs ramp it is released at 2.17, 2.54 and 1.84 V of supply at tt, slow_cold and fast_hot, and after a 0.1 µs ramp 0.62, 1.37 and 0.35 µs after the ramp's start (clock gate alone, schematic). Before the rail is released, the load lifts VOUT by up to 0.095 V on the 60 µs ramp, at about 1 V of supply, after which VOUT falls back towards ground.
+Longer CLK phases are not specified, because on some mismatch samples at fast_hot the missing-clock detector takes a 260 ns phase as a lost clock. EN may rise before the supply, with it or after it. With EN tied to the supply, the project's runs show the junction and start-up rows held for supply ramps from 0 V in 0.1, 1, 3, 10, 30 and 60 µs, 60 µs being the slowest ramp run, at tt, slow_cold and fast_hot with 10 µA (powerup bench, pump and plate drivers extracted; the 0.1 µs ramp with a power-down and back and the 60 µs ramp in the rows of CI, the others once outside it, as the note on the rail enabled before the supply can run it lists). Until the supply can run the loop the rail stays in its EN-low state: on the 60 µs ramp it is released at 2.17, 2.54 and 1.84 V of supply at tt, slow_cold and fast_hot (powerup bench, `signoff sim`, pump and plate drivers extracted), and after a 0.1 µs ramp 0.62, 1.37 and 0.35 µs after the ramp's start (clock gate alone, schematic). Before the rail is released, the load lifts VOUT by up to 0.095 V on the 60 µs ramp, at about 1 V of supply, after which VOUT falls back towards ground.
 
 ## 4 Electrical characteristics
 
@@ -178,6 +178,7 @@ The items below are on the open list, signoff/pending, which CI prints. Each is 
 | crossings:spec:comparator_loop_current | 2.72 uA at fast_hot_high_rc (make crossings, not in CI); measured before the present precharge switches, ties to VSS and clock gate with its supply detector, and not run again |
 | kit-well-diodes | the kit's pw2dn and ps2dn diode models do not conserve charge in an ngspice transient, so pumpwell uses standard diode cards with the kit's junction parameters in their place |
 | step-phases | the step bench aims its four steps at quarter periods of an estimated ripple period; in the CI run that the README names they met phases 0.97, 0.20, 0.18 and 0.53 at fast_hot and 20 uA, 0.01, 0.53, 0.65 and 0.49 at slow_cold and 20 uA, and 0.60, 0.01, 0.14 and 0.26 at tt and 20 uA, so part of the period is not covered at each of them (0.26 to 0.60 at tt, 0.65 to 1.0 at slow_cold) |
+| powerup-step | the powerup rows at slow_cold move with the time step (0.1 us ramp with its power-down): junction 0.258, 0.268, 0.261 V and start-up 7.77, 7.81, 8.60 us at 2, 1 and 0.5 ns, 0.266 V and 7.77 us with reltol 1e-4; at 0.5 ns the comparator's REQ falls 10.6 ns later, 2 ns after the CLK rise that closes the request latch instead of 8 ns before it, so one more pumped cycle ends the start-up; every reading meets its row; fast_hot moves by under 1.5 mV |
 | comparator-window-high-supply | the comparator's window reads -0.021 mV at slow_cold_high_supply and -0.033 mV at fast_hot_high_rc (make crossings, not in CI), so the output chatters at 3.6 V there; the hysteresis row bounds the window from above only, so it counts as met; see the note on the crossings; measured before the present precharge switches, ties to VSS and clock gate with its supply detector, and not run again |
 | shifter-nwell-junction | the disable level shifter's PMOS sit in an n-well on VDD that is neither isolated nor a clamp well, so the junction row does not read it; its drains reach 0.546 V over VDD on HI at each disable and 0.315 V on HIB at each enable (startup bench at fast_hot and 10 uA, shifter_well_fwd_v, pump and plate drivers extracted; 0.434 to 0.546 V over the corners), as EN and ENB couple into those nodes while their PMOS turn off; not mended |
 | ci-time | CI on a clean clone with an empty HOME on 8 cores takes far longer than 12 minutes (README section 4 has the wall time, the bench runs and the longest); the cuts made and the ones left are in CI run time of the rail |

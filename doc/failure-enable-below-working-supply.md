@@ -39,7 +39,7 @@ Rail with the pump and plate drivers extracted, 10 µA (`signoff sim signoff/neg
 | 30 µs | 0.185 V, 0 µs | 0.179 V, 4.61 µs | 0.198 V, 0 µs |
 | 60 µs (rows powerup_slow_junction, powerup_slow_startup) | 0.190 V, 0 µs | 0.177 V, 0 µs | 0.210 V, 0 µs |
 
-Each entry is the largest forward bias and the start-up from the supply's last arrival (0 where the rail has settled before the supply arrives). Before the rail is released, the load lifts VOUT to +0.082, +0.095 and +0.067 V on the 60 µs ramp, peaking at supplies of 0.83, 0.98 and 0.70 V, after which VOUT falls back towards ground with the rail still in its EN-low state. At fast_hot the 60 µs ramp at a 1 ns step limit reads 0.2099 V against 0.2101 V at the bench's 2 ns (a copy of the deck with its step limit changed), so that figure is converged.
+Each entry is the largest forward bias and the start-up from the supply's last arrival (0 where the rail has settled before the supply arrives). Before the rail is released, the load lifts VOUT to +0.082, +0.095 and +0.067 V on the 60 µs ramp, peaking at supplies of 0.83, 0.98 and 0.70 V, after which VOUT falls back towards ground with the rail still in its EN-low state. At fast_hot the 60 µs ramp at a 1 ns step limit reads 0.2099 V against 0.2101 V at the bench's 2 ns (a copy of the deck with its step limit changed), so that figure is converged. The 0.1 µs ramp at slow_cold does move with the time step. Copies of the deck with only the step limit or the tolerance changed read 0.258 V at the bench's 2 ns, 0.268 V at 1 ns, 0.261 V at 0.5 ns and 0.266 V with reltol 1e-4, each the substrate over NWA while the supply falls with the pump still running; the start-up from the first arrival reads 7.77, 7.81, 8.60 and 7.77 µs. At 0.5 ns one more pumped cycle passes at the end of the start-up burst and VOUT overshoots the band to −1.262 V: the comparator's REQ falls at 8542.5 ns at 2 ns and at 8553.1 ns at 0.5 ns, against the CLK rise at 8550.7 ns that closes the request latch, so the decision is both marginal (REQ falls within 10 ns of the latch edge) and not converged (REQ's fall moves by 10.6 ns with the step). It is the slow comparator of the open comparator_delay row. At fast_hot the same copies read 0.255 V at 2 ns, 0.255 V at 1 ns and 0.254 V with reltol 1e-4, and 4.46 µs at each. Every reading meets its row; the spread stands in signoff/pending (powerup-step).
 
 The startup bench at slow_cold reads 0.206 V and 6.52 µs, as before.
 
